@@ -1,0 +1,57 @@
+# Kazmon brown-out monitor
+
+PYTHON ?= python3
+SIGNOFF ?= signoff
+export TMPDIR ?= /tmp
+
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all build tables sizing seq test signoff check demo clean
+
+all: build
+
+build: sizing seq
+
+# gm/ID tables and sizing
+tables: build/gmid/.done
+
+build/gmid/.done: sizing/gmid_tables.py
+	$(PYTHON) -m sizing.gmid_tables --out build/gmid
+	touch $@
+
+sizing: build/sizing.md
+
+build/sizing.md: build/gmid/.done sizing/size_kazmon.py sizing/gmid.py
+	$(PYTHON) -m sizing.size_kazmon --tables build/gmid --out $@
+
+# Sequencer netlist from the SystemVerilog
+seq: build/kazmon_seq.spice
+
+build/kazmon_seq.json: rtl/kazmon_seq.sv scripts/kazmon_seq.tcl
+	mkdir -p build
+	yosys -q -l build/kazmon_seq.yosys.log -c scripts/kazmon_seq.tcl
+
+build/kazmon_seq.spice: build/kazmon_seq.json scripts/seq_netlist.py
+	$(PYTHON) scripts/seq_netlist.py build/kazmon_seq.json $@
+
+# Tests of the project's own scripts
+test:
+	$(PYTHON) -m pytest -q tests
+
+# Sign-off of every configuration
+signoff: build
+	@for config in $(CONFIGS); do \
+		echo "signoff run $$config"; \
+		$(SIGNOFF) run $$config || exit 1; \
+	done
+
+check: test signoff
+
+# The monitor at typical through a dip below its threshold
+demo: build
+	$(SIGNOFF) sim signoff/kazmon.toml function --corner tt_27C_1v80
+	$(PYTHON) -m measure.timeline build/signoff/kazmon.sim.function/spec/function/tt_27C_1v80_code_8/waves.txt
+
+clean:
+	rm -rf build

@@ -1,0 +1,190 @@
+"""Figures of the Kazmon benches"""
+
+from measure.waves import WaveError
+
+RAIL = "v(vdd_pin)"
+FLAG = "v(flag_out)"
+CLOCK = "v(clk)"
+MARK = "v(mark)"
+LOW_RAIL = 1.45
+
+
+class NotMeasured(Exception):
+    """A figure that this run cannot give."""
+
+
+def digital_level(waves):
+    """Half the digital domain's swing, from the clock's highest value."""
+    return 0.5 * max(waves[CLOCK])
+
+
+def mark_time(waves):
+    """Start of the bench's measurement window."""
+    edges = waves.crossings(MARK, 0.5, rising=True)
+    if not edges:
+        raise WaveError("the marker never rises")
+    return edges[0]
+
+
+def flag_edges(waves):
+    """Assertions and clearances of the flag, as (time, asserted) pairs; brownout_n is active low."""
+    level = digital_level(waves)
+    asserts = [(t, True) for t in waves.crossings(FLAG, level, rising=False)]
+    clears = [(t, False) for t in waves.crossings(FLAG, level, rising=True)]
+    return sorted(asserts + clears)
+
+
+def flag_asserted(waves, when):
+    return waves.at(FLAG, when) < digital_level(waves)
+
+
+def decisions(waves, start=0.0):
+    """Each decision as (latch instant, rail there, high), high when dec, valid and ready are all
+    high at the clock edge that registers it."""
+    clock_level = digital_level(waves)
+    clock_edges = waves.crossings(CLOCK, clock_level, rising=True)
+    result = []
+    for instant in waves.crossings("v(xdut.latch)", 0.5, rising=True, start=start, reference=RAIL):
+        following = [t for t in clock_edges if t > instant]
+        if not following:
+            break
+        edge = following[0]
+        half = 0.5 * waves.at(RAIL, edge)
+        high = all(waves.at(name, edge) > half for name in ("v(xdut.dec)", "v(xdut.valid)", "v(xdut.ready)"))
+        result.append((instant, waves.at(RAIL, instant), high))
+    return result
+
+
+def falling_trip(waves):
+    """Rail at the first low decision of the falling ramp that starts at the marker."""
+    start = mark_time(waves)
+    if flag_asserted(waves, start):
+        raise NotMeasured("the flag is asserted where the ramp starts")
+    ramp = decisions(waves, start)
+    if not ramp:
+        raise NotMeasured("no decision after the ramp starts")
+    if not ramp[0][2]:
+        raise NotMeasured("the first decision of the ramp is already low: the trip point lies above its start")
+    for instant, rail, high in ramp:
+        if not high:
+            return instant, rail
+    raise NotMeasured("no low decision on the ramp")
+
+
+def trip(waves):
+    instant, rail = falling_trip(waves)
+    threshold = waves.at("v(thr)", instant)
+    start = mark_time(waves)
+    return {
+        "trip_v": rail,
+        "error_mv": (rail - threshold) * 1e3,
+        "min_fgr_v": waves.minimum("v(xdut.fgr)", start),
+        "min_fgf_v": waves.minimum("v(xdut.fgf)", start),
+    }
+
+
+def hysteresis(waves):
+    instant, falling = falling_trip(waves)
+    if not any(asserted and t > instant for t, asserted in flag_edges(waves)):
+        raise NotMeasured("the flag never asserts after the falling trip")
+    for later, rail, high in decisions(waves, instant):
+        if high and later > instant:
+            return {"falling_v": falling, "rising_v": rail, "hysteresis_mv": (rail - falling) * 1e3}
+    raise NotMeasured("no high decision after the falling trip")
+
+
+def step(waves):
+    start = mark_time(waves)
+    asserted = flag_asserted(waves, start)
+    figures = {"flag_at_step": 1.0 if asserted else 0.0}
+    if asserted:
+        raise NotMeasured("the flag is asserted at the step", figures)
+    later = [t for t, on in flag_edges(waves) if on and t > start]
+    if not later:
+        raise NotMeasured("the flag never asserts after the step", figures)
+    figures["assert_ns"] = (later[0] - start) * 1e9
+    return figures
+
+
+def ripple(waves, window=4e-6):
+    edges = flag_edges(waves)
+    clears = [t for t, on in edges if not on]
+    if not clears:
+        raise NotMeasured("the flag never clears")
+    start = clears[0]
+    if waves.time[-1] < start + window:
+        raise NotMeasured(f"the run ends {(start + window - waves.time[-1]) * 1e9:.0f} ns before the counting window")
+    trips = [t for t, on in edges if on and start < t <= start + window]
+    return {"first_clear_us": start * 1e6, "false_trips": float(len(trips))}
+
+
+def collapse(waves):
+    start = mark_time(waves)
+    edges = [(t, on) for t, on in flag_edges(waves) if t > start]
+    asserts = [t for t, on in edges if on]
+    if not asserts:
+        raise NotMeasured("the flag never asserts on the collapse")
+    figures = {
+        "assert_rail_v": waves.at(RAIL, asserts[0]),
+        "deasserts": float(sum(1 for t, on in edges if not on and t > asserts[0])),
+        "high_below_1v45": float(sum(1 for _, rail, high in decisions(waves, start) if high and rail < LOW_RAIL)),
+    }
+    ready = waves.crossings("v(xdut.ready)", 0.5, rising=False, start=start, reference=RAIL)
+    if ready:
+        figures["ready_fall_v"] = waves.at(RAIL, ready[0])
+    return figures
+
+
+def current(waves):
+    start = mark_time(waves)
+    ends = waves.crossings(MARK, 0.5, rising=False, start=start)
+    if not ends:
+        raise WaveError("the marker never falls")
+    stop = ends[0]
+    if any(start <= t <= stop for t, _ in flag_edges(waves)) or flag_asserted(waves, start):
+        raise NotMeasured("the flag is not clear through the window")
+    figures = {"idd_ua": -waves.mean("i(vrail)", start, stop) * 1e6}
+    for block in ("bias", "ota", "switch", "latch", "seq"):
+        figures[f"{block}_ua"] = waves.mean(f"i(v.xdut.v{block})", start, stop) * 1e6
+    return figures
+
+
+def function(waves):
+    """Missed checkpoints: each window where v(expect) is +1 (asserted) or -1 (clear) must show that flag
+    throughout, and the flag must change exactly as often as the windows' sense does."""
+    expect, times = waves["v(expect)"], waves.time
+    windows, current_window = [], None
+    for t, value in zip(times, expect):
+        sense = 1 if value > 0.5 else -1 if value < -0.5 else 0
+        if current_window and sense == current_window[2]:
+            current_window[1] = t
+        else:
+            if current_window:
+                windows.append(tuple(current_window))
+            current_window = [t, t, sense] if sense else None
+    if current_window:
+        windows.append(tuple(current_window))
+    if not windows:
+        raise WaveError("no checkpoint window in v(expect)")
+
+    errors = 0
+    level = digital_level(waves)
+    for start, stop, sense in windows:
+        flag = [v < level for t, v in zip(times, waves[FLAG]) if start <= t <= stop]
+        if not all(on == (sense > 0) for on in flag):
+            errors += 1
+    changes = sum(1 for a, b in zip(windows, windows[1:]) if a[2] != b[2])
+    edges = [t for t, _ in flag_edges(waves) if windows[0][0] <= t <= windows[-1][1]]
+    errors += abs(len(edges) - changes)
+    return {"errors": float(errors), "checkpoints": float(len(windows))}
+
+
+BENCHES = {
+    "trip": trip,
+    "hysteresis": hysteresis,
+    "step": step,
+    "ripple": ripple,
+    "collapse": collapse,
+    "current": current,
+    "function": function,
+}

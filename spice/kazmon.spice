@@ -1,0 +1,61 @@
+* Kazmon brown-out monitor, top level
+
+.subckt kazmon vdd vss vref clk rst_n code0 code1 code2 code3 brownout_n
+
+* Supply shares, one zero-volt source a block
+vbias vdd vdd_bias 0
+vota vdd vdd_ota 0
+vswitch vdd vdd_switch 0
+vlatch vdd vdd_latch 0
+vseq vdd vdd_seq 0
+
+* Analog blocks
+xbias vdd_bias vss pbias nbias vaz ready kazmon_bias
+xcore vdd vss fgr fgf tail d1 d2 prail pref pc0 pc1 pc2 pc3 phys pbp kazmon_core
+xota vdd_ota vss pbias tail d1 d2 out phi_h kazmon_ota
+xswitch vdd_switch vss vref vaz out fgr fgf a b prail pref pc0 pc1 pc2 pc3 phys pbp
++ phi_r phi_c phi_cb phi_a phi_b en_c0 en_c1 en_c2 en_c3 en_hys kazmon_switches
+xlatch vdd_latch vss a b latch clr dec valid kazmon_latch
+
+* Sequencer, kit cells from the synthesised netlist
+xseq vdd_seq vss clk rst_n code0 code1 code2 code3 ready dec valid
++ phi_r phi_c phi_cb phi_a phi_b phi_h latch clr en_c0 en_c1 en_c2 en_c3 en_hys brownout_n kazmon_seq
+
+* Estimated wire loads
+* The two gates get equal loads because any difference shifts the capacitor ratio directly.
+cw_fgr fgr vss 2f
+cw_fgf fgf vss 2f
+cw_out out vss 8f
+cw_a a vss 2f
+cw_b b vss 2f
+cw_vaz vaz vss 4f
+cw_tail tail vss 3f
+cw_d1 d1 vss 2f
+cw_d2 d2 vss 2f
+cw_prail prail vss 10f
+cw_pref pref vss 10f
+cw_pbp pbp vss 10f
+cw_pc0 pc0 vss 3f
+cw_pc1 pc1 vss 3f
+cw_pc2 pc2 vss 3f
+cw_pc3 pc3 vss 3f
+cw_phys phys vss 3f
+cw_pbias pbias vss 10f
+cw_nbias nbias vss 5f
+cw_ready ready vss 5f
+cw_dec dec vss 3f
+cw_valid valid vss 3f
+cw_phi_r phi_r vss 8f
+cw_phi_c phi_c vss 8f
+cw_phi_cb phi_cb vss 8f
+cw_phi_a phi_a vss 5f
+cw_phi_b phi_b vss 5f
+cw_phi_h phi_h vss 5f
+cw_latch latch vss 5f
+cw_clr clr vss 3f
+cw_en_c0 en_c0 vss 3f
+cw_en_c1 en_c1 vss 3f
+cw_en_c2 en_c2 vss 3f
+cw_en_c3 en_c3 vss 3f
+cw_en_hys en_hys vss 3f
+.ends kazmon
