@@ -7,7 +7,7 @@ export TMPDIR ?= /tmp
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build tables sizing seq test signoff check demo clean
+.PHONY: all build tables sizing seq test signoff check demo profile clean
 
 all: build
 
@@ -46,12 +46,18 @@ signoff: build
 		$(SIGNOFF) run $$config || exit 1; \
 	done
 
-check: test signoff
+check: build test signoff
 
 # The monitor at typical through a dip below its threshold
 demo: build
 	$(SIGNOFF) sim signoff/kazmon.toml function --corner tt_27C_1v80
 	$(PYTHON) -m measure.timeline build/signoff/kazmon.sim.function/spec/function/tt_27C_1v80_code_8/waves.txt
+
+# The sequencer alone for 4 us at tt, one thread, for its share of the whole-circuit time
+profile: seq
+	sed "s|PDK_ROOT|$(PDK_ROOT)|" benches/seq_cost.sp > build/seq_cost.sp
+	printf 'set num_threads=1\nset ngbehavior=hsa\n' > build/.spiceinit
+	cd build && ngspice -b seq_cost.sp | grep -E "analysis time|timepoints"
 
 clean:
 	rm -rf build

@@ -47,5 +47,6 @@ option numdgt=7
 wrdata waves.txt v(vdd_pin) v(clk) v(rst_n) v(xdut.xseq.flag) v(xdut.xseq.high_count_0) v(xdut.xseq.high_count_1) v(xdut.xseq.low_count_0) v(xdut.xseq.low_count_1) v(xdut.xseq.n38) v(xdut.xseq.clk_buf) v(mark) v(thr) v(expect) v(flag_out) v(xdut.latch) v(xdut.dec) v(xdut.valid) v(xdut.ready)
 + v(xdut.fgr) v(xdut.fgf) v(xdut.out) v(xdut.a) v(xdut.b) v(xdut.vaz) i(vrail)
 + i(v.xdut.vbias) i(v.xdut.vota) i(v.xdut.vswitch) i(v.xdut.vlatch) i(v.xdut.vseq)
-rusage totaltime
+rusage totalcputime
+rusage trantime
 .endc

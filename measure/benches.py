@@ -106,6 +106,20 @@ def step(waves):
     return figures
 
 
+def deep_step(waves):
+    """Step far below the threshold: assertion delay, then every later deassertion and high decision."""
+    figures = step(waves)
+    start = mark_time(waves)
+    asserted_at = start + figures["assert_ns"] * 1e-9
+    figures["deasserts"] = float(sum(1 for t, on in flag_edges(waves) if not on and t > asserted_at))
+    figures["high_after_step"] = float(sum(1 for _, _, high in decisions(waves, start) if high))
+
+    # Count the decisions that the comparator made with ready high
+    instants = waves.crossings("v(xdut.latch)", 0.5, rising=True, start=start, reference=RAIL)
+    figures["ready_decisions"] = float(sum(1 for t in instants if waves.at("v(xdut.ready)", t) > 0.5 * waves.at(RAIL, t)))
+    return figures
+
+
 def ripple(waves, window=4e-6):
     edges = flag_edges(waves)
     clears = [t for t, on in edges if not on]
@@ -183,6 +197,7 @@ BENCHES = {
     "trip": trip,
     "hysteresis": hysteresis,
     "step": step,
+    "deep_step": deep_step,
     "ripple": ripple,
     "collapse": collapse,
     "current": current,

@@ -2,7 +2,8 @@
 
 import pytest
 
-from measure.benches import NotMeasured, collapse, current, decisions, function, hysteresis, ripple, step, trip
+from measure.benches import (NotMeasured, collapse, current, decisions, deep_step, function, hysteresis, ripple,
+                             step, trip)
 from measure.waves import Waves, WaveError
 
 PERIOD = 200e-9
@@ -106,6 +107,26 @@ def test_step_void_when_flag_asserted_at_step():
     waves = build(2e-6, lambda t: 1.65, flag=lambda t: True, mark=lambda t: float(t >= 1e-6))
     with pytest.raises(NotMeasured, match="asserted at the step"):
         step(waves)
+
+
+def test_deep_step_counts_deasserts_and_high_decisions():
+    # Asserts 650 ns after the step, clears at 2 us and asserts again at 2.3 us
+    waves = build(3e-6, lambda t: 1.8 if t < 1e-6 else 1.45, flag=lambda t: 1.65e-6 < t < 2e-6 or t > 2.3e-6,
+                  decide=lambda v: v > 1.6, mark=lambda t: float(t >= 1e-6))
+    figures = deep_step(waves)
+    assert figures["assert_ns"] == pytest.approx(650, abs=2)
+    assert figures["deasserts"] == 1
+    assert figures["high_after_step"] == 0
+    assert figures["ready_decisions"] == 10
+
+
+def test_deep_step_counts_high_decisions_after_step_only():
+    waves = build(3e-6, lambda t: 1.8 if t < 1e-6 else 1.45, flag=lambda t: t > 1.65e-6,
+                  decide=lambda v: True, mark=lambda t: float(t >= 1e-6))
+    figures = deep_step(waves)
+    after = [d for d in decisions(waves, 1e-6) if d[2]]
+    assert figures["high_after_step"] == len(after) > 0
+    assert figures["deasserts"] == 0
 
 
 def test_ripple_counts_only_after_first_clear():

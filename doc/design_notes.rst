@@ -1,0 +1,136 @@
+Design notes
+============
+
+Each failure met while the blocks were designed is kept here with its cause and
+the fix now in the design. Figures come from ngspice runs of the block named,
+with the kit's models at the corner given.
+
+Bias
+----
+
+No model for very long devices
+   A pfet_01v8 or nfet_01v8 longer than 20 um has no model bin ("could not find
+   a valid modelname"). Every device in ``kazmon_bias`` is 20 um long or less.
+
+Widened copies do not scale
+   A w=3 l=1 NMOS carried 4.2 uA where three w=1 units carry 2.9 uA at ss,
+   -40 C (narrow-width effect), and vaz then moved only 0.5 V per volt of
+   rail. Every copy of a unit is now a repeated instance of it.
+
+ready stayed high down to 1.1 V at ss
+   The beta multiplier lost headroom below about 1.25 V, so the half-current
+   reference shrank together with the replica. The multiplier's PMOS mirror is
+   now w=100 l=1, which keeps the reference at 80 % or more at 1.1 V, and the
+   replica carries a resistor handicap.
+
+ready locked low after power-up
+   The long NMOS devices meant for ready's hysteresis carried 0.17 to 0.47 of a
+   unit instead of 1/L, which gave 110 to 160 mV of rail hysteresis. Two
+   w=0.5 l=20 devices in series (about 0.03 of the reference) now give 37 to
+   48 mV.
+
+Operating point lost at ss, -40 C
+   The kit's nfet_01v8 at w=0.42 l=20 returns NaN at zero Vds there, and the
+   transient operating point failed. The device is w=0.5.
+
+Start-up pull-up drew current
+   The start-up pull-up drew 0.54 uA at tt and 0.83 uA at ff for good. It is
+   now a stack of four l=20 PMOS devices, 0.13 uA at tt.
+
+Core, OTA and switches
+----------------------
+
+Phase margin lost at ss
+   The hold switch was a transmission gate that sat at 0.67 V at ss, -40 C and
+   1.45 V, where both of its devices are off, and the unity-gain frequency fell
+   to 1.5 MHz. It is an NMOS switch whose body is tied to the Miller node
+   (an isolated p-well in layout).
+
+Charge from the hold switch
+   The output stepped about 11 mV at each hold edge, 4.4 mV at the rail. A
+   half-size shorted dummy on the hold switch brings this to about 0.5 mV.
+
+Gates below ground at the end of compare
+   The falling input plates dragged the bias plates through their series
+   resistor, and the gates fell to -0.41 V. The bias-plate driver is now
+   asymmetric: a strong PMOS pull-up and a resistive pull-down of about 4 ns,
+   so the bias plates are back up within t_no, before the input plates fall.
+
+fgf below ground at ss
+   The reference plates' pull-ups from vref were weak, made worse by body
+   effect with their well at vdd, and fgf fell to -0.45 V at ss. Their wells
+   are tied to vref and the pull-ups are 56 um wide.
+
+Offset grew with vaz
+   The gates' common-mode swing of about 0.6 V while the plates switch pulled
+   the pair's drains down, and the starved mirror had not recovered when the
+   hold ended (+5.6 mV at the rail at ss and 1.5 V). The drains are clamped
+   during the hold to a replica-diode level, which brings this to +0.95 mV.
+
+Phase margin of 63 degrees at ss, cap low, and ff
+   The nulling resistor was raised from l=8 to l=12 um, which gives at least
+   65.7 degrees at every corner with cap high and low.
+
+Latch and sequencer
+-------------------
+
+StrongARM did not resolve at ss
+   With its input pair at l=0.5 um the StrongARM never resolved at ss and
+   1.45 V for inputs at 0.5 V or above. The pair is now l=0.18 um at the same
+   area, and a 1 mV input resolves in 2.7 ns there.
+
+Leakage at ff, 125 C
+   The latch logic's pfets at l=0.15 um leaked about 0.2 uA per um, 1.0 uA in
+   all. At l=0.18 um the idle current is 78 nA.
+
+valid set after the window
+   A comparator still resolving when ``latch`` fell could set ``valid`` during
+   the reset. The decode is gated with ``latch``.
+
+A delay cell fails the model check at ss
+   The pfet_01v8_hvt (w=0.42, l=0.5) inside sky130_fd_sc_hd__dlygate4sd3_1
+   fails the model's parameter check at the ss corner, which stops ngspice.
+   The delay line uses sky130_fd_sc_hd__clkdlybuf4s50_1.
+
+Liberty delays longer than ngspice's
+   The line was first sized from the Liberty tables, but the cells ran faster
+   in ngspice: seven cells gave 2.4 ns at tt instead of 3.5 ns.
+
+Whole circuit
+-------------
+
+Whole-circuit transient too slow
+   With a 70-cell delay line (a 15 ns sample A delay and 10-cell steps) the
+   whole monitor cost 38 s of CPU per simulated microsecond at tt and 1.8 V,
+   and the sign-off run would have taken over two hours on 8 cores. The delay
+   line switches twice a cycle and dominates. Sample A now opens with the
+   plates, which is allowed because the OTA output is held from ``k1`` to
+   ``k4``, and the line is four steps of six cells. This leaves t_no at about
+   1.3 ns at ff and 1.6 ns at tt, short of the 2 ns that the architecture plan
+   asks for, which is a deliberate trade against simulation time. The
+   remaining cost is given in the README.
+
+Flag set with its input low
+   With the trapezoidal method and a 2 ns step limit, the flag flip-flop
+   (sky130_fd_sc_hd__dfstp_1, whose kit netlist has no junction capacitance
+   on its internal nodes) changed state at a clock edge with its D input low.
+   The same run with Gear integration, or with a 0.5 ns step limit, kept the
+   flag clear. Gear integration with ``trtol=20`` cost about the same as the
+   trapezoidal run but left the flag stuck asserted in the function bench, so
+   the benches run with Gear integration at the default ``trtol``, which costs
+   about twice the trapezoidal run.
+
+ready rises late after power-up
+   ``ready`` rises about 1.3 us after the rail reaches 1.8 V at tt, so the flag
+   cannot clear before about 2.7 us. Every bench holds its clearing level until
+   3.5 us.
+
+ready low for 2.2 us after a deep step at ss
+   In ``deep_step`` at ss, -40 C and code 15, ``ready`` fell 170 ns after the
+   rail stepped from 1.805 V to 1.45 V and rose again 2.2 us later, while vaz
+   settled from 0.53 V to 0.25 V. The bias nodes follow a step of the rail
+   slowly. The flag asserted through ``ready`` first, which is the safe
+   direction, and the bench holds 1.45 V for 5 us so that 13 decisions are
+   taken with ``ready`` high. With ``ready`` high, sample A was 0.25 V and
+   sample B 0.02 V, so the latch offset cannot decide.
+
