@@ -2,7 +2,7 @@
 .include harness.spice
 
 * Clear at threshold + 80 mV, then down to - 25 mV and back up to + 80 mV at 10 mV/us
-.param trst=0.7u tclear=3.5u tramp=3.7u
+.param trst=0.7u tclear=4.3u tramp=4.5u
 .param vstart={vth + 0.022} vstop={vth - 0.025} vtop={vth + 0.08}
 .param tdown={tramp + (vstart - vstop)/1e4}
 .param tup={tdown + 0.2u + (vtop - vstop)/1e4}

@@ -2,7 +2,7 @@
 .include harness.spice
 
 * Clear at threshold + 80 mV, jump to + 22 mV, ramp down at 10 mV/us to - 25 mV
-.param trst=0.7u tclear=3.5u tramp=3.7u
+.param trst=0.7u tclear=4.3u tramp=4.5u
 .param vstart={vth + 0.022} vstop={vth - 0.025}
 .param tend={tramp + (vstart - vstop)/1e4}
 vrail rail_src 0 pwl(0 0 0.5u {vth + 0.08} {tclear} {vth + 0.08} {tclear + 10n} {vstart} {tramp} {vstart} {tend} {vstop} {tend + 0.2u} {vstop})

@@ -122,8 +122,20 @@ Flag set with its input low
 
 ready rises late after power-up
    ``ready`` rises about 1.3 us after the rail reaches 1.8 V at tt, so the flag
-   cannot clear before about 2.7 us. Every bench holds its clearing level until
+   cannot clear before about 2.7 us. Every bench held its clearing level until
    3.5 us.
+
+Flag still asserted at the start of the ramp at ss
+   In the trip bench at ss, -40 C and code 0, where the clearing level is
+   1.58 V, ``ready`` rose at 3.1 us and the flag cleared at 3.65 us, after the
+   ramp had started at 3.5 us. The figure was voided, as it must be. The trip,
+   hysteresis and collapse benches now hold the clearing level until 4.3 us.
+
+Function checkpoint before the flag could clear at ss
+   The function bench expected the flag clear from 3.3 us. At ss, -40 C,
+   ``ready`` rose at 2.95 us and the flag cleared at 3.45 us, so every code
+   counted one error. The bench now holds 1.8 V until 4.4 us and checks the
+   clear flag from 4.0 us, and each later event moves by the same 0.8 us.
 
 ready low for 2.2 us after a deep step at ss
    In ``deep_step`` at ss, -40 C and code 15, ``ready`` fell 170 ns after the

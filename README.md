@@ -80,7 +80,41 @@ on the schematic with estimated wire loads, typical corner, 1.8 V, 27 C.
 
 ## Simulation time
 
-TIMING_TEXT
+A whole-circuit transient at the typical corner costs about 30 s of CPU time
+per simulated microsecond, three times the 10 s that the plan budgets. The trip
+bench at code 8 took 255 s for 8.6 us, and the hysteresis bench at code 8
+took HYS_TIME. Both figures are ngspice's transient analysis time on one thread,
+from `signoff sim signoff/kazmon.toml trip --corner tt_27C_1v80 --samples 0
+--at code=8` and the same command for hysteresis, with about four other runs
+on the 8 cores.
+
+The sequencer dominates. It is 530 of the 754 transistors, and alone it takes
+11 to 16 s per simulated microsecond (`make profile`, which runs it for 4 us at
+tt with the same options). Its delay line and phase gates switch eight times a
+cycle, and each edge forces short time steps on the whole matrix.
+
+The whole sign-off run (`make check` on a clean clone, 8 cores) took
+WALL_TIME. Most of it is the 60 mismatch runs of the trip bench and the long
+ramps of the hysteresis and collapse benches, each of which runs for up to
+27 us of simulated time.
+
+## Supply current
+
+The supply current at tt, 1.8 V and 27 C is measured over ten clock periods
+with the flag clear, and each block's share through the zero-volt source in
+its supply. The figures are from the current bench in CURRENT_RUN.
+
+| Block | Code 0 (uA) | Code 8 (uA) | Code 15 (uA) |
+|---|---|---|---|
+| kazmon_bias | 7.78 | 7.79 | 7.78 |
+| kazmon_ota | 28.61 | 28.64 | 28.67 |
+| kazmon_switches (plates and samples) | 8.97 | 9.04 | 9.14 |
+| kazmon_latch | 1.03 | 1.12 | 1.17 |
+| kazmon_seq | 5.93 | 6.04 | 6.34 |
+| Whole monitor | 52.32 | 52.63 | 53.11 |
+
+The OTA carries over half of the current because its second stage drives the
+1.5 pF of the gate array and sample A in the reset phase.
 
 ## Getting started
 
@@ -110,6 +144,6 @@ at one corner.
 
 ## Documents
 
-The design review with the status of each finding is in `doc/design_review.rst`,
-and the design failures met so far, with their causes and fixes, are in
-`doc/design_notes.rst`.
+The design review in `doc/` keeps each finding of the review of the plan with
+its fix and its status, and the design notes keep each failure met while the
+blocks were designed, with its cause and fix.
