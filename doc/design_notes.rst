@@ -99,6 +99,9 @@ Liberty delays longer than ngspice's
 Whole circuit
 -------------
 
+Figures in this section come from ``signoff sim signoff/kazmon.toml BENCH
+--corner CORNER`` runs of the testbench and corner named, on the schematic.
+
 Whole-circuit transient too slow
    With a 70-cell delay line (a 15 ns sample A delay and 10-cell steps) the
    whole monitor cost 38 s of CPU per simulated microsecond at tt and 1.8 V,
