@@ -8,6 +8,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: all build tables sizing seq test signoff check demo profile clean
+.PHONY: crossings crossings-blocks crossings-circuit review
 
 all: build
 
@@ -58,6 +59,28 @@ profile: seq
 	sed "s|PDK_ROOT|$(PDK_ROOT)|" benches/seq_cost.sp > build/seq_cost.sp
 	printf 'set num_threads=1\nset ngbehavior=hsa\n' > build/.spiceinit
 	cd build && ngspice -b seq_cost.sp | grep -E "analysis time|timepoints"
+
+# Crossing corners, once outside CI: block benches, then the whole circuit at code 8
+crossings: crossings-blocks crossings-circuit
+
+# Keep a failed run's status through tee
+crossings-blocks crossings-circuit review: SHELL := /bin/bash
+crossings-blocks crossings-circuit review: .SHELLFLAGS := -o pipefail -c
+
+crossings-blocks: build
+	mkdir -p build/crossings
+	$(SIGNOFF) sim crossings/kazmon.toml ota_loop startup -j 3 --out build/crossings/blocks | tee build/crossings/blocks.txt
+	cp build/crossings/blocks/spec/table.md build/crossings/blocks.md
+
+crossings-circuit: build
+	mkdir -p build/crossings
+	$(SIGNOFF) sim crossings/kazmon.toml step function -j 3 --out build/crossings/circuit | tee build/crossings/circuit.txt
+	cp build/crossings/circuit/spec/table.md build/crossings/circuit.md
+
+# Kickback and noise at the signoff corners, benches with no row
+review: build
+	mkdir -p build/crossings
+	$(SIGNOFF) sim crossings/review.toml kickback noise -j 3 --out build/crossings/review | tee build/crossings/review.txt
 
 clean:
 	rm -rf build
