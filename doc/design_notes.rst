@@ -149,3 +149,30 @@ ready low for 2.2 us after a deep step at ss
    taken with ``ready`` high. With ``ready`` high, sample A was 0.25 V and
    sample B 0.02 V, so the latch offset cannot decide.
 
+
+Crossings and review benches
+----------------------------
+
+Figures in this section come from ``make crossings-blocks`` (configuration
+``crossings/kazmon.toml``) and ``make review`` (configuration
+``crossings/review.toml``), on the schematic.
+
+Sample A taken on the hold edge
+   The kickback bench at the signoff corners flips 1.4 to 2.1 mV from zero at
+   the rail, against 1 mV, while the latch's share is at most 0.24 mV. At tt
+   with no input, the hold edge lifts out by about 2.5 mV just as sample A
+   opens 1.5 ns later, and out then settles 2.3 mV below its reset level for
+   the compare phase, so B - A is -5.5 mV at the latch edge. Not fixed yet.
+   Opening sample A later within the hold, once out has settled from the hold
+   edge, is a change of the sequencer's phases, which are being reworked.
+
+Trip noise above its budget
+   The noise bench estimates 0.74 to 1.15 mV rms at the rail, against 0.3 mV
+   in the error budget. Almost all of it is the OTA's noise over its 9 to
+   22 MHz unity-feedback bandwidth, frozen on the gates at the end of reset.
+   Not fixed yet. A narrower reset loop or a larger pair gm would lower it.
+
+Phase margin at 1.1 V
+   At tt_27C_1v10 the OTA's tail has 90 mV of Vsd and is in triode, and the
+   phase margin is 40 degrees. ``ready`` is low there, so no decision is used,
+   and the stability row is not applied below 1.45 V.

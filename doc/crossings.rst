@@ -1,0 +1,334 @@
+Crossing corners, kickback and noise
+====================================
+
+The three signoff corners tie the slow process to cold and low supply with
+high passives, and the fast process to hot and high supply with low passives.
+The crossing corners below break those ties once, outside CI, so that a block
+that only works because its worst cases never meet is found. They are defined
+in ``crossings/kazmon.toml``, which lies outside ``signoff/`` so that CI does
+not run it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - Supply (V)
+     - Temperature (C)
+     - Resistors and capacitors
+     - What it crosses
+   * - ff_125C_1v45
+     - ff
+     - 1.45
+     - 125
+     - low
+     - fast and hot at the lowest supply
+   * - ss_m40C_1v45_rclow
+     - ss
+     - 1.45
+     - -40
+     - low
+     - slow and cold with fast passives
+   * - ff_125C_1v98_rchigh
+     - ff
+     - 1.98
+     - 125
+     - high
+     - fast and hot with slow passives
+   * - tt_27C_1v10
+     - tt
+     - 1.10
+     - 27
+     - typical
+     - the collapsed rail, where the flag must hold
+
+vio is 1.62 V at every crossing corner except ff_125C_1v98_rchigh, where it is
+1.98 V, and vref is 1.2 V.
+
+Running the crossings
+---------------------
+
+Each block is run once with its shortest bench. The analog blocks with their
+own bench use it (startup for kazmon_bias, ota_loop for kazmon_ota). The
+blocks that are judged only by whole-circuit benches use the step response at
+code 8 (kazmon_core, kazmon_switches and kazmon_latch) or the function bench at
+code 8 (kazmon_seq).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Command
+     - Runs
+     - Summary
+   * - ``make crossings-blocks``
+     - ota_loop at the three crossings from 1.45 V up, startup with both ramps at all four
+     - ``build/crossings/blocks.md``
+   * - ``make crossings-circuit``
+     - step and function at code 8 at the three crossings from 1.45 V up
+     - ``build/crossings/circuit.md``
+   * - ``make crossings``
+     - both of the above
+     - both of the above
+   * - ``make review``
+     - kickback and noise at the three signoff corners
+     - ``build/crossings/review.txt``
+
+The step and function benches ignore the corner supply, because the rail is
+the monitored input and the benches set it. At tt_27C_1v10 they would repeat
+the typical corner, so they are not run there. Each printed line is also kept
+beside its table (``blocks.txt``, ``circuit.txt``).
+
+Block results
+-------------
+
+These figures come from ``make crossings-blocks`` (configuration
+``crossings/kazmon.toml``, benches ota_loop and startup, schematic). The three
+ota_loop corners and the eight startup cases took 21 s of CPU in all.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Phase margin (deg)
+     - Unity-gain frequency (MHz)
+     - DC loop gain (dB)
+     - Tail Vsd (V)
+     - Pair Vsd (V)
+   * - ff_125C_1v45
+     - 68.1
+     - 17.7
+     - 70.0
+     - 0.402
+     - 0.524
+   * - ss_m40C_1v45_rclow
+     - 65.7
+     - 16.2
+     - 70.7
+     - 0.204
+     - 0.591
+   * - ff_125C_1v98_rchigh
+     - 75.2
+     - 12.2
+     - 73.2
+     - 0.471
+     - 0.995
+   * - tt_27C_1v10 (not judged)
+     - 40.4
+     - 4.2
+     - 66.7
+     - 0.090
+     - 0.448
+
+The phase margin row (at least 60 degrees) is met at every crossing from 1.45 V
+up. The lowest tail Vsd, 0.204 V at ss_m40C_1v45_rclow, is close to the
+0.215 V of the ss signoff corner, and the loop gain there is as high as at that
+corner, so the tail is still saturated. At 1.1 V the tail is in triode and the
+margin falls to 40 degrees. The loop is still stable, and below the rail where
+``ready`` falls no decision is used, so the row is not applied at 1.1 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Reference current, 1 us ramp (uA)
+     - Reference current, 100 us ramp (uA)
+     - ready
+   * - ff_125C_1v45
+     - 1.295
+     - 1.295
+     - high
+   * - ss_m40C_1v45_rclow
+     - 1.022
+     - 1.022
+     - high
+   * - ff_125C_1v98_rchigh
+     - 0.991
+     - 0.991
+     - high
+   * - tt_27C_1v10
+     - 0.876
+     - 0.876
+     - low
+
+The start-up row (at least 0.5 uA) is met at every crossing, 1.1 V included,
+where ``ready`` is correctly low. No block stopped working or missed a row at a
+crossing, so no block was changed and no project row was added.
+
+The whole-circuit entries (step and function at code 8) have not been run.
+They wait for the sequencer's new delay line, because the phases that the
+core, switches and latch see depend on it.
+
+Kickback
+--------
+
+The kickback bench (``benches/kickback.sp``) contains the bias, the core, the
+OTA, the switches and the latch, with mismatch off. The phases come from
+pulse sources through sky130_fd_sc_hd__buf_2 cells, in the order of one
+sequencer cycle with a 1.5 ns step between taps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Phase
+     - High from clk rising plus
+     - Until clk rising plus
+   * - phi_r
+     - 104.5 ns
+     - 200 ns
+   * - phi_a
+     - 104.5 ns
+     - 203 ns
+   * - phi_h
+     - 1.5 ns
+     - 6 ns
+   * - phi_b
+     - 3 ns
+     - 100 ns
+   * - latch
+     - 101.5 ns
+     - 106 ns
+   * - clr
+     - 3 ns
+     - 101.5 ns
+
+The plates stay at their reset levels, and an input difference is injected on
+fgr through one array unit driven through 1 kOhm with a 1 ns edge at phi_c
+time. fgf carries an equal unit to ground. Each probe runs four cycles after
+one cycle of reset and keeps the fourth decision, and the injected step is
+bisected twelve times between -1 V and +1 V. The input difference is the gate
+difference at the latch edge minus the one just before the gates are
+released, so charge injection of the reset switches is part of it.
+
+k1 is taken in the same run. The gate difference per volt of injected step,
+s, is measured at both ends, and k1 = 80 s / (1 - s), because the rail drives
+80 units of the same size and the injection unit adds one unit to the gate.
+The gain from the gate difference to B - A at the latch edge is taken from the
+same two runs, and the latch's share is B - A at the flip divided by that gain
+and by k1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - k1
+     - Gain to B - A
+     - Flip at the gates (mV)
+     - Flip at the rail (mV)
+     - Latch share at the rail (mV)
+   * - tt_27C_1v80
+     - 0.348
+     - 8.5
+     - 0.727
+     - 2.09
+     - 0.24
+   * - ss_m40C_1v45
+     - 0.356
+     - 5.6
+     - 0.494
+     - 1.39
+     - 0.21
+   * - ff_125C_1v98
+     - 0.336
+     - 12.6
+     - 0.549
+     - 1.64
+     - -0.16
+
+These figures come from ``make review`` (configuration ``crossings/review.toml``,
+bench kickback, schematic), which took 262 s of CPU for the three corners.
+The decision flips 1.4 to 2.1 mV from zero at the rail, against the 1 mV that
+the review's test for R5 asks. The latch and its kickback account for at most
+0.24 mV, and the rest comes from the samples. In a run of the same deck at tt
+with no injected step, out settles 2.3 mV below its reset level once the hold
+ends, and sample A is taken while the hold edge lifts out by about 2.5 mV, so
+B - A is -5.5 mV at the latch edge. The sign-off run's trip error at tt is
+-0.85 to -0.73 mV, so terms that this bench leaves out, such as the plate
+transient, must offset this one in the whole circuit.
+
+The bench has no row, because the specification has none for it, and it
+belongs in ``crossings/review.toml`` beside the noise estimate, outside CI. It
+runs at the signoff corners, which ``crossings/kazmon.toml`` does not hold, and
+its 87 s of CPU a corner would add over 4 minutes of CPU to every CI run.
+
+Noise estimate
+--------------
+
+Devices are silent in an ngspice transient, so the trip point's noise is an
+estimate from ``.noise`` in ``benches/noise.sp``. It has two parts, summed in
+power.
+
+#. The auto-zero. With the OTA in unity feedback (phi_r and phi_a high), the
+   noise of the gate difference fgr - fgf is integrated from 100 kHz to
+   10 GHz. The reset switch's thermal noise on the gate capacitance (kT/C) and
+   the OTA's noise over the loop bandwidth are both in this figure, and the
+   whole of it is frozen on the gates when phi_r falls. It is divided by k1.
+#. The compare phase. With the gates floating on the array (1 TOhm to their
+   reset levels for the operating point) and the plates at their compare
+   levels for code 8, the OTA's open-loop noise at out is referred to an
+   injection unit on fgr and integrated from 100 kHz to 5 MHz, the noise
+   bandwidth of the 100 ns between samples A and B. One injection unit is one
+   of the 80 rail units, so this is divided by 80 to refer it to the rail.
+
+Noise below 100 kHz is left out, because samples A and B are taken 100 ns apart
+and cancel it. k1 comes from an ``.ac`` run in the compare configuration, and
+the gate capacitance from a current driven into fgr at 1 MHz.
+
+The monitor's configuration uses KLU, which breaks ``.noise``, so the noise
+bench runs from ``crossings/review.toml``, whose ``[spice]`` options leave it
+out. Each run's log shows ngspice's own sparse solver. The same deck checks
+the poly resistors: a lone res_high_po_0p35 (l=12 um, the nulling resistor)
+carrying 1 uA shows a noise density of 0.997 to 0.998 times 4kTR at every
+corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Gate capacitance (pF)
+     - kT/C of both gates (uV)
+     - Auto-zero at the gates (uV)
+     - Auto-zero at the rail (uV)
+     - Compare at the rail (uV)
+     - Total at the rail (uV rms)
+   * - tt_27C_1v80
+     - 1.17
+     - 84
+     - 294
+     - 845
+     - 370
+     - 922
+   * - ss_m40C_1v45
+     - 1.44
+     - 67
+     - 232
+     - 653
+     - 355
+     - 743
+   * - ff_125C_1v98
+     - 0.94
+     - 108
+     - 363
+     - 1084
+     - 373
+     - 1146
+
+These figures come from ``make review`` (configuration ``crossings/review.toml``,
+bench noise, schematic), 7.5 s of CPU for the three corners. The estimate is
+0.74 to 1.15 mV rms at the rail, two to four times the 0.3 mV of the
+architecture plan's error budget. The auto-zero term dominates, because the
+OTA's noise is sampled over the whole unity-feedback bandwidth of 9 to 22 MHz
+(ota_loop at the signoff corners), while kT/C alone is about 0.1 mV at the
+gates. The kT/C of the sample capacitors A and B is not included. Divided by
+the gain to B - A from the kickback bench, it adds about 0.1 mV at the rail at
+tt.
+
+Planted circuit fault
+---------------------
+
+``tests/faults/miller_to_ground.patch`` ends the four Miller capacitor units on
+vss instead of out, so the OTA has no Miller compensation. Its entry in
+``signoff/kazmon.toml`` names the row ota_stability. In
+``signoff run signoff/kazmon.toml --only faults`` the patched row read 10.6,
+8.8 and 7.5 degrees at tt, ss and ff, against at least 60, so the fault is
+caught. Without the patch, ``signoff sim signoff/kazmon.toml ota_loop`` reads
+75.1, 72.4 and 70.8 degrees.
