@@ -6,8 +6,7 @@ vreference vref_pin 0 {vref}
 rreference vref_pin vref 1k
 
 * Drive the phases through kit buffers in the order of one sequencer cycle
-* Each phase is high from clk rising + start to clk rising + stop, 200 ns a cycle, after one cycle of reset.
-* The plates stay at their reset levels, so the gates move only by the injected difference.
+* The first 200 ns are reset. tno is the sequencer's delay step at tt.
 .param tno=1.5n vstep=0
 vclk_r src_r 0 pulse({vdd} 0 200n 1n 1n {100n + 3*tno - 1n} 200n)
 vclk_a src_a 0 pulse({vdd} 0 {200n + 2*tno} 1n 1n {100n + tno - 1n} 200n)
@@ -23,6 +22,7 @@ xbuf_l src_l 0 0 vdd vdd latch sky130_fd_sc_hd__buf_2
 xbuf_c src_c 0 0 vdd vdd clr sky130_fd_sc_hd__buf_1
 
 * Hold the plates at their reset levels
+* The gates then move only by the injected difference.
 vphi_c phi_c 0 0
 vphi_cb phi_cb 0 0
 ven_c0 en_c0 0 0

@@ -122,8 +122,9 @@ ota_loop corners and the eight startup cases took 21 s of CPU in all.
 The phase margin row (at least 60 degrees) is met at every crossing from 1.45 V
 up. The lowest tail Vsd, 0.204 V at ss_m40C_1v45_rclow, is close to the
 0.215 V of the ss signoff corner, and the loop gain there is as high as at that
-corner, so the tail is still saturated. At 1.1 V the tail is in triode and the
-margin falls to 40 degrees. The loop is still stable, and below the rail where
+corner, so the tail is still saturated. At 1.1 V, in a run of
+``signoff sim crossings/kazmon.toml ota_loop --corner tt_27C_1v10``, the tail
+is in triode and the margin falls to 40 degrees. The loop is still stable, and below the rail where
 ``ready`` falls no decision is used, so the row is not applied at 1.1 V.
 
 .. list-table::
