@@ -107,8 +107,8 @@ let compare_rail_uv = 1e6*{$compare_plot}.inoise_total/80
 
 * Sum in power at the rail
 let reset_rail_uv = reset_gate_uv/k1
-let noise_rail_uv = sqrt(reset_rail_uv^2 + compare_rail_uv^2)
-print resistor_noise_ratio k1 gate_pf ktc_gate_uv reset_gate_uv reset_rail_uv compare_rail_uv noise_rail_uv
+let estimate_rail_uv = sqrt(reset_rail_uv^2 + compare_rail_uv^2)
+print resistor_noise_ratio k1 gate_pf ktc_gate_uv reset_gate_uv reset_rail_uv compare_rail_uv estimate_rail_uv
 .endc
 
 .end
