@@ -18,11 +18,12 @@ REFERENCE_GATE = [
     ("bias", "pbp", 80),
 ]
 
-# Array of 20 x 20 sites: 394 active units and 6 inner dummies, then a ring of 84
-ROWS = 20
-COLUMNS = 20
-INNER_DUMMIES = ROWS * COLUMNS - 2 * 197
-RING_DUMMIES = 2 * (ROWS + COLUMNS) + 4
+# Array as drawn by layout/kazmon_core.py: two gate blocks of 11 x 19 sites, each with 12 inner
+# dummies, in a ring of 86
+ROWS = 11
+COLUMNS = 19
+INNER_DUMMIES = 2 * (ROWS * COLUMNS - 197)
+RING_DUMMIES = 2 * (COLUMNS + 2) + 2 * 2 * ROWS
 
 # Input pair, each side 20 fingers of w=5 l=0.5 (W/L = 200)
 FINGERS = 20
