@@ -11,7 +11,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 all: build
 
-build: sizing seq
+build: sizing seq layout
 
 # gm/ID tables and sizing
 tables: build/gmid/.done
@@ -34,6 +34,13 @@ build/kazmon_seq.json: rtl/kazmon_seq.sv scripts/kazmon_seq.tcl
 
 build/kazmon_seq.spice: build/kazmon_seq.json scripts/seq_netlist.py
 	$(PYTHON) scripts/seq_netlist.py build/kazmon_seq.json $@
+
+# Drawn core
+.PHONY: layout
+layout: build/kazmon_core.gds
+
+build/kazmon_core.gds: layout/kazmon_core.py
+	$(PYTHON) layout/kazmon_core.py --out $@
 
 # Tests of the project's own scripts
 test:
