@@ -39,9 +39,10 @@ CAPM_HALF = 0.75
 PLATE_HALF = 1.17
 STRAP_HALF = 0.4
 
-# Plate tracks: seven met1 slots under each row, one fixed slot a net
+# Plate tracks: seven met1 slots under each row, one fixed slot a net. The bias and the input
+# groups take slots mirrored about the unit centre, so the gate straps see their jogs alike.
 SLOTS = [-1.02 + 0.34 * k for k in range(7)]
-SLOT = {"pbp": 0, "pref": 1, "prail": 1, "pc0": 2, "vss": 2, "pc1": 3, "pc2": 4, "pc3": 5, "phys": 6}
+SLOT = {"pc0": 0, "pbp": 1, "pc1": 2, "pc2": 3, "vss": 3, "pc3": 4, "pref": 5, "prail": 5, "phys": 6}
 
 # Left buses, innermost first
 BUSES = ["pbp", "prail", "vss", "pref", "pc0", "pc1", "pc2", "pc3", "phys"]
@@ -307,7 +308,7 @@ def draw_pair(cell):
     well_tap = (y1 + 3.6, y1 + 4.1)
     rect(cell, TAP, x0, well_tap[0], x1, well_tap[1])
     rect(cell, NSDM, x0 - 0.125, well_tap[0] - 0.125, x1 + 0.125, well_tap[1] + 0.125)
-    rect(cell, NWELL, x0 - 0.38, y0 - 0.38, x1 + 0.38, well_tap[1] + 0.38)
+    rect(cell, NWELL, x0 - 0.38, y0 - 2.0, x1 + 0.38, well_tap[1] + 0.38)
     tap_y = sum(well_tap) / 2
     rect(cell, LI, x0, tap_y - 0.17, x1, tap_y + 0.17)
     rect(cell, MET1, x0, tap_y - 0.17, x1, tap_y + 0.17)
@@ -375,6 +376,9 @@ def draw_pair(cell):
             low = buses["d2"][0] + 0.05
         else:
             high = buses[net][1] - 0.05
+        if net == "tail":
+            # Run every tail strip across both gate buses, so each gate sees the same tail overlap
+            low = bottom_bus[0] - 0.2
         if index in (1, count - 1):
             low = dummy_head[0] + 0.155
         rect(cell, MET1, x - 0.16, low, x + 0.16, high)
