@@ -149,3 +149,37 @@ ready low for 2.2 us after a deep step at ss
    taken with ``ready`` high. With ``ready`` high, sample A was 0.25 V and
    sample B 0.02 V, so the latch offset cannot decide.
 
+
+Drawn core
+----------
+
+Extra pair devices in LVS
+   The first ``signoff run signoff/kazmon_core.toml --only drc,lvs`` found four
+   pfet_01v8 in the layout against two in the schematic. The script took every
+   diffusion between two fingers of the same side as a drain, which also put
+   ``d2`` on the source between two neighbouring B pairs of the ABBA pattern.
+   Only the diffusion inside a finger pair is a drain now.
+
+via2 too close to capm in Magic
+   The same run gave 788 errors of capm.8 in Magic, none in KLayout. Magic
+   checks the via2 contact as the cut grown by its met2 enclosure, so a cut
+   0.11 um from capm is 0.07 um from it there. The via2 now sits 0.15 um from
+   capm, still inside the bottom plate.
+
+Notch in the plate jog
+   The same run found met2 spacing errors between each jog's landing pad and
+   the via2 bar of its own unit (0.07 um). The jog is now as wide as its pad.
+
+No n-tap within 15 um of the middle fingers
+   The same run gave LU.3 in Magic for 27 fingers with a tap at one end of a
+   37 um row. The well tap now runs along the whole row, above the tail bus.
+
+Layout shift of the trip
+   The first full ``signoff run signoff/kazmon_core.toml`` gave 1.22 mV at tt,
+   code 8 against 0.14 mV on the schematic. The extracted couplings showed about
+   0.7 fF more from fgr to pbp than to prail, from the bias group's track at
+   the plate's edge, where the straps cross the row gaps. The bias and input
+   groups now take tracks mirrored about the plate centre (0.90 mV). The fgr
+   gate also saw 13.3 fF to tail against 6.6 fF on fgf, because only the fgr
+   poly bus lay in the n-well and under the tail strips. The well and the tail
+   strips now cover both gate buses (11.5 fF against 13.5 fF).
