@@ -179,7 +179,8 @@ Layout shift of the trip
    code 8 against 0.14 mV on the schematic. The extracted couplings showed about
    0.7 fF more from fgr to pbp than to prail, from the bias group's track at
    the plate's edge, where the straps cross the row gaps. The bias and input
-   groups now take tracks mirrored about the plate centre (0.90 mV). The fgr
-   gate also saw 13.3 fF to tail against 6.6 fF on fgf, because only the fgr
-   poly bus lay in the n-well and under the tail strips. The well and the tail
-   strips now cover both gate buses (11.5 fF against 13.5 fF).
+   groups now take tracks mirrored about the plate centre. The fgr gate also
+   saw 13.3 fF to tail against 6.6 fF on fgf, because only the fgr poly bus lay
+   in the n-well and under the tail strips. The well and the tail strips now
+   cover both gate buses (13.5 fF against 11.5 fF). With both changes the
+   figure is 0.90 mV at tt, code 8.
