@@ -144,7 +144,11 @@ ff, 125 C, 1.98  8     0.39                 1.30
 ff, 125 C, 1.98  15    0.43                 1.84
 ===============  ====  ===================  ===================
 
-The limit is 20 mV either way at every corner. Moving the rail levels to 5 mV
+The limit is 20 mV either way at every corner. Outside CI, the same bench on the
+extracted core at the crossings ss, -40 C, 1.98 V with res and cap low, ff, 125 C,
+1.45 V with res and cap high, and ss, 125 C, 1.45 V gave 0.43 to 1.69 mV over
+codes 0, 8 and 15 (``signoff sim`` on a configuration with those three corners).
+Moving the rail levels to 5 mV
 either side of the threshold, or reading the gates at 75 ns, changed the figure
 at ff, 125 C, code 15 by less than 0.01 mV.
 

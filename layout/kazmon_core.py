@@ -58,10 +58,6 @@ PAIR_Y = -2.5
 STACK_X = PAIR_X - 2.1
 GATE_BUSES = {"fgr": (0.5, 1.3), "fgf": (-1.3, -0.5)}
 
-# Group sizes per gate
-RAIL_GROUPS = {"prail": 80, "vss": 37, "pbp": 80}
-REFERENCE_GROUPS = {"pref": 100, "pc0": 1, "pc1": 2, "pc2": 4, "pc3": 8, "phys": 2, "pbp": 80}
-
 
 def rect(cell, layer, x0, y0, x1, y1):
     cell.add(gdstk.rectangle((round(x0, 3), round(y0, 3)), (round(x1, 3), round(y1, 3)),
@@ -261,7 +257,6 @@ def draw_array(cell, rail, reference):
     via_stack(cell, bus + 0.35, -top - 2.5, 2, 4)
 
     # Strap each column of a gate and join the columns on the gate bus
-    buses = GATE_BUSES
     for gate, block in blocks.items():
         sign = 1 if gate == "fgr" else -1
         for c in range(COLUMNS):
@@ -269,14 +264,14 @@ def draw_array(cell, rail, reference):
             x = c * PITCH
             far = sign * (ROW0 + max(rows) * PITCH + STRAP_HALF)
             if min(rows) == 0:
-                near = sign * abs(buses[gate][0])
+                near = sign * abs(GATE_BUSES[gate][0])
             else:
                 # Bridge a column cut off by inner dummies to its neighbour in the row gap
                 near = sign * (ROW0 + (min(rows) - 0.5) * PITCH - STRAP_HALF)
                 rect(cell, MET4, x - STRAP_HALF, min(near, near + sign * 2 * STRAP_HALF),
                      x + PITCH + STRAP_HALF, max(near, near + sign * 2 * STRAP_HALF))
             rect(cell, MET4, x - STRAP_HALF, min(near, far), x + STRAP_HALF, max(near, far))
-        low, high = buses[gate]
+        low, high = GATE_BUSES[gate]
         rect(cell, MET4, -STRAP_HALF, low, STACK_X + 0.65, high)
         label(cell, MET4, gate, 2.0 * PITCH, (low + high) / 2)
 
@@ -363,13 +358,13 @@ def draw_pair(cell):
 
     # Contact every source and drain, then run its met1 strip to its met2 bus
     buses = {"d1": (y1 + 1.5, y1 + 2.1), "tail": (y1 + 2.6, y1 + 3.2), "d2": (y0 - 3.1, y0 - 2.5)}
-    drains = {}
+    sd_nets = {}
     for index in range(count + 1):
         x = sd_x(index)
         net = "tail"
         if index % 2 and gates[index - 1] == gates[index] != "T":
             net = "d1" if gates[index] == "A" else "d2"
-        drains[index] = net
+        sd_nets[index] = net
         contact_column(cell, x, y0, y1)
         low, high = y0 + 0.05, y1 - 0.05
         if net == "d2":
@@ -382,16 +377,17 @@ def draw_pair(cell):
         if index in (1, count - 1):
             low = dummy_head[0] + 0.155
         rect(cell, MET1, x - 0.16, low, x + 0.16, high)
-        bus_y = sum(buses[net]) / 2
-        square(cell, VIA1, x, bus_y, 0.075)
-        rect(cell, MET1, x - 0.16, bus_y - 0.16, x + 0.16, bus_y + 0.16)
+        square(cell, VIA1, x, sum(buses[net]) / 2, 0.075)
+
+    # Tie the well tap to the tail bus
     x = x0 + 0.5
     while x < x1 - 0.5:
         square(cell, VIA1, x, tap_y, 0.075)
         x += 2.0
-    
+
+    # Draw the pair's buses
     for net, (low, high) in buses.items():
-        xs = [sd_x(i) for i, n in drains.items() if n == net]
+        xs = [sd_x(i) for i, n in sd_nets.items() if n == net]
         if net == "tail":
             xs += [x0 + 0.5, x1 - 0.5]
             high = tap_y + 0.2
@@ -417,7 +413,6 @@ def draw_pair(cell):
     rect(cell, MET1, x1 - 3.0, sub_y - 1.5, x1, sub_y - 1.1)
     label(cell, MET1, "vdd", x1 - 1.5, sub_y - 1.3)
     label(cell, MET1, "vss", x1 - 1.5, sub_y)
-    return gates
 
 
 def contact_column(cell, x, y0, y1):
@@ -437,12 +432,14 @@ def main():
     parser.add_argument("--out", default="build/kazmon_core.gds")
     args = parser.parse_args()
 
+    # Allocate the units and report each group's centroid
     rail, reference = allocate()
     for gate, block in (("fgr", rail), ("fgf", reference)):
         print(f"kazmon_core: {gate} block, group centroid offsets from the block centre")
         for net, (count, dx, dy) in centroid_offsets(block).items():
             print(f"  {net:6s} {count:4d} units  dx = {dx:+.3f} um  dy = {dy:+.3f} um")
 
+    # Draw the array and the pair in one flat cell
     library = gdstk.Library(unit=1e-6, precision=5e-9)
     cell = library.new_cell("kazmon_core")
     draw_array(cell, rail, reference)
