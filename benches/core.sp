@@ -18,18 +18,22 @@ vref vref_src 0 {vref}
 rref vref_src vref 1k
 
 * Phase drivers, kit inverters on the rail fed from the digital domain through 50 Ohm
+* Each code bit's driver takes phi_c's input when the bit is set, else a steady high.
 .param hi={vio}
 vphi_r in_r_src 0 pwl(0 0 {ta} 0 {ta + 1n} {hi} {ta + 86n} {hi} {ta + 87n} 0 {tb} 0 {tb + 1n} {hi} {tb + 86n} {hi} {tb + 87n} 0)
 vphi_h in_h_src 0 pwl(0 {hi} {ta + 1.5n} {hi} {ta + 2.5n} 0 {ta + 88n} 0 {ta + 89n} {hi} {tb + 1.5n} {hi} {tb + 2.5n} 0 {tb + 88n} 0 {tb + 89n} {hi})
 vphi_a in_a_src 0 pwl(0 0 {ta + 3n} 0 {ta + 4n} {hi} {ta + 86n} {hi} {ta + 87n} 0 {tb + 3n} 0 {tb + 4n} {hi} {tb + 86n} {hi} {tb + 87n} 0)
 vphi_c in_c_src 0 pwl(0 {hi} {ta + 3n} {hi} {ta + 4n} 0 {ta + 83n} 0 {ta + 84n} {hi} {tb + 3n} {hi} {tb + 4n} 0 {tb + 83n} 0 {tb + 84n} {hi})
 vphi_cb in_cb_src 0 pwl(0 {hi} {ta + 5n} {hi} {ta + 6n} 0 {ta + 80n} 0 {ta + 81n} {hi} {tb + 5n} {hi} {tb + 6n} 0 {tb + 80n} 0 {tb + 81n} {hi})
-vphi_b in_b_src 0 {hi}
-ven_hys in_hys_src 0 {hi}
-ven_c0 in_c0_src 0 pwl(0 {hi} {ta + 3n} {hi} {ta + 4n} {hi*(1 - bit0)} {ta + 83n} {hi*(1 - bit0)} {ta + 84n} {hi} {tb + 3n} {hi} {tb + 4n} {hi*(1 - bit0)} {tb + 83n} {hi*(1 - bit0)} {tb + 84n} {hi})
-ven_c1 in_c1_src 0 pwl(0 {hi} {ta + 3n} {hi} {ta + 4n} {hi*(1 - bit1)} {ta + 83n} {hi*(1 - bit1)} {ta + 84n} {hi} {tb + 3n} {hi} {tb + 4n} {hi*(1 - bit1)} {tb + 83n} {hi*(1 - bit1)} {tb + 84n} {hi})
-ven_c2 in_c2_src 0 pwl(0 {hi} {ta + 3n} {hi} {ta + 4n} {hi*(1 - bit2)} {ta + 83n} {hi*(1 - bit2)} {ta + 84n} {hi} {tb + 3n} {hi} {tb + 4n} {hi*(1 - bit2)} {tb + 83n} {hi*(1 - bit2)} {tb + 84n} {hi})
-ven_c3 in_c3_src 0 pwl(0 {hi} {ta + 3n} {hi} {ta + 4n} {hi*(1 - bit3)} {ta + 83n} {hi*(1 - bit3)} {ta + 84n} {hi} {tb + 3n} {hi} {tb + 4n} {hi*(1 - bit3)} {tb + 83n} {hi*(1 - bit3)} {tb + 84n} {hi})
+vhigh in_high 0 {hi}
+rc0a in_c0_src in_c_src {bit0 > 0.5 ? 1 : 1T}
+rc0b in_c0_src in_high {bit0 > 0.5 ? 1T : 1}
+rc1a in_c1_src in_c_src {bit1 > 0.5 ? 1 : 1T}
+rc1b in_c1_src in_high {bit1 > 0.5 ? 1T : 1}
+rc2a in_c2_src in_c_src {bit2 > 0.5 ? 1 : 1T}
+rc2b in_c2_src in_high {bit2 > 0.5 ? 1T : 1}
+rc3a in_c3_src in_c_src {bit3 > 0.5 ? 1 : 1T}
+rc3b in_c3_src in_high {bit3 > 0.5 ? 1T : 1}
 .subckt phase in_src out rail
 rin in_src in 50
 xinv in 0 0 rail rail out sky130_fd_sc_hd__inv_2
@@ -37,10 +41,10 @@ xinv in 0 0 rail rail out sky130_fd_sc_hd__inv_2
 xphi_r in_r_src phi_r rail phase
 xphi_h in_h_src phi_h rail phase
 xphi_a in_a_src phi_a rail phase
-xphi_b in_b_src phi_b rail phase
+xphi_b in_high phi_b rail phase
 xphi_c in_c_src phi_c rail phase
 xphi_cb in_cb_src phi_cb rail phase
-xen_hys in_hys_src en_hys rail phase
+xen_hys in_high en_hys rail phase
 xen_c0 in_c0_src en_c0 rail phase
 xen_c1 in_c1_src en_c1 rail phase
 xen_c2 in_c2_src en_c2 rail phase

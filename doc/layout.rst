@@ -138,7 +138,7 @@ tt, 27 C, 1.80   8     0.14                 0.90
 tt, 27 C, 1.80   15    0.12                 1.28
 ss, -40 C, 1.45  0     0.02                 0.44
 ss, -40 C, 1.45  8     -0.03                0.63
-ss, -40 C, 1.45  15    -0.05                0.94
+ss, -40 C, 1.45  15    -0.05                0.95
 ff, 125 C, 1.98  0     0.35                 0.89
 ff, 125 C, 1.98  8     0.39                 1.30
 ff, 125 C, 1.98  15    0.43                 1.84
@@ -194,5 +194,5 @@ both  sum                   +0.47               +0.78               +1.22
 ====  =====  =============  ==================  ==================  ===================
 
 The predicted sums agree with the difference between the extracted and the
-schematic figures at tt (0.47, 0.76 and 1.16 mV at codes 0, 8 and 15). The largest
+schematic figures at tt (0.48, 0.76 and 1.16 mV at codes 0, 8 and 15). The largest
 remaining term is the 0.47 fF by which fgr couples more to pbp than to prail.
