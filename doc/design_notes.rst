@@ -181,6 +181,7 @@ Layout shift of the trip
    the plate's edge, where the straps cross the row gaps. The bias and input
    groups now take tracks mirrored about the plate centre. The fgr gate also
    saw 13.3 fF to tail against 6.6 fF on fgf, because only the fgr poly bus lay
-   in the n-well and under the tail strips. The well and the tail strips now
-   cover both gate buses (13.5 fF against 11.5 fF). With both changes the
-   figure is 0.90 mV at tt, code 8.
+   in the n-well and under the tail strips. The well now covers both gate buses,
+   and the drain and tail buses run over the row, so no strip crosses a gate
+   bus (12.3 fF against 10.5 fF). With these changes the figure is 0.90 mV at
+   tt, code 8.

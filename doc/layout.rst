@@ -84,8 +84,10 @@ dummies. Two fingers share each drain and the sources are shared between
 neighbouring pairs. The dummies have gate, source and drain on ``tail``, and the
 well is tied to ``tail`` by a tap along the full length of the row, as in the
 schematic. The fgr fingers meet on a poly bus above the row and the fgf fingers
-on one below it, and the n-well covers both buses, so both gates see the same
-well and tail overlap. A substrate tap under the pair is tied to the vss frame.
+on one below it, and the n-well covers both buses. The drain and tail buses are
+met2 over the row itself, so no drain crosses a gate bus and each bus runs over
+the fingers of both gates. A substrate tap under the pair is tied to the vss
+frame.
 
 Ports
 -----
@@ -96,9 +98,9 @@ Port         Layer  Where
 vdd          met1   Stub below the pair (no device of the core uses it)
 vss          met2   Left bus, and met1 on the substrate tap
 fgr, fgf     met4   Gate buses between the two blocks
-tail         met2   Bus above the pair
-d1           met2   Bus above the pair
-d2           met2   Bus below the pair
+tail         met2   Bus over the pair, labelled at its right end
+d1           met2   Bus over the pair, labelled at its right end
+d2           met2   Bus over the pair, labelled at its right end
 prail, pbp   met2   Left buses
 pref         met2   Left bus
 pc0 to pc3   met2   Left buses
@@ -136,11 +138,11 @@ Corner           Code  Schematic (mV)       Extracted (mV)
 tt, 27 C, 1.80   0     0.18                 0.65
 tt, 27 C, 1.80   8     0.14                 0.90
 tt, 27 C, 1.80   15    0.12                 1.28
-ss, -40 C, 1.45  0     0.02                 0.44
-ss, -40 C, 1.45  8     -0.03                0.63
-ss, -40 C, 1.45  15    -0.05                0.95
-ff, 125 C, 1.98  0     0.35                 0.89
-ff, 125 C, 1.98  8     0.39                 1.30
+ss, -40 C, 1.45  0     0.02                 0.43
+ss, -40 C, 1.45  8     -0.03                0.62
+ss, -40 C, 1.45  15    -0.05                0.94
+ff, 125 C, 1.98  0     0.35                 0.87
+ff, 125 C, 1.98  8     0.39                 1.29
 ff, 125 C, 1.98  15    0.43                 1.84
 ===============  ====  ===================  ===================
 
@@ -194,5 +196,5 @@ both  sum                   +0.47               +0.78               +1.22
 ====  =====  =============  ==================  ==================  ===================
 
 The predicted sums agree with the difference between the extracted and the
-schematic figures at tt (0.48, 0.76 and 1.16 mV at codes 0, 8 and 15). The largest
+schematic figures at tt (0.47, 0.75 and 1.16 mV at codes 0, 8 and 15). The largest
 remaining term is the 0.47 fF by which fgr couples more to pbp than to prail.

@@ -316,7 +316,6 @@ def draw_pair(cell):
     # Draw the fingers: fgr fingers up to the top poly bus, fgf down to the bottom one
     top_bus = (y1 + 0.35, y1 + 0.95)
     bottom_bus = (y0 - 0.95, y0 - 0.35)
-    dummy_head = (y0 - 1.8, y0 - 1.2)
     for index, side in enumerate(gates):
         x = finger_x(index)
         low, high = y0 - 0.13, y1 + 0.13
@@ -324,8 +323,10 @@ def draw_pair(cell):
             high = top_bus[1]
         elif side == "B":
             low = bottom_bus[0]
+        elif index < 2:
+            low = y0 - 1.8
         else:
-            low = dummy_head[0]
+            high = y1 + 2.1
         rect(cell, POLY, x, low, x + FINGER_L, high)
     first = {side: min(i for i, s in enumerate(gates) if s == side) for side in "AB"}
     last = {side: max(i for i, s in enumerate(gates) if s == side) for side in "AB"}
@@ -344,20 +345,23 @@ def draw_pair(cell):
         bus = GATE_BUSES["fgr" if side == "A" else "fgf"]
         rect(cell, MET4, STACK_X + 0.05, min(bus[0], middle), STACK_X + 0.65, max(bus[1], middle))
 
-    # Join each pair of end dummies on a poly head tied to tail
-    for pair in ((0, 1), (count - 2, count - 1)):
+    # Join each pair of end dummies on a poly head tied to tail, the left pair below the row
+    # and the right pair above it, so that each gate bus passes one tail strip
+    heads = {(0, 1): (y0 - 1.8, y0 - 1.2), (count - 2, count - 1): (y1 + 1.5, y1 + 2.1)}
+    for pair, (low, high) in heads.items():
         left, right = finger_x(pair[0]), finger_x(pair[1]) + FINGER_L
-        rect(cell, POLY, left, dummy_head[0], right, dummy_head[1])
-        rect(cell, NPC, left - 0.1, dummy_head[0] - 0.1, right + 0.1, dummy_head[1] + 0.1)
-        middle = (dummy_head[0] + dummy_head[1]) / 2
+        rect(cell, POLY, left, low, right, high)
+        rect(cell, NPC, left - 0.1, low - 0.1, right + 0.1, high + 0.1)
+        middle = (low + high) / 2
         centre = (left + right) / 2
         square(cell, LICON, centre, middle, 0.085)
         rect(cell, LI, centre - 0.3, middle - 0.17, centre + 0.3, middle + 0.17)
         square(cell, MCON, centre, middle, 0.085)
         rect(cell, MET1, centre - 0.3, middle - 0.145, centre + 0.3, middle + 0.145)
 
-    # Contact every source and drain, then run its met1 strip to its met2 bus
-    buses = {"d1": (y1 + 1.5, y1 + 2.1), "tail": (y1 + 2.6, y1 + 3.2), "d2": (y0 - 3.1, y0 - 2.5)}
+    # Contact every source and drain and drop it on its met2 bus, which runs over the row
+    # so that neither drain crosses a gate bus
+    buses = {"d1": (y0 + 0.9, y0 + 1.5), "d2": (y0 + 2.2, y0 + 2.8), "tail": (y0 + 3.5, y0 + 4.1)}
     sd_nets = {}
     for index in range(count + 1):
         x = sd_x(index)
@@ -367,32 +371,22 @@ def draw_pair(cell):
         sd_nets[index] = net
         contact_column(cell, x, y0, y1)
         low, high = y0 + 0.05, y1 - 0.05
-        if net == "d2":
-            low = buses["d2"][0] + 0.05
-        else:
-            high = buses[net][1] - 0.05
-        if net == "tail":
-            # Run every tail strip across both gate buses, so each gate sees the same tail overlap
-            low = bottom_bus[0] - 0.2
-        if index in (1, count - 1):
-            low = dummy_head[0] + 0.155
+        if index == 1:
+            low = heads[(0, 1)][0] + 0.155
+        if index == count - 1:
+            high = heads[(count - 2, count - 1)][1] - 0.155
         rect(cell, MET1, x - 0.16, low, x + 0.16, high)
         square(cell, VIA1, x, sum(buses[net]) / 2, 0.075)
 
-    # Tie the well tap to the tail bus
-    x = x0 + 0.5
-    while x < x1 - 0.5:
-        square(cell, VIA1, x, tap_y, 0.075)
-        x += 2.0
-
-    # Draw the pair's buses
+    # Draw the pair's buses out to the right, and tie the well tap to tail there
+    end = x1 + 2.0
     for net, (low, high) in buses.items():
         xs = [sd_x(i) for i, n in sd_nets.items() if n == net]
-        if net == "tail":
-            xs += [x0 + 0.5, x1 - 0.5]
-            high = tap_y + 0.2
-        rect(cell, MET2, min(xs) - 0.2, low, max(xs) + 0.2, high)
-        label(cell, MET2, net, max(xs) - 0.5, (low + high) / 2)
+        rect(cell, MET2, min(xs) - 0.2, low, end, high)
+        label(cell, MET2, net, end - 0.4, (low + high) / 2)
+    rect(cell, MET2, x1 + 0.6, buses["tail"][0], x1 + 1.0, tap_y + 0.2)
+    rect(cell, MET1, x1 - 0.5, tap_y - 0.17, x1 + 1.0, tap_y + 0.17)
+    square(cell, VIA1, x1 + 0.8, tap_y, 0.075)
 
     # Tap the substrate below the pair and tie it to the vss frame
     sub_y = -2 * PITCH
