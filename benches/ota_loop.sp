@@ -29,14 +29,9 @@ xswitches vdd 0 vref vaz out fgr fgf a b prail pref pc0 pc1 pc2 pc3 phys pbp
 xlatch vdd 0 a b latch clr dec valid kazmon_latch
 
 * Add the estimated wire loads of the top level
-cw_fgr fgr 0 2f
-cw_fgf fgf 0 2f
 cw_out out 0 8f
 cw_a a 0 2f
 cw_b b 0 2f
-cw_tail tail 0 3f
-cw_d1 d1 0 2f
-cw_d2 d2 0 2f
 
 * Break the loop at the amplifier output
 * Voltage and current are injected in turn and combined by Middlebrook's double injection, which keeps

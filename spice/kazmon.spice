@@ -22,24 +22,11 @@ xseq vdd_seq vss clk rst_n code0 code1 code2 code3 ready dec valid
 + phi_r phi_c phi_cb phi_a phi_b phi_h latch clr en_c0 en_c1 en_c2 en_c3 en_hys brownout_n kazmon_seq
 
 * Estimated wire loads
-* The two gates get equal loads because any difference shifts the capacitor ratio directly.
-cw_fgr fgr vss 2f
-cw_fgf fgf vss 2f
+* The core's gates, pair and plates are extracted from its layout, so they carry no estimate here.
 cw_out out vss 8f
 cw_a a vss 2f
 cw_b b vss 2f
 cw_vaz vaz vss 4f
-cw_tail tail vss 3f
-cw_d1 d1 vss 2f
-cw_d2 d2 vss 2f
-cw_prail prail vss 10f
-cw_pref pref vss 10f
-cw_pbp pbp vss 10f
-cw_pc0 pc0 vss 3f
-cw_pc1 pc1 vss 3f
-cw_pc2 pc2 vss 3f
-cw_pc3 pc3 vss 3f
-cw_phys phys vss 3f
 cw_pbias pbias vss 10f
 cw_nbias nbias vss 5f
 cw_ready ready vss 5f
