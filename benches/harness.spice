@@ -37,16 +37,19 @@ xdut vdd_pin 0 vref_pin clk rst_n code0 code1 code2 code3 brownout_n kazmon
 xload brownout_n 0 0 vio vio flag_out sky130_fd_sc_hd__buf_1
 
 .control
-save v(vdd_pin) v(clk) v(rst_n) v(xdut.xseq.flag) v(xdut.xseq.high_count_0) v(xdut.xseq.high_count_1) v(xdut.xseq.low_count_0) v(xdut.xseq.low_count_1) v(xdut.xseq.n38) v(xdut.xseq.clk_buf) v(mark) v(thr) v(expect) v(flag_out) v(xdut.latch) v(xdut.dec) v(xdut.valid) v(xdut.ready)
-+ v(xdut.fgr) v(xdut.fgf) v(xdut.out) v(xdut.a) v(xdut.b) v(xdut.vaz) i(vrail)
+save v(vdd_pin) v(clk) v(rst_n) v(mark) v(thr) v(expect) v(flag_out) v(xdut.latch) v(xdut.dec) v(xdut.valid) v(xdut.ready)
++ v(xdut.fgr) v(xdut.fgf) v(xdut.out) v(xdut.a) v(xdut.b) v(xdut.vaz) i(vrail) i(v.xdut.xbias.vsense)
++ v(xdut.phi_r) v(xdut.phi_c) v(xdut.phi_cb) v(xdut.phi_b) v(xdut.phi_h) v(xdut.prail) v(xdut.pbp)
 + i(v.xdut.vbias) i(v.xdut.vota) i(v.xdut.vswitch) i(v.xdut.vlatch) i(v.xdut.vseq)
 run
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-wrdata waves.txt v(vdd_pin) v(clk) v(rst_n) v(xdut.xseq.flag) v(xdut.xseq.high_count_0) v(xdut.xseq.high_count_1) v(xdut.xseq.low_count_0) v(xdut.xseq.low_count_1) v(xdut.xseq.n38) v(xdut.xseq.clk_buf) v(mark) v(thr) v(expect) v(flag_out) v(xdut.latch) v(xdut.dec) v(xdut.valid) v(xdut.ready)
-+ v(xdut.fgr) v(xdut.fgf) v(xdut.out) v(xdut.a) v(xdut.b) v(xdut.vaz) i(vrail)
+wrdata waves.txt v(vdd_pin) v(clk) v(rst_n) v(mark) v(thr) v(expect) v(flag_out) v(xdut.latch) v(xdut.dec) v(xdut.valid) v(xdut.ready)
++ v(xdut.fgr) v(xdut.fgf) v(xdut.out) v(xdut.a) v(xdut.b) v(xdut.vaz) i(vrail) i(v.xdut.xbias.vsense)
++ v(xdut.phi_r) v(xdut.phi_c) v(xdut.phi_cb) v(xdut.phi_b) v(xdut.phi_h) v(xdut.prail) v(xdut.pbp)
 + i(v.xdut.vbias) i(v.xdut.vota) i(v.xdut.vswitch) i(v.xdut.vlatch) i(v.xdut.vseq)
 rusage totalcputime
 rusage trantime
+rusage tranpoints
 .endc

@@ -71,6 +71,44 @@ def falling_trip(waves):
     raise NotMeasured("no low decision on the ramp")
 
 
+def edges(waves, name, rising, start):
+    return waves.crossings(f"v(xdut.{name})", 0.5, rising=rising, start=start, reference=RAIL)
+
+
+def shortest_gap(first, then, window=50e-9):
+    """Shortest time from an edge of one list to the next edge of another within a window."""
+    gaps = []
+    for t in then:
+        earlier = [s for s in first if t - window < s <= t]
+        if earlier:
+            gaps.append(t - earlier[-1])
+    if not gaps:
+        raise WaveError("no pair of phase edges to time")
+    return min(gaps)
+
+
+# Orderings of the plate phases: (figure, earlier edge, later edge), edges as (net, rising)
+ORDERINGS = (
+    ("t_float_ns", ("phi_r", False), ("phi_c", True)),
+    ("t_held_ns", ("phi_h", True), ("phi_c", True)),
+    ("t_no_ns", ("phi_c", True), ("phi_cb", True)),
+    ("t_sample_ns", ("phi_b", False), ("phi_cb", False)),
+    ("t_no_fall_ns", ("phi_cb", False), ("phi_c", False)),
+    ("t_reset_ns", ("phi_c", False), ("phi_r", True)),
+    ("plates_up_ns", ("prail", True), ("pbp", False)),
+    ("plates_down_ns", ("pbp", True), ("prail", False)),
+)
+
+
+def phase_intervals(waves, start):
+    """Shortest interval of each ordering from a time on."""
+    figures = {}
+    for figure, (first, first_rising), (then, then_rising) in ORDERINGS:
+        gap = shortest_gap(edges(waves, first, first_rising, start), edges(waves, then, then_rising, start))
+        figures[figure] = gap * 1e9
+    return figures
+
+
 def trip(waves):
     instant, rail = falling_trip(waves)
     threshold = waves.at("v(thr)", instant)
@@ -80,6 +118,7 @@ def trip(waves):
         "error_mv": (rail - threshold) * 1e3,
         "min_fgr_v": waves.minimum("v(xdut.fgr)", start),
         "min_fgf_v": waves.minimum("v(xdut.fgf)", start),
+        **phase_intervals(waves, start),
     }
 
 

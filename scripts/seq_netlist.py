@@ -9,6 +9,8 @@ import sys
 
 POWER_NETS = {"VPWR": "vdd", "VPB": "vdd", "VGND": "vss", "VNB": "vss"}
 CONSTANT_NETS = {"0": "vss", "1": "vdd"}
+# Yosys's hilomap gives its tie cells no pin directions, and uses one output of each
+TIE_OUTPUTS = {"sky130_fd_sc_hd__conb_1": {"HI", "LO"}}
 INTERFACES = {
     "kazmon_seq": "clk rst_n code0 code1 code2 code3 ready dec valid phi_r phi_c phi_cb phi_a phi_b phi_h "
     "latch clr en_c0 en_c1 en_c2 en_c3 en_hys brownout_n".split(),
@@ -146,7 +148,7 @@ def build(module, top, cell_ports):
                 if len(bits) != 1:
                     raise NetlistError(f"pin {pin} of {instance} has {len(bits)} bits, one expected")
                 nodes.append(net_name(bits[0], names))
-            elif directions.get(pin) == "output":
+            elif directions.get(pin) == "output" or pin in TIE_OUTPUTS.get(kind, ()):
                 nodes.append(f"{label}_{pin}_open")
             else:
                 raise NetlistError(f"input pin {pin} of {instance} ({kind}) is not connected")
