@@ -1,11 +1,11 @@
 * Kazmon falling trip point
 .include harness.spice
 
-* Clear at threshold + 80 mV, jump to + 22 mV, ramp down at 10 mV/us to - 25 mV
-.param trst=0.7u tclear=4.3u tramp=4.5u
+* Start cleared at threshold + 80 mV, jump to + 22 mV, ramp down at 10 mV/us to - 25 mV
+.param trst=0.1u tclear=0.9u tramp=1.1u
 .param vstart={vth + 0.022} vstop={vth - 0.025}
 .param tend={tramp + (vstart - vstop)/1e4}
-vrail rail_src 0 pwl(0 0 0.5u {vth + 0.08} {tclear} {vth + 0.08} {tclear + 10n} {vstart} {tramp} {vstart} {tend} {vstop} {tend + 0.2u} {vstop})
+vrail rail_src 0 pwl(0 {vth + 0.08} {tclear} {vth + 0.08} {tclear + 10n} {vstart} {tramp} {vstart} {tend} {vstop} {tend + 0.2u} {vstop})
 vmark mark 0 pwl(0 0 {tclear} 0 {tclear + 1n} 1)
 vexpect expect 0 0
 

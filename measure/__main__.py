@@ -5,7 +5,7 @@ import os
 import sys
 from pathlib import Path
 
-from measure.benches import BENCHES, NotMeasured
+from measure.benches import BENCHES, FROM_OPERATING_POINT, NotMeasured, operating_point
 from measure.waves import Waves, WaveError
 
 
@@ -17,8 +17,13 @@ def main(argv=None):
     path = Path(args.waves) if args.waves else Path(os.environ.get("SIGNOFF_DIR", ".")) / "waves.txt"
 
     # Read the run; a missing or garbled file is an error, never a figure
+    start = {}
     try:
         waves = Waves.read(path)
+        if args.bench in FROM_OPERATING_POINT:
+            log = path.parent / "run.log"
+            print(f"measure {args.bench}: checking the operating point in {log}")
+            start = operating_point(waves, log.read_text(errors="replace") if log.is_file() else None)
         figures = BENCHES[args.bench](waves)
     except WaveError as error:
         print(f"measure {args.bench}: {error}", file=sys.stderr)
@@ -27,7 +32,7 @@ def main(argv=None):
         reason, *partial = error.args
         figures = partial[0] if partial else {}
         print(f"measure {args.bench}: not measured: {reason}")
-    for name, value in figures.items():
+    for name, value in {**start, **figures}.items():
         print(f"{name} = {value:.6g}")
     return 0
 

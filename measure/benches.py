@@ -18,12 +18,29 @@ def digital_level(waves):
     return 0.5 * max(waves[CLOCK])
 
 
-def mark_time(waves):
-    """Start of the bench's measurement window."""
-    edges = waves.crossings(MARK, 0.5, rising=True)
+def mark_time(waves, level=1):
+    """Instant at which the marker first reaches a level: 1 starts the bench's measurement window,
+    and 2 and 3 start and end the hysteresis bench's up-ramp."""
+    edges = waves.crossings(MARK, level - 0.5, rising=True)
     if not edges:
-        raise WaveError("the marker never rises")
+        raise WaveError(f"the marker never reaches {level}")
     return edges[0]
+
+
+def operating_point(waves, log):
+    """Levels of the bias at the first clock edge. ngspice falls back to a transient operating point
+    when its own fails and says so only in a note in its log, so such a run gives no figure."""
+    if log is None or "Transient op started" in log:
+        raise WaveError("the DC operating point did not converge (ngspice started a transient one)")
+    edges = waves.crossings(CLOCK, digital_level(waves), rising=True)
+    if not edges:
+        raise WaveError("the clock never rises")
+    first = edges[0]
+    return {
+        "ready_v": waves.at("v(xdut.ready)", first),
+        "vaz_v": waves.at("v(xdut.vaz)", first),
+        "iref_ua": waves.at("i(v.xdut.xbias.vsense)", first) * 1e6,
+    }
 
 
 def flag_edges(waves):
@@ -123,13 +140,20 @@ def trip(waves):
 
 
 def hysteresis(waves):
+    """Rising trip at the first high decision after the flag asserts, so that a decision flickering at
+    the falling trip point is not taken for it. The up-ramp runs between marker levels 2 and 3."""
     instant, falling = falling_trip(waves)
-    if not any(asserted and t > instant for t, asserted in flag_edges(waves)):
+    asserts = [t for t, asserted in flag_edges(waves) if asserted and t > instant]
+    if not asserts:
         raise NotMeasured("the flag never asserts after the falling trip")
-    for later, rail, high in decisions(waves, instant):
-        if high and later > instant:
-            return {"falling_v": falling, "rising_v": rail, "hysteresis_mv": (rail - falling) * 1e3}
-    raise NotMeasured("no high decision after the falling trip")
+    up_start, up_end = mark_time(waves, 2), mark_time(waves, 3)
+    later = decisions(waves, asserts[0])
+    rising = next(((t, rail) for t, rail, high in later if high), None)
+    if rising is None or rising[0] > up_end:
+        raise NotMeasured("no high decision before the up-ramp ends: the rising trip lies above its end")
+    if not any(up_start <= t < rising[0] for t, _, _ in later):
+        raise NotMeasured("a decision is high where the up-ramp starts: the rising trip lies below its start")
+    return {"falling_v": falling, "rising_v": rising[1], "hysteresis_mv": (rising[1] - falling) * 1e3}
 
 
 def step(waves):
@@ -231,6 +255,9 @@ def function(waves):
     errors += abs(len(edges) - changes)
     return {"errors": float(errors), "checkpoints": float(len(windows))}
 
+
+# Benches that start from the DC operating point at their clearing level
+FROM_OPERATING_POINT = {"trip", "hysteresis", "step", "deep_step", "ripple", "collapse", "current"}
 
 BENCHES = {
     "trip": trip,

@@ -20,19 +20,15 @@ module kazmon_seq (
     output logic       brownout_n
 );
 
-  // Delay line, four steps of one slow edge each
-  // A step is an o311ai_0, whose three-device stacks make it the weakest kit driver, loading
-  // the inputs of LoadCells kept nand4_1 cells (D low, so their outputs never switch), squared
-  // by a nor3_1 whose low threshold evens out the stacks' rising and falling edges. The
-  // simulator follows one ramp a step here, where a chain of delay cells costs it dozens of
-  // sharp edges. dlygate4sd3_1 is avoided, because its pfet_01v8_hvt (w = 0.42, l = 0.5)
-  // fails the model parameter check at the ss corner in ngspice.
+  // Delay line in clkdlybuf4s50_1 cells, one step of it being the non-overlap time t_no
+  // Six cells give about 1.9 ns at ff, 125 C and 1.98 V. A longer line costs simulation time
+  // in every whole-circuit bench, because each cell switches twice a cycle.
+  localparam int unsigned StepCells = 6;
   localparam int unsigned Steps = 4;
-  localparam int unsigned LoadCells = 20;
+  localparam int unsigned LineCells = Steps * StepCells;
 
   logic clk_buf;
-  logic [Steps:0] tap;
-  logic [Steps-1:0] slow;
+  logic [LineCells:0] line;
   logic k1, k2, k3, k4;
   logic flag;
 
@@ -40,22 +36,17 @@ module kazmon_seq (
   (* keep *) sky130_fd_sc_hd__buf_2 u_clk_buf (.A(clk), .X(clk_buf));
 
   // Build the delay line
-  assign tap[0] = clk_buf;
-  for (genvar i = 0; i < Steps; i++) begin : g_step
-    logic [LoadCells-1:0] idle;
-    (* keep *) sky130_fd_sc_hd__o311ai_0 u_drive (
-        .A1(tap[i]), .A2(1'b0), .A3(1'b0), .B1(1'b1), .C1(1'b1), .Y(slow[i]));
-    for (genvar j = 0; j < LoadCells; j++) begin : g_load
-      (* keep *) sky130_fd_sc_hd__nand4_1 u_load (
-          .A(slow[i]), .B(slow[i]), .C(slow[i]), .D(1'b0), .Y(idle[j]));
-    end
-    (* keep *) sky130_fd_sc_hd__nor3_1 u_square (.A(slow[i]), .B(slow[i]), .C(slow[i]), .Y(tap[i+1]));
+  // dlygate4sd3_1 would take fewer cells, but its pfet_01v8_hvt (w = 0.42, l = 0.5) fails
+  // the model parameter check at the ss corner in ngspice, so the line uses clkdlybuf4s50_1.
+  assign line[0] = clk_buf;
+  for (genvar i = 0; i < LineCells; i++) begin : g_line
+    (* keep *) sky130_fd_sc_hd__clkdlybuf4s50_1 u_delay (.A(line[i]), .X(line[i+1]));
   end
 
-  assign k1 = tap[1];
-  assign k2 = tap[2];
-  assign k3 = tap[3];
-  assign k4 = tap[4];
+  assign k1 = line[StepCells];
+  assign k2 = line[2*StepCells];
+  assign k3 = line[3*StepCells];
+  assign k4 = line[4*StepCells];
 
   // Decode the phases
   // Every gate sees at most one changing input at a time, so no phase can glitch.

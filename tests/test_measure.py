@@ -2,8 +2,9 @@
 
 import pytest
 
-from measure.benches import (NotMeasured, collapse, current, decisions, deep_step, function, hysteresis, ripple,
-                             step, trip)
+from measure.__main__ import main
+from measure.benches import (NotMeasured, collapse, current, decisions, deep_step, function, hysteresis,
+                             operating_point, ripple, step, trip)
 from measure.waves import Waves, WaveError
 
 PERIOD = 200e-9
@@ -18,12 +19,30 @@ def latch_high(t):
     return 155e-9 <= t % PERIOD < 170e-9
 
 
-def build(stop, rail, flag, decide=None, mark=None, expect=None, rail_current=-60e-6, gates=(0.2, 0.2)):
+def phases(t, level, no_rise):
+    """Plate phases with every ordering a different length, in ns after the rising clock edge at 50 ns."""
+    p = (t % PERIOD) * 1e9
+    cb_rise = no_rise(int(t // PERIOD))
+    high = {
+        "v(xdut.phi_r)": p >= 172 or p < 51,
+        "v(xdut.phi_h)": 53 <= p < 80,
+        "v(xdut.phi_c)": 56 <= p < 164,
+        "v(xdut.phi_cb)": 56 + cb_rise <= p < 157,
+        "v(xdut.phi_b)": 56 <= p < 151,
+        "v(xdut.prail)": 57 <= p < 167,
+        "v(xdut.pbp)": not 67 <= p < 158,
+    }
+    return {name: level if on else 0.0 for name, on in high.items()}
+
+
+def build(stop, rail, flag, decide=None, mark=None, expect=None, rail_current=-60e-6, gates=(0.2, 0.2),
+          no_rise=lambda cycle: 4):
     """Waveforms of a run: decide(rail) gives the comparator's decision at each latch instant."""
     decide = decide or (lambda level: True)
     names = ["time", "v(vdd_pin)", "v(clk)", "v(mark)", "v(thr)", "v(expect)", "v(flag_out)", "v(xdut.latch)",
              "v(xdut.dec)", "v(xdut.valid)", "v(xdut.ready)", "v(xdut.fgr)", "v(xdut.fgf)", "i(vrail)",
-             "i(v.xdut.vbias)", "i(v.xdut.vota)", "i(v.xdut.vswitch)", "i(v.xdut.vlatch)", "i(v.xdut.vseq)"]
+             "i(v.xdut.vbias)", "i(v.xdut.vota)", "i(v.xdut.vswitch)", "i(v.xdut.vlatch)", "i(v.xdut.vseq)",
+             "v(xdut.vaz)", "i(v.xdut.xbias.vsense)"]
     columns = {name: [] for name in names}
     held = True
     for n in range(int(stop / STEP) + 1):
@@ -33,10 +52,18 @@ def build(stop, rail, flag, decide=None, mark=None, expect=None, rail_current=-6
             held = decide(level)
         values = [t, level, clock(t), (mark or (lambda t: 0.0))(t), 1.62, (expect or (lambda t: 0.0))(t),
                   0.0 if flag(t) else 1.8, level if latch_high(t) else 0.0, level if held else 0.0, level, level,
-                  gates[0], gates[1], rail_current, 10e-6, 30e-6, 12e-6, 3e-6, 5e-6]
+                  gates[0], gates[1], rail_current, 10e-6, 30e-6, 12e-6, 3e-6, 5e-6, 0.15, 1.03e-6]
         for name, value in zip(names, values):
             columns[name].append(value)
+        for name, value in phases(t, level, no_rise).items():
+            columns.setdefault(name, []).append(value)
     return Waves(columns)
+
+
+def write(waves, path):
+    names = list(waves.columns)
+    rows = zip(*(waves.columns[name] for name in names))
+    path.write_text(" ".join(names) + "\n" + "".join(" ".join(f"{v:.9g}" for v in row) + "\n" for row in rows))
 
 
 def ramp(start, top, slope):
@@ -79,20 +106,95 @@ def test_trip_void_when_first_decision_low():
         trip(waves)
 
 
-def test_hysteresis_known_answer():
+def hysteresis_run(high_when_asserted, flicker=False):
+    """Down-ramp from 1.642 V to 1.602 V at 4 us, then the up-ramp to 1.660 V at 9.8 us (marker 2 to 3).
+    The falling trip is at 1.625 V; with flicker the decision after the first low one is high once."""
     def rail(t):
         return 1.642 - 1e4 * t if t < 4e-6 else 1.602 + 1e4 * (t - 4e-6)
-    state = {"flag": False}
+    state = {"flag": False, "lows": 0}
 
     def decide(level):
-        # The rising trip is 30 mV above the falling one while the flag is asserted
-        return level > (1.655 if state["flag"] else 1.625)
+        if state["flag"]:
+            return level > high_when_asserted
+        if level > 1.625:
+            return True
+        state["lows"] += 1
+        return flicker and state["lows"] == 2
 
     def flag(t):
-        state["flag"] = 2.5e-6 < t < 9.5e-6
+        state["flag"] = 2.5e-6 < t < 9.9e-6
         return state["flag"]
-    waves = build(10e-6, rail, flag=flag, decide=decide, mark=lambda t: float(t > 0.2e-6))
+
+    def mark(t):
+        return 0.0 if t < 0.2e-6 else 1.0 if t < 4e-6 else 2.0 if t < 9.8e-6 else 3.0
+    return build(10e-6, rail, flag=flag, decide=decide, mark=mark)
+
+
+def test_hysteresis_known_answer():
+    figures = hysteresis(hysteresis_run(1.655))
+    assert 28.0 <= figures["hysteresis_mv"] <= 34.0
+    assert figures["rising_v"] > figures["falling_v"]
+
+
+def test_hysteresis_ignores_flicker_at_falling_trip():
+    waves = hysteresis_run(1.655, flicker=True)
+    assert any(high for _, rail, high in decisions(waves) if rail < 1.625)
     assert 28.0 <= hysteresis(waves)["hysteresis_mv"] <= 34.0
+
+
+def test_hysteresis_void_outside_up_ramp():
+    with pytest.raises(NotMeasured, match="below its start"):
+        hysteresis(hysteresis_run(1.59))
+    with pytest.raises(NotMeasured, match="above its end"):
+        hysteresis(hysteresis_run(1.70))
+
+
+def test_hysteresis_void_without_up_ramp_marker():
+    waves = build(6e-6, ramp(1e-6, 1.642, 1e4), flag=lambda t: t > 3e-6, decide=lambda v: v > 1.625,
+                  mark=lambda t: float(t > 0.5e-6))
+    with pytest.raises(WaveError, match="marker never reaches 2"):
+        hysteresis(waves)
+
+
+def test_phase_intervals_known_answer():
+    waves = build(3e-6, ramp(1e-6, 1.642, 1e4), flag=lambda t: False, decide=lambda v: v > 1.625,
+                  mark=lambda t: float(t > 0.5e-6))
+    figures = trip(waves)
+    expected = {"t_float_ns": 5, "t_held_ns": 3, "t_no_ns": 4, "t_sample_ns": 6, "t_no_fall_ns": 7,
+                "t_reset_ns": 8, "plates_up_ns": 10, "plates_down_ns": 9}
+    for name, value in expected.items():
+        assert figures[name] == pytest.approx(value, abs=0.01), name
+
+
+def test_phase_intervals_take_shortest_in_both_orders():
+    for no_rise in (lambda cycle: 4 if cycle % 2 else 2, lambda cycle: 2 if cycle % 2 else 4):
+        waves = build(3e-6, ramp(1e-6, 1.642, 1e4), flag=lambda t: False, decide=lambda v: v > 1.625,
+                      mark=lambda t: float(t > 0.5e-6), no_rise=no_rise)
+        assert trip(waves)["t_no_ns"] == pytest.approx(2, abs=0.01)
+
+
+def test_operating_point_levels_and_void():
+    waves = build(1e-6, lambda t: 1.8 if t < 0.4e-6 else 1.7, flag=lambda t: True)
+    figures = operating_point(waves, "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n")
+    assert figures == {"ready_v": pytest.approx(1.8), "vaz_v": pytest.approx(0.15), "iref_ua": pytest.approx(1.03)}
+    for log in (None, "Warning: source stepping failed\nNote: Transient op started\n"):
+        with pytest.raises(WaveError, match="operating point"):
+            operating_point(waves, log)
+
+
+def test_main_prints_no_figure_without_operating_point(tmp_path, capsys):
+    waves = build(5e-6, ramp(1e-6, 1.642, 1e4), flag=lambda t: False, decide=lambda v: v > 1.625,
+                  mark=lambda t: float(t > 0.5e-6))
+    write(waves, tmp_path / "waves.txt")
+    (tmp_path / "run.log").write_text("Note: Transient op started\nNote: Transient op finished successfully\n")
+    assert main(["trip", str(tmp_path / "waves.txt")]) != 0
+    assert " = " not in capsys.readouterr().out
+    (tmp_path / "run.log").write_text("Note: Dynamic gmin stepping completed\n")
+    assert main(["trip", str(tmp_path / "waves.txt")]) == 0
+    printed = capsys.readouterr().out
+    assert "ready_v = 1.642" in printed and "error_mv = " in printed
+    (tmp_path / "run.log").unlink()
+    assert main(["trip", str(tmp_path / "waves.txt")]) != 0
 
 
 def test_step_delay_known_answer():

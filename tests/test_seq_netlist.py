@@ -1,5 +1,6 @@
 """Sequencer netlist writer"""
 
+import json
 import pathlib
 import subprocess
 import sys
@@ -56,3 +57,25 @@ def test_wrong_interface_fails(tmp_path):
     result = run(renamed, tmp_path / "renamed.spice")
     assert result.returncode != 0
     assert "expected clk rst_n" in result.stderr
+
+
+def test_tie_cell_without_pin_directions(tmp_path):
+    design = json.loads((CASES / "seq_netlist_small.json").read_text())
+    del design["modules"]["small"]["cells"]["u_tie"]["port_directions"]
+    bare = tmp_path / "bare.json"
+    bare.write_text(json.dumps(design))
+    output = tmp_path / "bare.spice"
+    result = run(bare, output, "--top", "small")
+    assert result.returncode == 0, result.stderr
+    expected = (CASES / "seq_netlist_small.spice").read_text().replace("seq_netlist_small.json", "bare.json")
+    assert output.read_text() == expected
+
+
+def test_unconnected_gate_input_fails(tmp_path):
+    design = json.loads((CASES / "seq_netlist_small.json").read_text())
+    del design["modules"]["small"]["cells"]["u_first"]["connections"]["A"]
+    broken = tmp_path / "open.json"
+    broken.write_text(json.dumps(design))
+    result = run(broken, tmp_path / "open.spice", "--top", "small")
+    assert result.returncode != 0
+    assert "input pin A of u_first" in result.stderr
