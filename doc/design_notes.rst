@@ -149,3 +149,40 @@ ready low for 2.2 us after a deep step at ss
    taken with ``ready`` high. With ``ready`` high, sample A was 0.25 V and
    sample B 0.02 V, so the latch offset cannot decide.
 
+Loaded delay steps cost more than the delay cells
+   Each of the four delay steps was rebuilt as one slow edge: one
+   sky130_fd_sc_hd__o311ai_0 cell, whose three-device stacks make it the
+   weakest kit driver, loading the inputs of 20 kept nand4_1 cells (D low, so
+   their outputs never switch) and squared by a nor3_1. The trip bench at tt
+   and code 8, still with its power-up start, then needed 14,766 time points
+   instead of 26,847, but took 277 s of CPU instead of 231 s, and t_no fell
+   from 2.95 ns to 2.50 ns. A kit gate input gives at most about 1 fF per
+   transistor, and the o311ai_0 needs about 150 fF for a 3 ns step, so the line
+   grew from 192 to about 700 transistors, and every time point of the whole
+   circuit costs in proportion to its transistors. The delay cells give the
+   most delay per transistor of any kit cell that ngspice can run at ss (about
+   0.46 ns for eight). The line stays as 24 clkdlybuf4s50_1 cells. One
+   capacitor per step outside the sequencer (a MIM capacitor in the switch
+   block on a new sequencer pin) would give the slow edge for one cheap device.
+
+Antenna diodes do not load a node in ngspice
+   In a deck of the four delay steps alone at tt, a step loaded with 100
+   sky130_fd_sc_hd__diode_2 cells never crossed half the rail in 2 us. The
+   cell's netlist gives the diode's area without a unit. The diode cell is not
+   used as a load.
+
+Benches start from the DC operating point
+   Every row bench except function and startup now starts at its clearing level
+   with ``rst_n`` low, so the bias is at its operating point from t = 0 and the
+   flag clears at the third rising clock edge after ``rst_n`` rises at 0.1 us,
+   at 0.65 us. The benches print ``ready``, vaz and the reference current at
+   the first clock edge. When the DC operating point fails, ngspice runs a
+   transient one and says so only in the note "Transient op started" in its
+   log, with the bias possibly dead. The measurement then prints no figure, so
+   the row fails.
+
+Rising trip taken at a flicker
+   The hysteresis figure took the rising trip at the first high decision after
+   the first low one. A decision that flickers high once at the falling trip
+   point would have given a hysteresis near 0 mV. The rising trip is now the
+   first high decision after the flag asserts, and it must lie on the up-ramp.
