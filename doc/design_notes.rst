@@ -156,7 +156,7 @@ Loaded delay steps cost more than the delay cells
    their outputs never switch) and squared by a nor3_1. The trip bench at tt
    and code 8, still with its power-up start, then needed 14,766 time points
    instead of 26,847, but took 277 s of CPU instead of 231 s, and t_no fell
-   from 2.95 ns to 2.50 ns. A kit gate input gives at most about 1 fF per
+   from 2.94 ns to 2.50 ns. A kit gate input gives at most about 1 fF per
    transistor, and the o311ai_0 needs about 150 fF for a 3 ns step, so the line
    grew from 192 to about 700 transistors, and every time point of the whole
    circuit costs in proportion to its transistors. The delay cells give the
