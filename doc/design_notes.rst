@@ -165,6 +165,28 @@ Loaded delay steps cost more than the delay cells
    capacitor per step outside the sequencer (a MIM capacitor in the switch
    block on a new sequencer pin) would give the slow edge for one cheap device.
 
+   Any other line must keep the shortest intervals that the trip bench prints
+   at code 8 with the 24 cells at tt_27C_1v80, ss_m40C_1v45 and ff_125C_1v98,
+   each between the 50 % crossings of the rail
+   (``signoff sim signoff/kazmon.toml trip --samples 0 --at code=8``, the
+   schematic, starting from the operating point):
+
+   ==============================================  =====  =====  =====
+   Interval (ns)                                   tt     ss     ff
+   ==============================================  =====  =====  =====
+   phi_r falls to phi_c rises (t_float_ns)         6.03   7.71   5.02
+   phi_h rises to phi_c rises (t_held_ns)          3.04   3.88   2.53
+   phi_c rises to phi_cb rises (t_no_ns)           2.95   3.74   2.46
+   phi_b falls to phi_cb falls (t_sample_ns)       2.44   2.98   2.20
+   phi_cb falls to phi_c falls (t_no_fall_ns)      2.49   3.09   2.18
+   phi_c falls to phi_r rises (t_reset_ns)         2.49   3.08   2.16
+   prail rises to pbp falls (plates_up_ns)         4.48   5.70   3.66
+   pbp rises to prail falls (plates_down_ns)       2.54   3.11   2.24
+   ==============================================  =====  =====  =====
+
+   The lowest gate levels in the same runs were 0.399 V (fgr) and 0.332 V
+   (fgf) at tt, 0.295 V and 0.256 V at ss, and 0.518 V and 0.383 V at ff.
+
 Antenna diodes do not load a node in ngspice
    In a deck of the four delay steps alone at tt, a step loaded with 100
    sky130_fd_sc_hd__diode_2 cells never crossed half the rail in 2 us. The
