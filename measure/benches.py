@@ -18,12 +18,29 @@ def digital_level(waves):
     return 0.5 * max(waves[CLOCK])
 
 
-def mark_time(waves):
-    """Start of the bench's measurement window."""
-    edges = waves.crossings(MARK, 0.5, rising=True)
+def mark_time(waves, level=1):
+    """Instant at which the marker first reaches a level: 1 starts the bench's measurement window,
+    and 2 and 3 start and end the hysteresis bench's up-ramp."""
+    edges = waves.crossings(MARK, level - 0.5, rising=True)
     if not edges:
-        raise WaveError("the marker never rises")
+        raise WaveError(f"the marker never reaches {level}")
     return edges[0]
+
+
+def operating_point(waves, log):
+    """Levels of the bias at the first clock edge. ngspice falls back to a transient operating point
+    when its own fails and says so only in a note in its log, so such a run gives no figure."""
+    if log is None or "Transient op started" in log:
+        raise WaveError("the DC operating point did not converge (ngspice started a transient one)")
+    edges = waves.crossings(CLOCK, digital_level(waves), rising=True)
+    if not edges:
+        raise WaveError("the clock never rises")
+    first = edges[0]
+    return {
+        "ready_v": waves.at("v(xdut.ready)", first),
+        "vaz_v": waves.at("v(xdut.vaz)", first),
+        "iref_ua": waves.at("i(v.xdut.xbias.vsense)", first) * 1e6,
+    }
 
 
 def flag_edges(waves):
@@ -71,6 +88,44 @@ def falling_trip(waves):
     raise NotMeasured("no low decision on the ramp")
 
 
+def edges(waves, name, rising, start):
+    return waves.crossings(f"v(xdut.{name})", 0.5, rising=rising, start=start, reference=RAIL)
+
+
+def shortest_gap(first, then, window=50e-9):
+    """Shortest time from an edge of one list to the next edge of another within a window."""
+    gaps = []
+    for t in then:
+        earlier = [s for s in first if t - window < s <= t]
+        if earlier:
+            gaps.append(t - earlier[-1])
+    if not gaps:
+        raise WaveError("no pair of phase edges to time")
+    return min(gaps)
+
+
+# Orderings of the plate phases: (figure, earlier edge, later edge), edges as (net, rising)
+ORDERINGS = (
+    ("t_float_ns", ("phi_r", False), ("phi_c", True)),
+    ("t_held_ns", ("phi_h", True), ("phi_c", True)),
+    ("t_no_ns", ("phi_c", True), ("phi_cb", True)),
+    ("t_sample_ns", ("phi_b", False), ("phi_cb", False)),
+    ("t_no_fall_ns", ("phi_cb", False), ("phi_c", False)),
+    ("t_reset_ns", ("phi_c", False), ("phi_r", True)),
+    ("plates_up_ns", ("prail", True), ("pbp", False)),
+    ("plates_down_ns", ("pbp", True), ("prail", False)),
+)
+
+
+def phase_intervals(waves, start):
+    """Shortest interval of each ordering from a time on."""
+    figures = {}
+    for figure, (first, first_rising), (then, then_rising) in ORDERINGS:
+        gap = shortest_gap(edges(waves, first, first_rising, start), edges(waves, then, then_rising, start))
+        figures[figure] = gap * 1e9
+    return figures
+
+
 def trip(waves):
     instant, rail = falling_trip(waves)
     threshold = waves.at("v(thr)", instant)
@@ -80,17 +135,25 @@ def trip(waves):
         "error_mv": (rail - threshold) * 1e3,
         "min_fgr_v": waves.minimum("v(xdut.fgr)", start),
         "min_fgf_v": waves.minimum("v(xdut.fgf)", start),
+        **phase_intervals(waves, start),
     }
 
 
 def hysteresis(waves):
+    """Rising trip at the first high decision after the flag asserts, so that a decision flickering at
+    the falling trip point is not taken for it. The up-ramp runs between marker levels 2 and 3."""
     instant, falling = falling_trip(waves)
-    if not any(asserted and t > instant for t, asserted in flag_edges(waves)):
+    asserts = [t for t, asserted in flag_edges(waves) if asserted and t > instant]
+    if not asserts:
         raise NotMeasured("the flag never asserts after the falling trip")
-    for later, rail, high in decisions(waves, instant):
-        if high and later > instant:
-            return {"falling_v": falling, "rising_v": rail, "hysteresis_mv": (rail - falling) * 1e3}
-    raise NotMeasured("no high decision after the falling trip")
+    up_start, up_end = mark_time(waves, 2), mark_time(waves, 3)
+    later = decisions(waves, asserts[0])
+    rising = next(((t, rail) for t, rail, high in later if high), None)
+    if rising is None or rising[0] > up_end:
+        raise NotMeasured("no high decision before the up-ramp ends: the rising trip lies above its end")
+    if not any(up_start <= t < rising[0] for t, _, _ in later):
+        raise NotMeasured("a decision is high where the up-ramp starts: the rising trip lies below its start")
+    return {"falling_v": falling, "rising_v": rising[1], "hysteresis_mv": (rising[1] - falling) * 1e3}
 
 
 def step(waves):
@@ -192,6 +255,9 @@ def function(waves):
     errors += abs(len(edges) - changes)
     return {"errors": float(errors), "checkpoints": float(len(windows))}
 
+
+# Benches that start from the DC operating point at their clearing level
+FROM_OPERATING_POINT = {"trip", "hysteresis", "step", "deep_step", "ripple", "collapse", "current"}
 
 BENCHES = {
     "trip": trip,
