@@ -17,18 +17,19 @@ module kazmon_seq (
     output logic       clr,
     output logic [3:0] en_c,
     output logic       en_hys,
-    output logic       brownout_n
+    output logic       brownout_n,
+    output logic [3:0] delay
 );
 
-  // Delay line in clkdlybuf4s50_1 cells, one step of it being the non-overlap time t_no
-  // Six cells give about 1.9 ns at ff, 125 C and 1.98 V. A longer line costs simulation time
-  // in every whole-circuit bench, because each cell switches twice a cycle.
-  localparam int unsigned StepCells = 6;
+  // Delay line of four slow edges, one step of it being the non-overlap time t_no
+  // Each nand3_1 charges a MIM capacitor in kazmon_delay through its delay pin and an
+  // inverter squares the edge. One slow edge costs ngspice far fewer time points than the
+  // six delay cells that each step replaces, and gives at least their delay in both
+  // directions at every corner.
   localparam int unsigned Steps = 4;
-  localparam int unsigned LineCells = Steps * StepCells;
 
   logic clk_buf;
-  logic [LineCells:0] line;
+  logic [Steps:0] tap;
   logic k1, k2, k3, k4;
   logic flag;
 
@@ -36,17 +37,16 @@ module kazmon_seq (
   (* keep *) sky130_fd_sc_hd__buf_2 u_clk_buf (.A(clk), .X(clk_buf));
 
   // Build the delay line
-  // dlygate4sd3_1 would take fewer cells, but its pfet_01v8_hvt (w = 0.42, l = 0.5) fails
-  // the model parameter check at the ss corner in ngspice, so the line uses clkdlybuf4s50_1.
-  assign line[0] = clk_buf;
-  for (genvar i = 0; i < LineCells; i++) begin : g_line
-    (* keep *) sky130_fd_sc_hd__clkdlybuf4s50_1 u_delay (.A(line[i]), .X(line[i+1]));
+  assign tap[0] = clk_buf;
+  for (genvar i = 0; i < Steps; i++) begin : g_step
+    (* keep *) sky130_fd_sc_hd__nand3_1 u_drive (.A(tap[i]), .B(1'b1), .C(1'b1), .Y(delay[i]));
+    (* keep *) sky130_fd_sc_hd__inv_1 u_square (.A(delay[i]), .Y(tap[i+1]));
   end
 
-  assign k1 = line[StepCells];
-  assign k2 = line[2*StepCells];
-  assign k3 = line[3*StepCells];
-  assign k4 = line[4*StepCells];
+  assign k1 = tap[1];
+  assign k2 = tap[2];
+  assign k3 = tap[3];
+  assign k4 = tap[4];
 
   // Decode the phases
   // Every gate sees at most one changing input at a time, so no phase can glitch.
