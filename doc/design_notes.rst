@@ -225,9 +225,8 @@ Loaded delay steps cost more than the delay cells
    grew from 192 to about 700 transistors, and every time point of the whole
    circuit costs in proportion to its transistors. The delay cells give the
    most delay per transistor of any kit cell that ngspice can run at ss (about
-   0.46 ns for eight). The line stays as 24 clkdlybuf4s50_1 cells. One
-   capacitor per step outside the sequencer (a MIM capacitor in the switch
-   block on a new sequencer pin) would give the slow edge for one cheap device.
+   0.46 ns for eight). One capacitor per step outside the sequencer gives the
+   slow edge for one cheap device instead (see the next note but two).
 
    Any other line must keep the shortest intervals that the trip bench prints
    at code 8 with the 24 cells at tt_27C_1v80, ss_m40C_1v45 and ff_125C_1v98,
@@ -250,6 +249,34 @@ Loaded delay steps cost more than the delay cells
 
    The lowest gate levels in the same runs were 0.399 V (fgr) and 0.332 V
    (fgf) at tt, 0.295 V and 0.256 V at ss, and 0.518 V and 0.383 V at ff.
+
+Delay steps on MIM capacitors
+   Each step of the line is now a nand3_1 with two inputs tied high, whose
+   output pin leaves the sequencer for a 12.5 um MIM capacitor (330 fF) in
+   ``kazmon_delay``, and an inv_1 that squares the edge. A nand3_1 was chosen
+   because its three-device pull-down against one pull-up gives rising and
+   falling steps near the ratio of the six delay cells at every corner. In a
+   deck of one step with a clock buffer before it and an inv_2 after it, at
+   the corner models that signoff uses:
+
+   ===============================  ===========  ===========  ===========
+   Step delay, rising / falling     tt (ns)      ss (ns)      ff (ns)
+   ===============================  ===========  ===========  ===========
+   Six clkdlybuf4s50_1 cells        2.28 / 1.95  6.68 / 5.30  1.72 / 1.61
+   nand3_1 and 12 um MIM            2.94 / 2.18  7.33 / 8.51  2.09 / 1.72
+   ===============================  ===========  ===========  ===========
+
+   The capacitor was then set at 12.5 um for margin at ff. In the trip bench
+   at code 8 every interval of the table above grew, for example t_no to
+   4.14 ns at tt, 5.65 ns at ss and 2.95 ns at ff, and the lowest gate levels
+   rose (0.405 V and 0.339 V at tt). ``make profile`` took 12.0 s and 4,114
+   time points for the sequencer alone, against 48.1 s and 10,997 points, and
+   the trip bench at tt and code 8 took 65.0 s of CPU for 6.0 us (10.8 s per
+   simulated us) with the extracted core, against 129.7 s on the schematic
+   with the old line. The longer falling steps at ss take about 10 ns from the
+   reset phase. On the schematic core the trip point at ss and code 8 moved
+   from -0.71 mV to -5.09 mV with the new line (``signoff sim`` of a copy of
+   the configuration without the core's layout key).
 
 Antenna diodes do not load a node in ngspice
    In a deck of the four delay steps alone at tt, a step loaded with 100
