@@ -278,6 +278,34 @@ Delay steps on MIM capacitors
    from -0.71 mV to -5.09 mV with the new line (``signoff sim`` of a copy of
    the configuration without the core's layout key).
 
+Decisions flipped with the slower delay steps
+   With the MIM-loaded steps, ``signoff sim signoff/kazmon.toml hysteresis
+   --corner ss_m40C_1v45 --at code=0`` gave no figure, because decisions
+   disagreed with B - A near the trip and far from it. Three causes were
+   found in its waves and in reruns of the same deck. Sample A tracked again
+   from phi_r, one step before the StrongARM returned to reset, and with the
+   longer step at ss (8.5 ns) A fell below B while the latch still held its
+   decision, which then flipped. The bias plates rose on the edge that starts
+   the evaluation (k1 falling), and a decision of -10 mV came out high there,
+   although the next note shows that a long time step alone can flip a
+   decision, so that case may have had this other cause.
+   The decode now has a fifth step: the StrongARM evaluates alone at k1
+   falling, the bias plates rise at k2, the input plates fall at k3, phi_r
+   rises at k4 and the latch resets at k5, and sample A tracks only after
+   ``latch`` has fallen.
+
+Wrong decisions from a long time step
+   After that change ``hysteresis`` at tt and code 8 still showed a high
+   decision with B - A at -123 mV. A rerun of its deck to 5.42 us saving the
+   latch's inner nodes showed ``latch``, ``tail`` and both outputs moving in
+   a straight line across one time step of about 0.4 ns, and the StrongARM
+   resolved the wrong way. The same deck with ``trtol=1`` (99 s of CPU, 23,279
+   time points) or with a 0.5 ns step limit (72 s, 17,023 points) resolved
+   every decision as B - A says, against 62 s and 10,735 points as it was.
+   Every whole-circuit deck now gives ``.tran`` a 0.5 ns step limit. The
+   chain of delay cells had hidden this, because its edges kept the time
+   step short around every latch edge.
+
 Antenna diodes do not load a node in ngspice
    In a deck of the four delay steps alone at tt, a step loaded with 100
    sky130_fd_sc_hd__diode_2 cells never crossed half the rail in 2 us. The

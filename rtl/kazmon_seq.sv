@@ -18,19 +18,19 @@ module kazmon_seq (
     output logic [3:0] en_c,
     output logic       en_hys,
     output logic       brownout_n,
-    output logic [3:0] delay
+    output logic [4:0] delay
 );
 
-  // Delay line of four slow edges, one step of it being the non-overlap time t_no
+  // Delay line of five slow edges, one step of it being the non-overlap time t_no
   // Each nand3_1 charges a MIM capacitor in kazmon_delay through its delay pin and an
   // inverter squares the edge. One slow edge costs ngspice far fewer time points than the
   // six delay cells that each step replaces, and gives at least their delay in both
   // directions at every corner.
-  localparam int unsigned Steps = 4;
+  localparam int unsigned Steps = 5;
 
   logic clk_buf;
   logic [Steps:0] tap;
-  logic k1, k2, k3, k4;
+  logic k1, k2, k3, k4, k5;
   logic flag;
 
   // Buffer the clock
@@ -47,24 +47,35 @@ module kazmon_seq (
   assign k2 = tap[2];
   assign k3 = tap[3];
   assign k4 = tap[4];
+  assign k5 = tap[5];
 
   // Decode the phases
   // Every gate sees at most one changing input at a time, so no phase can glitch.
   // Sample A opens with the plates because the OTA output is held from k1 to k4.
-  (* keep *) sky130_fd_sc_hd__nor2_2  u_phi_r  (.A(clk_buf), .B(k3), .Y(phi_r));
+  // The StrongARM evaluates alone at k1 falling. The bias plates rise one step later and the
+  // input plates one step after that, because a plate edge on the evaluating edge flipped
+  // decisions of 10 mV at ss, -40 C. Sample A tracks again only after latch has fallen,
+  // because a sample switch that opened on the same edge moved A while the StrongARM was
+  // still evaluating and flipped its decision at ss, -40 C.
+  logic phi_c_int, latch_int;
+
+  (* keep *) sky130_fd_sc_hd__nor2_2  u_phi_r  (.A(clk_buf), .B(k4), .Y(phi_r));
   (* keep *) sky130_fd_sc_hd__and2b_2 u_phi_h  (.A_N(k4), .B(k1), .X(phi_h));
-  (* keep *) sky130_fd_sc_hd__buf_2   u_phi_c  (.A(k2), .X(phi_c));
+  (* keep *) sky130_fd_sc_hd__or2_2   u_phi_c  (.A(k2), .B(k3), .X(phi_c_int));
   (* keep *) sky130_fd_sc_hd__and2_2  u_phi_b  (.A(k2), .B(clk_buf), .X(phi_b));
-  (* keep *) sky130_fd_sc_hd__and2_2  u_phi_cb (.A(k1), .B(k3), .X(phi_cb));
-  (* keep *) sky130_fd_sc_hd__nor2_2  u_phi_a  (.A(k2), .B(k3), .Y(phi_a));
-  (* keep *) sky130_fd_sc_hd__and2b_2 u_latch  (.A_N(k1), .B(k4), .X(latch));
+  (* keep *) sky130_fd_sc_hd__and2_2  u_phi_cb (.A(k2), .B(k3), .X(phi_cb));
+  (* keep *) sky130_fd_sc_hd__nor2_2  u_phi_a  (.A(k2), .B(latch_int), .Y(phi_a));
+  (* keep *) sky130_fd_sc_hd__and2b_2 u_latch  (.A_N(k1), .B(k5), .X(latch_int));
   (* keep *) sky130_fd_sc_hd__and2_1  u_clr    (.A(k1), .B(k2), .X(clr));
+
+  assign phi_c = phi_c_int;
+  assign latch = latch_int;
 
   // Enable the code and hysteresis plates with phi_c
   for (genvar i = 0; i < 4; i++) begin : g_code
-    (* keep *) sky130_fd_sc_hd__and2_2 u_en_c (.A(k2), .B(code[i]), .X(en_c[i]));
+    (* keep *) sky130_fd_sc_hd__and2_2 u_en_c (.A(phi_c_int), .B(code[i]), .X(en_c[i]));
   end
-  (* keep *) sky130_fd_sc_hd__and2_2 u_en_hys (.A(k2), .B(flag), .X(en_hys));
+  (* keep *) sky130_fd_sc_hd__and2_2 u_en_hys (.A(phi_c_int), .B(flag), .X(en_hys));
 
   // Count the decisions
   // A decision counts as high only when the latch resolved and the bias is ready.

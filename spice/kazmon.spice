@@ -20,8 +20,8 @@ xlatch vdd_latch vss a b latch clr dec valid kazmon_latch
 * Sequencer, kit cells from the synthesised netlist
 xseq vdd_seq vss clk rst_n code0 code1 code2 code3 ready dec valid
 + phi_r phi_c phi_cb phi_a phi_b phi_h latch clr en_c0 en_c1 en_c2 en_c3 en_hys brownout_n
-+ delay0 delay1 delay2 delay3 kazmon_seq
-xdelay vss delay0 delay1 delay2 delay3 kazmon_delay
++ delay0 delay1 delay2 delay3 delay4 kazmon_seq
+xdelay vss delay0 delay1 delay2 delay3 delay4 kazmon_delay
 
 * Estimated wire loads
 * The core's gates, pair and plates are extracted from its layout, so they carry no estimate here.

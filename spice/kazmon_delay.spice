@@ -1,6 +1,6 @@
 * Kazmon delay capacitors
 
-.subckt kazmon_delay vss delay0 delay1 delay2 delay3
+.subckt kazmon_delay vss delay0 delay1 delay2 delay3 delay4
 
 * Slow each step of the sequencer's delay line
 * 12.5 um squares (330 fF) on a nand3_1 give each step at least the delay of six clkdlybuf4s50_1
@@ -10,5 +10,6 @@ Xstep_0 delay0 vss sky130_fd_pr__cap_mim_m3_1 w=12.5 l=12.5
 Xstep_1 delay1 vss sky130_fd_pr__cap_mim_m3_1 w=12.5 l=12.5
 Xstep_2 delay2 vss sky130_fd_pr__cap_mim_m3_1 w=12.5 l=12.5
 Xstep_3 delay3 vss sky130_fd_pr__cap_mim_m3_1 w=12.5 l=12.5
+Xstep_4 delay4 vss sky130_fd_pr__cap_mim_m3_1 w=12.5 l=12.5
 
 .ends kazmon_delay
