@@ -7,6 +7,7 @@ FLAG = "v(flag_out)"
 CLOCK = "v(clk)"
 MARK = "v(mark)"
 LOW_RAIL = 1.45
+RELEASE_MARGIN = 1e-9
 
 
 class NotMeasured(Exception):
@@ -60,6 +61,7 @@ def decisions(waves, start=0.0):
     high at the clock edge that registers it."""
     clock_level = digital_level(waves)
     clock_edges = waves.crossings(CLOCK, clock_level, rising=True)
+    releases = waves.crossings("v(xdut.latch)", 0.5, rising=False, start=start, reference=RAIL)
     result = []
     for instant in waves.crossings("v(xdut.latch)", 0.5, rising=True, start=start, reference=RAIL):
         following = [t for t in clock_edges if t > instant]
@@ -68,6 +70,15 @@ def decisions(waves, start=0.0):
         edge = following[0]
         half = 0.5 * waves.at(RAIL, edge)
         high = all(waves.at(name, edge) > half for name in ("v(xdut.dec)", "v(xdut.valid)", "v(xdut.ready)"))
+
+        # Void a decision that the latches lost after the comparator released
+        release = next((t for t in releases if instant < t < edge), None)
+        if release is not None:
+            for name in ("v(xdut.dec)", "v(xdut.valid)"):
+                before = waves.at(name, release - RELEASE_MARGIN) > 0.5 * waves.at(RAIL, release)
+                if before != (waves.at(name, edge) > half):
+                    raise NotMeasured(f"{name} changed between the latch's release at {release * 1e9:.1f} ns "
+                                      f"and the clock edge that registers it")
         result.append((instant, waves.at(RAIL, instant), high))
     return result
 

@@ -106,6 +106,18 @@ def test_trip_void_when_first_decision_low():
         trip(waves)
 
 
+def test_trip_void_when_decision_lost_after_release():
+    waves = build(5e-6, ramp(1e-6, 1.642, 1e4), flag=lambda t: False, decide=lambda v: v > 1.625,
+                  mark=lambda t: float(t > 0.5e-6))
+
+    # Drop valid after the latch releases in the cycle at 1.2 us, before its clock edge at 1.25 us
+    for i, t in enumerate(waves.time):
+        if 1.180e-6 <= t < 1.255e-6:
+            waves.columns["v(xdut.valid)"][i] = 0.0
+    with pytest.raises(NotMeasured, match="release"):
+        trip(waves)
+
+
 def hysteresis_run(high_when_asserted, flicker=False):
     """Down-ramp from 1.642 V to 1.602 V at 4 us, then the up-ramp to 1.660 V at 9.8 us (marker 2 to 3).
     The falling trip is at 1.625 V; with flicker the decision after the first low one is high once."""
