@@ -272,3 +272,58 @@ Rising trip taken at a flicker
    the first low one. A decision that flickers high once at the falling trip
    point would have given a hysteresis near 0 mV. The rising trip is now the
    first high decision after the flag asserts, and it must lie on the up-ramp.
+
+Decisions lost at the latch's release
+   With the delay line of four MIM-loaded steps, the trip bench at ss_m40C_1v45
+   and code 8 gave +10.02 mV on the extracted core and -5.09 mV on the
+   schematic (``signoff sim signoff/kazmon.toml trip --samples 0 --at code=8
+   --corner ss_m40C_1v45``, and the same with ``--schematic``). Neither figure
+   was the comparator's. In the extracted run ``valid`` fell at 2.173 us, as
+   ``latch`` fell with ``clr`` low, so the decision 10 mV above the threshold
+   was counted low, and ``dec`` flipped in the same way at 4.575 us. In the
+   schematic run ``dec`` flipped at 5.176 us, and two decisions below the
+   threshold came out high that the same deck decides low with shorter steps.
+   Between the delay steps the circuit is quiet, and ngspice grew its step to
+   the 2 ns limit of the ``.tran`` line. The edges of the kit gates then fell
+   inside one or two steps, and the decision and valid latches could settle in
+   the wrong state.
+
+   Scratch copies of the extracted deck with a longest step of 1 ns or 0.4 ns,
+   or with ``chgtol=1e-16``, kept every decision and gave -0.82, -0.85 and
+   -0.83 mV. The copy of the schematic deck at 0.4 ns gave -0.85 mV. Every
+   whole-circuit bench now takes ``max_step`` (0.5 ns, in the harness) as its
+   longest step. The trip run at ss then needed 18,014 time points and 92 s of
+   transient time instead of 10,265 points and 61 s. ``chgtol=1e-16`` cost
+   155 s. The measurement library now voids a figure when ``dec`` or ``valid``
+   changes between the latch's release and the clock edge that registers the
+   decision.
+
+   The trip bench with the 0.5 ns limit gave:
+
+   ============  ====  =========  ===============  =================================
+   Corner        Code  Core       Trip error (mV)  B - A is zero at (mV of the rail)
+   ============  ====  =========  ===============  =================================
+   tt_27C_1v80   8     extracted  -2.91            -1.77
+   tt_27C_1v80   8     schematic  -0.84            -0.07
+   ss_m40C_1v45  0     extracted  -0.78            +0.23
+   ss_m40C_1v45  8     extracted  -0.85            -1.07
+   ss_m40C_1v45  15    extracted  -2.88            -1.64
+   ff_125C_1v98  8     extracted  -3.01            -2.03
+   ============  ====  =========  ===============  =================================
+
+   The decisions lie 2 mV apart on the ramp, so the last column interpolates B
+   - A at the latch's rising edge to zero for a finer comparison. At ss and
+   code 8 the schematic deck at 0.4 ns crosses at +0.77 mV, so the extracted
+   core moves the trip by about -1.8 mV at ss and -1.7 mV at tt, where the core
+   bench predicts +0.7 mV. Taking groups of capacitors out of the extracted
+   netlist at ss moved the crossing by +1.54 mV for the couplings between the
+   plate nets and to vss, +0.83 mV for those to ``tail``, +0.28 mV for those of
+   d1 and d2 to the gates, and -0.16 mV for the gates' couplings to each other
+   and to vss. The plate nets' own load (pbp has 138 fF to vss, 70 fF to pref
+   and 58 fF to prail) slows the bias plates' fall through their resistor, so
+   more of it comes after the OTA hold ends at ``k4``. 30 ns after the rising
+   clock edge pbp was still at 0.18 V, against 0.06 V on the schematic, and out
+   was 3 mV higher than on the schematic when sample B closed. A bias resistor
+   of l = 1.2 um in place of 3 um moved the crossing to -0.32 mV. The resistor
+   is not changed yet, because its size needs every bench at every corner
+   again.
