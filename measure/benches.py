@@ -72,8 +72,10 @@ def decisions(waves, start=0.0):
         high = all(waves.at(name, edge) > half for name in ("v(xdut.dec)", "v(xdut.valid)", "v(xdut.ready)"))
 
         # Void a decision that the latches lost after the comparator released
+        # Check only the decisions taken with ready high. The others count as low whatever the latches
+        # hold, and near 1.1 V at ss, where the phases lose their order, valid falls inside this window.
         release = next((t for t in releases if instant < t < edge), None)
-        if release is not None:
+        if release is not None and waves.at("v(xdut.ready)", edge) > half:
             for name in ("v(xdut.dec)", "v(xdut.valid)"):
                 before = waves.at(name, release - RELEASE_MARGIN) > 0.5 * waves.at(RAIL, release)
                 if before != (waves.at(name, edge) > half):
