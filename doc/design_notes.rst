@@ -295,35 +295,43 @@ Decisions lost at the latch's release
    longest step. The trip run at ss then needed 18,014 time points and 92 s of
    transient time instead of 10,265 points and 61 s. ``chgtol=1e-16`` cost
    155 s. The measurement library now voids a figure when ``dec`` or ``valid``
-   changes between the latch's release and the clock edge that registers the
-   decision.
+   changes between the latch's release and the clock edge that registers a
+   decision taken with ``ready`` high.
 
-   The trip bench with the 0.5 ns limit gave:
+   With the 0.5 ns limit the trip bench at code 8 gave -0.85 mV at ss,
+   -2.91 mV at tt and -3.01 mV at ff on the extracted core, and -0.84 mV at tt
+   on the schematic. The decisions lie 2 mV apart on the ramp, so B - A at
+   each rising edge of ``latch`` was interpolated to zero against the rail for
+   a finer comparison. It crossed at -1.07 mV at ss and -1.77 mV at tt on the
+   extracted core, against +0.77 mV and -0.07 mV on the schematic, so the
+   extracted core moved the trip by about -1.8 mV, where the core bench
+   predicts +0.7 mV. Taking groups of capacitors out of a copy of the
+   extracted netlist at ss moved the crossing by +1.54 mV for the couplings
+   between the plate nets and to vss, +0.83 mV for those to ``tail``,
+   +0.28 mV for those of d1 and d2 to the gates, and -0.16 mV for the gates'
+   couplings to each other and to vss.
 
-   ============  ====  =========  ===============  =================================
-   Corner        Code  Core       Trip error (mV)  B - A is zero at (mV of the rail)
-   ============  ====  =========  ===============  =================================
-   tt_27C_1v80   8     extracted  -2.91            -1.77
-   tt_27C_1v80   8     schematic  -0.84            -0.07
-   ss_m40C_1v45  0     extracted  -0.78            +0.23
-   ss_m40C_1v45  8     extracted  -0.85            -1.07
-   ss_m40C_1v45  15    extracted  -2.88            -1.64
-   ff_125C_1v98  8     extracted  -3.01            -2.03
-   ============  ====  =========  ===============  =================================
+   The plate nets' own load (pbp has 138 fF to vss, 70 fF to pref and 58 fF to
+   prail) stretched the bias plates' fall through their resistor from 3.4 ns
+   to 5.0 ns at ss, so more of it came after the OTA hold ends at ``k4``, and
+   out was still 3 mV above its schematic level when sample B closed. The
+   resistor is now l = 1.2 um in place of 3 um, which gives 3.0 ns with the
+   drawn load at ss. The trip bench then gave (``signoff sim
+   signoff/kazmon.toml trip --samples 0``, extracted core, 0.5 ns limit):
 
-   The decisions lie 2 mV apart on the ramp, so the last column interpolates B
-   - A at the latch's rising edge to zero for a finer comparison. At ss and
-   code 8 the schematic deck at 0.4 ns crosses at +0.77 mV, so the extracted
-   core moves the trip by about -1.8 mV at ss and -1.7 mV at tt, where the core
-   bench predicts +0.7 mV. Taking groups of capacitors out of the extracted
-   netlist at ss moved the crossing by +1.54 mV for the couplings between the
-   plate nets and to vss, +0.83 mV for those to ``tail``, +0.28 mV for those of
-   d1 and d2 to the gates, and -0.16 mV for the gates' couplings to each other
-   and to vss. The plate nets' own load (pbp has 138 fF to vss, 70 fF to pref
-   and 58 fF to prail) slows the bias plates' fall through their resistor, so
-   more of it comes after the OTA hold ends at ``k4``. 30 ns after the rising
-   clock edge pbp was still at 0.18 V, against 0.06 V on the schematic, and out
-   was 3 mV higher than on the schematic when sample B closed. A bias resistor
-   of l = 1.2 um in place of 3 um moved the crossing to -0.32 mV. The resistor
-   is not changed yet, because its size needs every bench at every corner
-   again.
+   ============  ====  ===============  ===================================
+   Corner        Code  Trip error (mV)  B - A crosses zero at (mV of rail)
+   ============  ====  ===============  ===================================
+   tt_27C_1v80   8     -0.91            -1.10
+   ss_m40C_1v45  0     +1.21            +1.16
+   ss_m40C_1v45  8     -0.84            -0.32
+   ss_m40C_1v45  15    -2.88            -1.27
+   ff_125C_1v98  8     -3.01            -1.41
+   ============  ====  ===============  ===================================
+
+   The core bench with the new resistor (``signoff sim
+   signoff/kazmon_core.toml core``, extracted) gave 0.42 to 1.84 mV over the
+   three corners and codes 0, 8 and 15, within 0.02 mV of the figures under
+   Checks in Drawn core. About 1.1 mV of the shift remains at ss. The group test above puts 0.83 mV
+   of it on the couplings to ``tail``, where fgr has 12.3 fF against 10.5 fF
+   on fgf.

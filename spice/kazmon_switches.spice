@@ -68,15 +68,16 @@ Xhys_n phys en_hysn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0
 Xhys_p phys en_hysn vref vref sky130_fd_pr__pfet_01v8 w=1.12 l=0.15 ad=0.3248 as=0.3248 pd=2.82 ps=2.82
 
 * Drive the bias plates
-* The bias plates fall through the resistor (4 ns), slower than the reference plates rise through 1 kOhm,
-* and rise hard within t_no, before the input plates fall. With the resistor on both edges the falling
-* input plates dragged pbp and both gates to -0.4 V.
+* The bias plates fall through the resistor (3 ns with the drawn plates' load at ss), slower than the
+* reference plates rise through 1 kOhm, and rise hard within t_no, before the input plates fall. With the
+* resistor on both edges the falling input plates dragged pbp and both gates to -0.4 V. A fall that runs on
+* past the end of the OTA hold still moves out when sample B closes.
 Xbias_in_n phi_cbn phi_cb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xbias_in_p phi_cbn phi_cb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 Xbias_up_n pbp_up phi_cbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xbias_up_p pbp_up phi_cbn vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xbias_p pbp pbp_up vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
 Xbias_n pbp_down phi_cb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xbias_r pbp_down pbp vss sky130_fd_pr__res_high_po_0p35 l=3
+Xbias_r pbp_down pbp vss sky130_fd_pr__res_high_po_0p35 l=1.2
 
 .ends kazmon_switches
