@@ -332,6 +332,10 @@ Decisions lost at the latch's release
    The core bench with the new resistor (``signoff sim
    signoff/kazmon_core.toml core``, extracted) gave 0.42 to 1.84 mV over the
    three corners and codes 0, 8 and 15, within 0.02 mV of the figures under
-   Checks in Drawn core. About 1.1 mV of the shift remains at ss. The group test above puts 0.83 mV
+   Checks in Drawn core. With both changes, ``signoff sim signoff/kazmon.toml``
+   at ss_m40C_1v45 and code 8 gave 0 function errors, 31.03 mV of hysteresis
+   (32.93 mV at ff_125C_1v98), a 697 ns response to the step and no
+   deassertion in the collapse, and the ripple bench at code 7 gave no false
+   trip. About 1.1 mV of the shift remains at ss. The group test above puts 0.83 mV
    of it on the couplings to ``tail``, where fgr has 12.3 fF against 10.5 fF
    on fgf.
