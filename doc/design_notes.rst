@@ -336,6 +336,6 @@ Decisions lost at the latch's release
    at ss_m40C_1v45 and code 8 gave 0 function errors, 31.03 mV of hysteresis
    (32.93 mV at ff_125C_1v98), a 697 ns response to the step and no
    deassertion in the collapse, and the ripple bench at code 7 gave no false
-   trip. About 1.1 mV of the shift remains at ss. The group test above puts 0.83 mV
-   of it on the couplings to ``tail``, where fgr has 12.3 fF against 10.5 fF
-   on fgf.
+   trip. About 1.1 mV of the shift remains at ss. The group test above puts
+   0.83 mV of it on the couplings to ``tail``, where fgr has 12.3 fF against
+   10.5 fF on fgf.
