@@ -302,9 +302,10 @@ Wrong decisions from a long time step
    resolved the wrong way. The same deck with ``trtol=1`` (99 s of CPU, 23,279
    time points) or with a 0.5 ns step limit (72 s, 17,023 points) resolved
    every decision as B - A says, against 62 s and 10,735 points as it was.
-   Every whole-circuit deck now gives ``.tran`` a 0.5 ns step limit. The
-   chain of delay cells had hidden this, because its edges kept the time
-   step short around every latch edge.
+   Every whole-circuit deck now gives ``.tran`` a 0.5 ns step limit, for the
+   reason that the note "Decisions lost at the latch's release" below also
+   found. The chain of delay cells had hidden this, because its edges kept
+   the time step short around every latch edge.
 
 Antenna diodes do not load a node in ngspice
    In a deck of the four delay steps alone at tt, a step loaded with 100
@@ -327,3 +328,70 @@ Rising trip taken at a flicker
    the first low one. A decision that flickers high once at the falling trip
    point would have given a hysteresis near 0 mV. The rising trip is now the
    first high decision after the flag asserts, and it must lie on the up-ramp.
+
+Decisions lost at the latch's release
+   With the delay line of four MIM-loaded steps, the trip bench at ss_m40C_1v45
+   and code 8 gave +10.02 mV on the extracted core and -5.09 mV on the
+   schematic (``signoff sim signoff/kazmon.toml trip --samples 0 --at code=8
+   --corner ss_m40C_1v45``, and the same with ``--schematic``). Neither figure
+   was the comparator's. In the extracted run ``valid`` fell at 2.173 us, as
+   ``latch`` fell with ``clr`` low, so the decision 10 mV above the threshold
+   was counted low, and ``dec`` flipped in the same way at 4.575 us. In the
+   schematic run ``dec`` flipped at 5.176 us, and two decisions below the
+   threshold came out high that the same deck decides low with shorter steps.
+   Between the delay steps the circuit is quiet, and ngspice grew its step to
+   the 2 ns limit of the ``.tran`` line. The edges of the kit gates then fell
+   inside one or two steps, and the decision and valid latches could settle in
+   the wrong state.
+
+   Scratch copies of the extracted deck with a longest step of 1 ns or 0.4 ns,
+   or with ``chgtol=1e-16``, kept every decision and gave -0.82, -0.85 and
+   -0.83 mV. The copy of the schematic deck at 0.4 ns gave -0.85 mV. Every
+   whole-circuit bench now takes ``max_step`` (0.5 ns, in the harness) as its
+   longest step. The trip run at ss then needed 18,014 time points and 92 s of
+   transient time instead of 10,265 points and 61 s. ``chgtol=1e-16`` cost
+   155 s. The measurement library now voids a figure when ``dec`` or ``valid``
+   changes between the latch's release and the clock edge that registers a
+   decision taken with ``ready`` high.
+
+   With the 0.5 ns limit the trip bench at code 8 gave -0.85 mV at ss,
+   -2.91 mV at tt and -3.01 mV at ff on the extracted core, and -0.84 mV at tt
+   on the schematic. The decisions lie 2 mV apart on the ramp, so B - A at
+   each rising edge of ``latch`` was interpolated to zero against the rail for
+   a finer comparison. It crossed at -1.07 mV at ss and -1.77 mV at tt on the
+   extracted core, against +0.77 mV and -0.07 mV on the schematic, so the
+   extracted core moved the trip by about -1.8 mV, where the core bench
+   predicts +0.7 mV. Taking groups of capacitors out of a copy of the
+   extracted netlist at ss moved the crossing by +1.54 mV for the couplings
+   between the plate nets and to vss, +0.83 mV for those to ``tail``,
+   +0.28 mV for those of d1 and d2 to the gates, and -0.16 mV for the gates'
+   couplings to each other and to vss.
+
+   The plate nets' own load (pbp has 138 fF to vss, 70 fF to pref and 58 fF to
+   prail) stretched the bias plates' fall through their resistor from 3.4 ns
+   to 5.0 ns at ss, so more of it came after the OTA hold ends at ``k4``, and
+   out was still 3 mV above its schematic level when sample B closed. The
+   resistor is now l = 1.2 um in place of 3 um, which gives 3.0 ns with the
+   drawn load at ss. The trip bench then gave (``signoff sim
+   signoff/kazmon.toml trip --samples 0``, extracted core, 0.5 ns limit):
+
+   ============  ====  ===============  ===================================
+   Corner        Code  Trip error (mV)  B - A crosses zero at (mV of rail)
+   ============  ====  ===============  ===================================
+   tt_27C_1v80   8     -0.91            -1.10
+   ss_m40C_1v45  0     +1.21            +1.16
+   ss_m40C_1v45  8     -0.84            -0.32
+   ss_m40C_1v45  15    -2.88            -1.27
+   ff_125C_1v98  8     -3.01            -1.41
+   ============  ====  ===============  ===================================
+
+   The core bench with the new resistor (``signoff sim
+   signoff/kazmon_core.toml core``, extracted) gave 0.42 to 1.84 mV over the
+   three corners and codes 0, 8 and 15, within 0.02 mV of the figures under
+   Checks in Drawn core. With both changes, ``signoff sim signoff/kazmon.toml``
+   at ss_m40C_1v45 and code 8 gave 0 function errors, 31.03 mV of hysteresis
+   (32.93 mV at ff_125C_1v98), a 697 ns response to the step and no
+   deassertion in the collapse, and the ripple bench at code 7 gave no false
+   trip. About 1.1 mV of the shift remains at ss. The group test above puts
+   0.83 mV of it on the couplings to ``tail``, where fgr has 12.3 fF against
+   10.5 fF on fgf.
