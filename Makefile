@@ -8,7 +8,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: all build tables sizing seq test signoff check demo profile clean
-.PHONY: crossings crossings-blocks crossings-circuit review
+.PHONY: crossings crossings-blocks crossings-circuit review latch-edge deep-step-mismatch
 
 all: build
 
@@ -71,8 +71,8 @@ profile: seq
 crossings: crossings-blocks crossings-circuit
 
 # Keep a failed run's status through tee
-crossings-blocks crossings-circuit review: SHELL := /bin/bash
-crossings-blocks crossings-circuit review: .SHELLFLAGS := -o pipefail -c
+crossings-blocks crossings-circuit review latch-edge deep-step-mismatch: SHELL := /bin/bash
+crossings-blocks crossings-circuit review latch-edge deep-step-mismatch: .SHELLFLAGS := -o pipefail -c
 
 crossings-blocks: build
 	mkdir -p build/crossings
@@ -81,13 +81,27 @@ crossings-blocks: build
 
 crossings-circuit: build
 	mkdir -p build/crossings
-	$(SIGNOFF) sim crossings/kazmon.toml step function -j 3 --out build/crossings/circuit | tee build/crossings/circuit.txt
+	$(SIGNOFF) sim crossings/kazmon.toml trip step function -j 3 --out build/crossings/circuit | tee build/crossings/circuit.txt
 	cp build/crossings/circuit/spec/table.md build/crossings/circuit.md
 
 # Kickback and noise at the signoff corners, benches with no row
 review: build
 	mkdir -p build/crossings
 	$(SIGNOFF) sim crossings/review.toml kickback noise -j 3 --out build/crossings/review | tee build/crossings/review.txt
+
+# The latch's falling edge 1 ns late and 1 ns early, trip at code 8 at the signoff corners
+latch-edge: build
+	$(PYTHON) benches/latch_edge_netlist.py build/kazmon_seq.spice --out build/latch_edge
+	for variant in nominal late early; do \
+		$(SIGNOFF) sim crossings/latch_edge.toml trip -D variant=$$variant --at code=8 --samples 0 -j 3 \
+			--out build/latch_edge/$$variant | tee build/latch_edge/$$variant.txt || exit 1; \
+	done
+	$(PYTHON) benches/latch_edge_compare.py build/latch_edge tt_27C_1v80 ss_m40C_1v45 ff_125C_1v98 | tee build/latch_edge/compare.txt
+
+# The deep step with 20 mismatch samples at the slow corner
+deep-step-mismatch: build
+	mkdir -p build/deep_step
+	$(SIGNOFF) sim crossings/deep_step.toml deep_step -j 3 --out build/deep_step/runs | tee build/deep_step/runs.txt
 
 clean:
 	rm -rf build

@@ -64,7 +64,7 @@ code 8 (kazmon_seq).
      - ota_loop at the three crossings from 1.45 V up, startup with both ramps at all four
      - ``build/crossings/blocks.md``
    * - ``make crossings-circuit``
-     - step and function at code 8 at the three crossings from 1.45 V up
+     - trip, step and function at code 8 at the three crossings from 1.45 V up
      - ``build/crossings/circuit.md``
    * - ``make crossings``
      - both of the above
@@ -73,8 +73,8 @@ code 8 (kazmon_seq).
      - kickback and noise at the three signoff corners
      - ``build/crossings/review.txt``
 
-The step and function benches ignore the corner supply, because the rail is
-the monitored input and the benches set it. At tt_27C_1v10 they would repeat
+The trip, step and function benches ignore the corner supply, because the rail
+is the monitored input and the benches set it. At tt_27C_1v10 they would repeat
 the typical corner, so they are not run there. Each printed line is also kept
 beside its table (``blocks.txt``, ``circuit.txt``).
 
@@ -155,9 +155,55 @@ The start-up row (at least 0.5 uA) is met at every crossing, 1.1 V included,
 where ``ready`` is correctly low. No block stopped working or missed a row at a
 crossing, so no block was changed and no project row was added.
 
-The whole-circuit entries (step and function at code 8) have not been run.
-They wait for the sequencer's new delay line, because the phases that the
-core, switches and latch see depend on it.
+Whole-circuit results
+---------------------
+
+These figures come from ``make crossings-circuit`` (configuration
+``crossings/kazmon.toml``, benches trip, step and function at code 8, the
+extracted core with the other blocks as schematics). The sequencer's delay line
+is the four nand3_1 steps, each loaded by a 330 fF MIM capacitor. The trip
+bench judges the core, the switches and the latch, the step bench the response,
+and the function bench the sequencer with every other block.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Trip error (mV)
+     - Response (ns)
+     - Function errors
+     - Lowest fgr and fgf (V)
+     - t_no (ns)
+   * - ff_125C_1v45
+     - -2.92
+     - 696.2
+     - 0
+     - 0.523, 0.393
+     - 2.96
+   * - ss_m40C_1v45_rclow
+     - -0.85
+     - 697.2
+     - 0
+     - 0.275, 0.206
+     - 4.54
+   * - ff_125C_1v98_rchigh
+     - -2.96
+     - 696.1
+     - 0
+     - 0.566, 0.494
+     - 3.69
+
+Every row is met at every crossing: the trip error (-20 to 20 mV) and its
+stretch target (-10 to 10 mV), the response (at most 1000 ns) and the function
+checkpoints (none missed out of four). The closest figure to its limit is the
+trip error of -2.96 mV at ff_125C_1v98_rchigh, 7 mV inside the stretch target,
+so no figure would fail a row and no project row is added. The lowest gate
+level, 0.206 V on fgf at ss_m40C_1v45_rclow, stays well above ground, so the
+plate transient does not forward-bias the reset switches there.
+
+The nine runs took 654 s of CPU (ngspice's total time in each run's log):
+58 to 67 s for each trip run, 30 to 36 s for each step run, and 89 to 180 s
+for each function run, the longest at ss_m40C_1v45_rclow.
 
 Kickback
 --------
