@@ -102,6 +102,7 @@ latch-edge: build
 deep-step-mismatch: build
 	mkdir -p build/deep_step
 	$(SIGNOFF) sim crossings/deep_step.toml deep_step -j 3 --out build/deep_step/runs | tee build/deep_step/runs.txt
+	$(PYTHON) benches/deep_step_decisions.py build/deep_step/runs/spec/deep_step | tee build/deep_step/decisions.txt
 
 clean:
 	rm -rf build

@@ -272,3 +272,27 @@ Rising trip taken at a flicker
    the first low one. A decision that flickers high once at the falling trip
    point would have given a hysteresis near 0 mV. The rising trip is now the
    first high decision after the flag asserts, and it must lie on the up-ramp.
+
+Latch edge and deep step runs
+-----------------------------
+
+Figures in this section come from ``make latch-edge`` (configuration
+``crossings/latch_edge.toml``, bench trip, code 8, the extracted core).
+
+valid lost at the latch's falling edge at ss
+   In the nominal run at ss_m40C_1v45, the decision 10 mV above the threshold
+   (B - A = +19.5 mV) set ``dec`` and ``valid``, and ``valid`` then fell to 0 V
+   with ``latch`` 16 ns later, with ``clr`` low. The decision was counted low,
+   so the trip error read +10.02 mV, outside the stretch target. Near the trip
+   the same runs also decided against the sign of B - A by up to 6.4 mV. With
+   the latch edge 1 ns late the trip error was -0.82 mV and with it 1 ns early
+   +3.27 mV, while the gates and samples moved by less than 0.1 mV at the
+   rail. Not fixed yet. ``valid``, ``resolved`` and the set nodes are inside
+   ``kazmon_latch`` and are not saved by the benches, so the cause is not
+   traced.
+
+T element stops with method=gear
+   A lossless T line in the sequencer's netlist stopped every trip run on
+   "Timestep too small" at the first edge through it. The LTRA model with
+   r=0 and g=0 runs, but its output edges land on the simulator's time points,
+   so a 1 ns line gave 0.8 to 1.9 ns from cycle to cycle.

@@ -209,3 +209,190 @@ wrong changes with the latch edge, so the trip point moves by up to 10.8 mV.
 The nine runs took 819 s of CPU, 63 to 69 s for each nominal run and 85 to
 118 s for each run with a line, whose delayed edges about double the time
 points.
+
+Deep step with mismatch
+-----------------------
+
+The deep step bench holds the rail at the code 15 clearing level (1.805 V)
+until the flag clears, steps it to 1.45 V in 10 ns at 955 ns and holds it for
+5 us. The project's rows on it (deep_step_response and deep_step_hold) have no
+mismatch samples, so ``--samples 20`` on ``signoff/kazmon.toml`` does not give
+them any: it runs the bench's samples without the rows' code, in folders named
+``ss_m40C_1v45_sample_N``. ``crossings/deep_step.toml`` holds the same bench
+with three rows at ss_m40C_1v45, code 15 and 20 samples each, one for
+deep_step.assert_ns (at most 1000 ns), one for deep_step.deasserts (none) and
+one for deep_step.high_after_step (none).
+
+These figures come from ``make deep-step-mismatch`` (configuration
+``crossings/deep_step.toml``, bench deep_step, ss_m40C_1v45, code 15, 20
+mismatch samples with signoff's fixed seeds, the extracted core). The nominal
+row comes from ``signoff sim signoff/kazmon.toml deep_step --corner
+ss_m40C_1v45 --samples 0``. deep_step.high_after_step also counts a decision
+whose latch instant falls just after the step starts, with the rail still at
+1.8 V, so the column beside it, from ``benches/deep_step_decisions.py``, counts
+only the high decisions taken with the rail below 1.5 V. Ready decisions are
+those made with ``ready`` high after the step.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - Assertion (ns)
+     - Deassertions
+     - High after the step
+     - High below 1.5 V
+     - Ready decisions
+   * - nominal
+     - 697.2
+     - 0
+     - 3
+     - 3
+     - 13
+   * - 1
+     - 697.3
+     - 0
+     - 1
+     - 1
+     - 3
+   * - 2
+     - 697.0
+     - 0
+     - 1
+     - 1
+     - 8
+   * - 3
+     - 697.1
+     - 0
+     - 3
+     - 3
+     - 16
+   * - 4
+     - 697.2
+     - 0
+     - 0
+     - 0
+     - 8
+   * - 5
+     - 697.1
+     - 0
+     - 1
+     - 1
+     - 12
+   * - 6
+     - 697.0
+     - 0
+     - 4
+     - 4
+     - 15
+   * - 7
+     - 496.9
+     - 0
+     - 2
+     - 2
+     - 15
+   * - 8
+     - 697.3
+     - 0
+     - 0
+     - 0
+     - 0
+   * - 9
+     - 697.3
+     - 0
+     - 4
+     - 3
+     - 12
+   * - 10
+     - 697.0
+     - 0
+     - 2
+     - 2
+     - 13
+   * - 11
+     - 697.0
+     - 0
+     - 1
+     - 1
+     - 9
+   * - 12
+     - 697.2
+     - 0
+     - 6
+     - 5
+     - 19
+   * - 13
+     - 697.0
+     - 0
+     - 3
+     - 2
+     - 16
+   * - 14
+     - 697.1
+     - 1
+     - 4
+     - 4
+     - 13
+   * - 15
+     - 697.1
+     - 0
+     - 2
+     - 2
+     - 12
+   * - 16
+     - 697.1
+     - 0
+     - 5
+     - 5
+     - 16
+   * - 17
+     - 697.3
+     - 0
+     - 0
+     - 0
+     - 7
+   * - 18
+     - 697.1
+     - 0
+     - 1
+     - 1
+     - 13
+   * - 19
+     - 697.1
+     - 0
+     - 0
+     - 0
+     - 9
+   * - 20
+     - 697.4
+     - 0
+     - 4
+     - 3
+     - 13
+
+The response row is met by every sample (496.9 to 697.4 ns). Sample 7
+asserted one cycle early, because ``ready`` was already low at the first clock
+edge after the step. The hold row is missed by sample 14, whose flag cleared at
+5252 ns after three high decisions in a row at 1.45 V, 275 mV below the code 15
+threshold. High decisions at 1.45 V came in 16 of the 20 samples and in the
+nominal run, 40 in the samples and 3 in the nominal run, so a latch offset is
+not needed to clear the flag far below the threshold.
+
+38 of the 40 high decisions, and the nominal run's 3, were not made at the
+latch instant. The latch decided low, and ``dec`` rose 6.7 to 9.9 ns after
+``phi_r`` rose, within 2.1 ns of ``latch`` falling. ``phi_a`` rises with
+``phi_r``, so sample A follows the preamplifier's output back into unity
+feedback while the StrongARM is still enabled and the SR latch's set path is
+still open. At 1.45 V that output falls from about 0.3 V to about 0.05 V, and
+just before ``latch`` fell B - A was +26 to +72 mV, the sign of a high
+decision, so the StrongARM flipped and the SR latch took the new state. In the
+other two (sample 16 at 4161 ns and sample 20 at 4562 ns) the StrongARM
+decided high at the latch instant with B - A at -212 mV and -193 mV and
+sample B near 0.05 V. The step and latch timing were read from
+``build/deep_step/decisions.txt``.
+
+The flip is the failure that the review's finding R4 foresaw from the other
+side. The StrongARM returns to reset one delay step after ``phi_r`` rises, and
+during that step sample A is open, so its decision is exposed to the input of
+the next cycle. ``ready`` was high for part of the hold at 1.45 V in 19 of the
+20 samples, so these decisions count. The 20 runs took 1,393 s of CPU, 58 to
+80 s each, and the nominal run 60 s.
