@@ -287,9 +287,22 @@ valid lost at the latch's falling edge at ss
    the same runs also decided against the sign of B - A by up to 6.4 mV. With
    the latch edge 1 ns late the trip error was -0.82 mV and with it 1 ns early
    +3.27 mV, while the gates and samples moved by less than 0.1 mV at the
-   rail. Not fixed yet. ``valid``, ``resolved`` and the set nodes are inside
-   ``kazmon_latch`` and are not saved by the benches, so the cause is not
-   traced.
+   rail. At reltol=1e-4 all three read -0.83 mV and every decision followed
+   the sign of B - A, so at the configuration's reltol=1e-3 the decisions near
+   the trip at ss depend on the time steps. Not fixed yet. ``valid``,
+   ``resolved`` and the set nodes are inside ``kazmon_latch`` and are not
+   saved by the benches, so the cause is not traced beyond the phases.
+
+Decisions flipped while sample A is open
+   ``make deep-step-mismatch`` (configuration ``crossings/deep_step.toml``,
+   ss_m40C_1v45, code 15, 20 samples) gave 40 high decisions at 1.45 V in 16
+   samples, and sample 14's flag cleared at 5252 ns. 38 of them were low at the
+   latch instant and flipped 6.7 to 9.9 ns after ``phi_r`` rose, within 2.1 ns
+   of ``latch`` falling, because sample A reopens with ``phi_r`` and follows
+   the preamplifier's output down to about 0.05 V while the StrongARM and the
+   set path of its SR latch are still enabled. The nominal run at ss had 3 such
+   decisions. Not fixed yet. The latch has to be off, or its set path closed,
+   before sample A opens.
 
 T element stops with method=gear
    A lossless T line in the sequencer's netlist stopped every trip run on

@@ -31,8 +31,8 @@ Moving the latch edge
 netlist into ``build/latch_edge``. The nominal copy is the synthesised netlist
 unchanged. In the other two, the latch gate (``u_latch``, an and2b_2) takes
 its k4 input through a lossless line (ngspice's LTRA model) between two
-unity-gain controlled sources, so k4 itself keeps its load and the product
-netlist is not touched. k4 rises while k1 holds ``latch`` low, so delaying
+unity-gain controlled sources. k4 loses only the latch gate's input load, and
+the product's netlist is not touched. k4 rises while k1 holds ``latch`` low, so delaying
 the whole of k4 moves only the falling edge of ``latch``.
 
 * Late: a 1 ns line.
@@ -112,8 +112,8 @@ extracted core). The error is the trip point minus 1.620 V.
 
 The decisions of the 10 mV/us ramp lie 2 mV apart, so a trip point moves in
 steps of about 2 mV, and a shift below one step reads as 0 or 2 mV. The test
-(less than 1 mV each way) is met at tt and missed at ss both ways and at ff
-for the late edge.
+(less than 1 mV each way) is met at tt, and at reltol 1e-3 it is missed at ss
+both ways and at ff for the late edge.
 
 The input that the latch sees does not move with its edge. The script
 ``benches/latch_edge_compare.py`` takes the five decisions of the nominal run
@@ -194,21 +194,53 @@ B - A.
      - every decision follows the sign of B - A
 
 In the nominal run at ss, ``valid`` set 1 ns after ``latch`` rose, as in every
-other cycle, and then fell to 0 V together with ``latch`` at the falling edge,
-long after k1 fell, so ``clr`` was low. The decision was therefore counted as low, 10 mV above
-the threshold, and gave the +10.02 mV that misses the stretch target of the
-trip error row (-10 to 10 mV) at ss_m40C_1v45, code 8. At ff the nominal and
-early runs counted low at B - A = -3.05 mV and the late run high at -3.15 mV,
-so at ff the latch's own offset at that instant is about -3 mV of B - A
-(about 0.4 mV at the rail), and the two runs differ by one decision.
+other cycle. ``phi_r`` and ``phi_a`` rose 5.4 ns before ``latch`` fell, sample
+A fell by 37 mV while the StrongARM was still enabled, and ``valid`` then fell
+to 0 V together with ``latch``, long after k1 fell, so ``clr`` was low. The
+decision was therefore counted as low, 10 mV above the threshold, and gave the
++10.02 mV that misses the stretch target of the trip error row (-10 to 10 mV)
+at ss_m40C_1v45, code 8. ``signoff sim signoff/kazmon.toml trip --corner
+ss_m40C_1v45 --at code=8 --samples 0`` gives the same +10.02 mV (72 s of CPU).
+At ff the nominal and early runs counted low at B - A = -3.05 mV and the late
+run high at -3.15 mV, so the latch's own offset there is about -3 mV of
+B - A (about 0.4 mV at the rail), and the two runs differ by one decision.
 
-The ss runs show the latch block failing. Its falling edge can drop a
-resolved decision (``valid`` lost), and near the trip its decision at ss
-disagrees with B - A by up to 6.4 mV, about 2 mV at the rail. Which cycles go
-wrong changes with the latch edge, so the trip point moves by up to 10.8 mV.
-The nine runs took 819 s of CPU, 63 to 69 s for each nominal run and 85 to
-118 s for each run with a line, whose delayed edges about double the time
-points.
+The ss figures depend on the simulator's tolerance. The same configuration
+with a tighter tolerance, for example ``signoff sim crossings/latch_edge.toml
+trip -D variant=late -D reltol=1e-4 --corner ss_m40C_1v45 --at code=8
+--samples 0``, gave these trip errors.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Edge
+     - reltol 1e-3 (mV)
+     - reltol 1e-4 (mV)
+   * - nominal
+     - +10.02
+     - -0.83
+   * - late
+     - -0.82
+     - -0.83
+   * - early
+     - +3.27
+     - -0.83
+
+At reltol 1e-4 the three edges give the same trip point at ss (-0.830,
+-0.830 and -0.830 mV), so the test is met there, and the nominal run no longer
+loses ``valid``. At reltol 1e-3, the tolerance of ``signoff/kazmon.toml``, the
+latch's falling edge can drop a resolved decision, and near the trip its
+decision at ss disagrees with B - A by up to 6.4 mV, about 2 mV at the rail.
+Which cycles go wrong changes with the latch edge and with the time steps, so
+the trip point moves by up to 10.8 mV. At ss the input that reaches the latch moves by less
+than 0.1 mV at the rail, so the shift does not come from kickback frozen on the
+gates. It
+comes from the step between ``phi_r`` rising and ``latch`` falling, in which
+sample A is open while the StrongARM and the SR latch's set path are still
+enabled (see the deep step below). The nine runs took 819 s of CPU, 63 to
+69 s for each nominal run and 85 to 118 s for each run with a line, whose
+delayed edges about double the time points. The three runs at reltol 1e-4
+took 143, 211 and 216 s.
 
 Deep step with mismatch
 -----------------------
