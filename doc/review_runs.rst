@@ -406,8 +406,8 @@ asserted one cycle early, because ``ready`` was already low at the first clock
 edge after the step. The hold row is missed by sample 14, whose flag cleared at
 5252 ns after three high decisions in a row at 1.45 V, 275 mV below the code 15
 threshold. High decisions at 1.45 V came in 16 of the 20 samples and in the
-nominal run, 40 in the samples and 3 in the nominal run, so a latch offset is
-not needed to clear the flag far below the threshold.
+nominal run, 40 in the samples and 3 in the nominal run, so at this tolerance
+a latch offset is not needed to clear the flag far below the threshold.
 
 38 of the 40 high decisions, and the nominal run's 3, were not made at the
 latch instant. The latch decided low, and ``dec`` rose 6.7 to 9.9 ns after
@@ -422,9 +422,19 @@ decided high at the latch instant with B - A at -212 mV and -193 mV and
 sample B near 0.05 V. The step and latch timing were read from
 ``build/deep_step/decisions.txt``.
 
-The flip is the failure that the review's finding R4 foresaw from the other
-side. The StrongARM returns to reset one delay step after ``phi_r`` rises, and
-during that step sample A is open, so its decision is exposed to the input of
-the next cycle. ``ready`` was high for part of the hold at 1.45 V in 19 of the
-20 samples, so these decisions count. The 20 runs took 1,393 s of CPU, 58 to
-80 s each, and the nominal run 60 s.
+These flips, like the lost ``valid`` in the trip bench, depend on the
+simulator's tolerance. Samples 1 to 3 repeated with ``signoff sim
+crossings/deep_step.toml deep_step -D reltol=1e-4 --samples 3`` gave no high
+decision below 1.5 V (against 1, 1 and 3 at reltol 1e-3). Sample 14's deck
+from ``make deep-step-mismatch`` (``run.sp`` in its run folder), repeated in
+ngspice with reltol=1e-4 on its ``.option`` line and measured with
+``python3 -m measure deep_step``, gave no deassertion and no high decision below 1.5 V, with the flag
+asserted after 697.2 ns. Each of these runs took 146 to 151 s of CPU.
+
+At reltol 1e-3, the tolerance of ``signoff/kazmon.toml``, the StrongARM returns
+to reset one delay step after ``phi_r`` rises, sample A is open during that
+step, and the latch's state is overwritten often enough to clear the flag far
+below the threshold in one sample out of 20. At reltol 1e-4 none of the four
+samples tried shows it. ``ready`` was high for part of the hold at 1.45 V in
+19 of the 20 samples, so such decisions count. The 20 runs at reltol 1e-3
+took 1,393 s of CPU, 58 to 80 s each, and the nominal run 60 s.
