@@ -90,19 +90,25 @@ review: build
 	$(SIGNOFF) sim crossings/review.toml kickback noise -j 3 --out build/crossings/review | tee build/crossings/review.txt
 
 # The latch's falling edge 1 ns late and 1 ns early, trip at code 8 at the signoff corners
+RELTOL ?= 1e-3
+LATCH_EDGE := build/latch_edge/reltol_$(RELTOL)
+
 latch-edge: build
 	$(PYTHON) benches/latch_edge_netlist.py build/kazmon_seq.spice --out build/latch_edge
+	mkdir -p $(LATCH_EDGE)
 	for variant in nominal late early; do \
-		$(SIGNOFF) sim crossings/latch_edge.toml trip -D variant=$$variant --at code=8 --samples 0 -j 3 \
-			--out build/latch_edge/$$variant | tee build/latch_edge/$$variant.txt || exit 1; \
+		$(SIGNOFF) sim crossings/latch_edge.toml trip -D variant=$$variant -D reltol=$(RELTOL) --at code=8 --samples 0 -j 3 \
+			--out $(LATCH_EDGE)/$$variant | tee $(LATCH_EDGE)/$$variant.txt || exit 1; \
 	done
-	$(PYTHON) benches/latch_edge_compare.py build/latch_edge tt_27C_1v80 ss_m40C_1v45 ff_125C_1v98 | tee build/latch_edge/compare.txt
+	$(PYTHON) benches/latch_edge_compare.py $(LATCH_EDGE) tt_27C_1v80 ss_m40C_1v45 ff_125C_1v98 | tee $(LATCH_EDGE)/compare.txt
 
 # The deep step with 20 mismatch samples at the slow corner
+DEEP_STEP := build/deep_step/reltol_$(RELTOL)
+
 deep-step-mismatch: build
-	mkdir -p build/deep_step
-	$(SIGNOFF) sim crossings/deep_step.toml deep_step -j 3 --out build/deep_step/runs | tee build/deep_step/runs.txt
-	$(PYTHON) benches/deep_step_decisions.py build/deep_step/runs/spec/deep_step | tee build/deep_step/decisions.txt
+	mkdir -p $(DEEP_STEP)
+	$(SIGNOFF) sim crossings/deep_step.toml deep_step -D reltol=$(RELTOL) -j 3 --out $(DEEP_STEP)/runs | tee $(DEEP_STEP)/runs.txt
+	$(PYTHON) benches/deep_step_decisions.py $(DEEP_STEP)/runs/spec/deep_step | tee $(DEEP_STEP)/decisions.txt
 
 clean:
 	rm -rf build
