@@ -223,8 +223,8 @@ RELTOL=1e-4`` repeats the nine runs with a relative tolerance of 1e-4.
    * - tt_27C_1v80
      - -2.914
      - -2.914
-     - TT_EARLY
-     - TT_SHIFT
+     - -2.914
+     - 0.000
    * - ss_m40C_1v45
      - -0.830
      - -0.830
@@ -238,7 +238,10 @@ RELTOL=1e-4`` repeats the nine runs with a relative tolerance of 1e-4.
 
 At reltol 1e-4 the three edges give the same decisions at every corner, so
 the test (less than 1 mV each way) is met, and the nominal run at ss no longer
-loses ``valid``. RELTOL_INPUT
+loses ``valid``. The lines moved the falling edge by +0.83 to +0.95 ns and
+-1.07 to -1.28 ns (medians over the cycles), and the input that reaches the
+latch moved by at most 0.04 mV at the rail
+(``build/latch_edge/reltol_1e-4/compare.txt``).
 
 At reltol 1e-3, the tolerance of ``signoff/kazmon.toml``, the latch's falling
 edge can drop a resolved decision, and near the trip its decision at ss
@@ -250,7 +253,8 @@ than 0.1 mV at the rail. The lost decision falls in the step between
 StrongARM and the SR latch's set path are still enabled (see the deep step
 below). The nine runs at reltol 1e-3 took 819 s of CPU, 63 to 69 s for each
 nominal run and 85 to 118 s for each run with a line, whose delayed edges
-about double the time points. The runs at reltol 1e-4 took RELTOL_CPU.
+about double the time points. The nine runs at reltol 1e-4 took 1,688 s of
+CPU, 131 to 270 s each.
 
 Deep step with mismatch
 -----------------------
