@@ -195,7 +195,7 @@ B - A.
      -
      -
      -
-     - every decision follows the sign of B - A
+     - every decision with B - A beyond 0.3 mV follows its sign
 
 In the nominal run at ss, ``valid`` set 1 ns after ``latch`` rose, as in every
 other cycle. ``phi_r`` and ``phi_a`` rose 5.4 ns before ``latch`` fell, sample
