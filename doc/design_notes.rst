@@ -301,8 +301,9 @@ Decisions flipped while sample A is open
    of ``latch`` falling, because sample A reopens with ``phi_r`` and follows
    the preamplifier's output down to about 0.05 V while the StrongARM and the
    set path of its SR latch are still enabled. The nominal run at ss had 3 such
-   decisions. Not fixed yet. The latch has to be off, or its set path closed,
-   before sample A opens.
+   decisions. With ``RELTOL=1e-4`` the same 20 samples gave no high decision
+   at 1.45 V and no deassertion, so at reltol=1e-3 the time steps decide
+   whether the latch keeps its state through that step. Not fixed yet.
 
 T element stops with method=gear
    A lossless T line in the sequencer's netlist stopped every trip run on

@@ -438,18 +438,20 @@ sample B near 0.05 V. The step and latch timing were read from
 ``build/deep_step/reltol_1e-3/decisions.txt``.
 
 These flips, like the lost ``valid`` in the trip bench, depend on the
-simulator's tolerance. Samples 1 to 3 repeated with ``signoff sim
-crossings/deep_step.toml deep_step -D reltol=1e-4 --samples 3`` gave no high
-decision below 1.5 V (against 1, 1 and 3 at reltol 1e-3). Sample 14's deck
-from ``make deep-step-mismatch`` (``run.sp`` in its run folder), repeated in
-ngspice with reltol=1e-4 on its ``.option`` line and measured with
-``python3 -m measure deep_step``, gave no deassertion and no high decision below 1.5 V, with the flag
-asserted after 697.2 ns. Each of these runs took 146 to 151 s of CPU.
+simulator's tolerance. ``make deep-step-mismatch RELTOL=1e-4`` gave, for every
+one of the 20 samples, no deassertion, no high decision below 1.5 V and an
+assertion after 697.07 to 697.31 ns, sample 7 included. deep_step.high_after_step
+read 0 or 1 there, the 1 being the decision at the step instant. Sample 14's
+deck from the reltol 1e-3 run (``run.sp`` in its run folder), repeated alone in
+ngspice with reltol=1e-4 on its ``.option`` line and measured with ``python3
+-m measure deep_step``, agreed (no deassertion, assertion after 697.2 ns). The
+20 runs at reltol 1e-4 took 2,904 s of CPU, 135 to 163 s each.
 
-At reltol 1e-3, the tolerance of ``signoff/kazmon.toml``, the StrongARM returns
-to reset one delay step after ``phi_r`` rises, sample A is open during that
-step, and the latch's state is overwritten often enough to clear the flag far
-below the threshold in one sample out of 20. At reltol 1e-4 none of the four
-samples tried shows it. ``ready`` was high for part of the hold at 1.45 V in
-19 of the 20 samples, so such decisions count. The 20 runs at reltol 1e-3
-took 1,393 s of CPU, 58 to 80 s each, and the nominal run 60 s.
+So at reltol 1e-4 no latch offset among the 20 samples clears the flag or
+gives a high decision at 1.45 V. At reltol 1e-3, the tolerance of
+``signoff/kazmon.toml``, the StrongARM's state is overwritten in the step
+between ``phi_r`` rising and ``latch`` falling, while sample A is open, often
+enough to clear the flag far below the threshold in one sample out of 20.
+``ready`` was high for part of the hold at 1.45 V in 19 of the 20 samples, so
+such decisions count. The 20 runs at reltol 1e-3 took 1,393 s of CPU, 58 to
+80 s each, and the nominal run 60 s.
