@@ -8,7 +8,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: all build tables sizing seq test signoff check demo profile clean
-.PHONY: crossings crossings-blocks crossings-circuit review
+.PHONY: crossings crossings-blocks crossings-circuit review latch-edge deep-step-mismatch
 
 all: build
 
@@ -71,8 +71,8 @@ profile: seq
 crossings: crossings-blocks crossings-circuit
 
 # Keep a failed run's status through tee
-crossings-blocks crossings-circuit review: SHELL := /bin/bash
-crossings-blocks crossings-circuit review: .SHELLFLAGS := -o pipefail -c
+crossings-blocks crossings-circuit review latch-edge deep-step-mismatch: SHELL := /bin/bash
+crossings-blocks crossings-circuit review latch-edge deep-step-mismatch: .SHELLFLAGS := -o pipefail -c
 
 crossings-blocks: build
 	mkdir -p build/crossings
@@ -81,13 +81,34 @@ crossings-blocks: build
 
 crossings-circuit: build
 	mkdir -p build/crossings
-	$(SIGNOFF) sim crossings/kazmon.toml step function -j 3 --out build/crossings/circuit | tee build/crossings/circuit.txt
+	$(SIGNOFF) sim crossings/kazmon.toml trip step function -j 3 --out build/crossings/circuit | tee build/crossings/circuit.txt
 	cp build/crossings/circuit/spec/table.md build/crossings/circuit.md
 
 # Kickback and noise at the signoff corners, benches with no row
 review: build
 	mkdir -p build/crossings
 	$(SIGNOFF) sim crossings/review.toml kickback noise -j 3 --out build/crossings/review | tee build/crossings/review.txt
+
+# The latch's falling edge 1 ns late and 1 ns early, trip at code 8 at the signoff corners
+RELTOL ?= 1e-3
+LATCH_EDGE := build/latch_edge/reltol_$(RELTOL)
+
+latch-edge: build
+	$(PYTHON) benches/latch_edge_netlist.py build/kazmon_seq.spice --out build/latch_edge
+	mkdir -p $(LATCH_EDGE)
+	for variant in nominal late early; do \
+		$(SIGNOFF) sim crossings/latch_edge.toml trip -D variant=$$variant -D reltol=$(RELTOL) --at code=8 --samples 0 -j 3 \
+			--out $(LATCH_EDGE)/$$variant | tee $(LATCH_EDGE)/$$variant.txt || exit 1; \
+	done
+	$(PYTHON) benches/latch_edge_compare.py $(LATCH_EDGE) tt_27C_1v80 ss_m40C_1v45 ff_125C_1v98 | tee $(LATCH_EDGE)/compare.txt
+
+# The deep step with 20 mismatch samples at the slow corner
+DEEP_STEP := build/deep_step/reltol_$(RELTOL)
+
+deep-step-mismatch: build
+	mkdir -p $(DEEP_STEP)
+	$(SIGNOFF) sim crossings/deep_step.toml deep_step -D reltol=$(RELTOL) -j 3 --out $(DEEP_STEP)/runs | tee $(DEEP_STEP)/runs.txt
+	$(PYTHON) benches/deep_step_decisions.py $(DEEP_STEP)/runs/spec/deep_step | tee $(DEEP_STEP)/decisions.txt
 
 clean:
 	rm -rf build

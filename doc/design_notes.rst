@@ -375,7 +375,7 @@ Decisions lost at the latch's release
    drawn load at ss. The trip bench then gave (``signoff sim
    signoff/kazmon.toml trip --samples 0``, extracted core, 0.5 ns limit):
 
-   ============  ====  ===============  ===================================
+   ============  ====  ===============  ============================
    Corner        Code  Trip error (mV)  B - A crosses zero at (mV of rail)
    ============  ====  ===============  ===================================
    tt_27C_1v80   8     -0.91            -1.10
@@ -395,3 +395,41 @@ Decisions lost at the latch's release
    trip. About 1.1 mV of the shift remains at ss. The group test above puts
    0.83 mV of it on the couplings to ``tail``, where fgr has 12.3 fF against
    10.5 fF on fgf.
+=======
+Latch edge and deep step runs
+-----------------------------
+
+Figures in this section come from ``make latch-edge`` (configuration
+``crossings/latch_edge.toml``, bench trip, code 8, the extracted core).
+
+valid lost at the latch's falling edge at ss
+   In the nominal run at ss_m40C_1v45, the decision 10 mV above the threshold
+   (B - A = +19.5 mV) set ``dec`` and ``valid``, and ``valid`` then fell to 0 V
+   with ``latch`` 16 ns later, with ``clr`` low. The decision was counted low,
+   so the trip error read +10.02 mV, outside the stretch target. Near the trip
+   the same runs also decided against the sign of B - A by up to 6.4 mV. With
+   the latch edge 1 ns late the trip error was -0.82 mV and with it 1 ns early
+   +3.27 mV, while the gates and samples moved by less than 0.1 mV at the
+   rail. At reltol=1e-4 all three read -0.83 mV and every decision followed
+   the sign of B - A, so at the configuration's reltol=1e-3 the decisions near
+   the trip at ss depend on the time steps. Not fixed yet. ``valid``,
+   ``resolved`` and the set nodes are inside ``kazmon_latch`` and are not
+   saved by the benches, so the cause is not traced beyond the phases.
+
+Decisions flipped while sample A is open
+   ``make deep-step-mismatch`` (configuration ``crossings/deep_step.toml``,
+   ss_m40C_1v45, code 15, 20 samples) gave 40 high decisions at 1.45 V in 16
+   samples, and sample 14's flag cleared at 5252 ns. 38 of them were low at the
+   latch instant and flipped 6.7 to 9.9 ns after ``phi_r`` rose, within 2.1 ns
+   of ``latch`` falling, because sample A reopens with ``phi_r`` and follows
+   the preamplifier's output down to about 0.05 V while the StrongARM and the
+   set path of its SR latch are still enabled. The nominal run at ss had 3 such
+   decisions. With ``RELTOL=1e-4`` the same 20 samples gave no high decision
+   at 1.45 V and no deassertion, so at reltol=1e-3 the time steps decide
+   whether the latch keeps its state through that step. Not fixed yet.
+
+T element stops with method=gear
+   A lossless T line in the sequencer's netlist stopped every trip run on
+   "Timestep too small" at the first edge through it. The LTRA model with
+   r=0 and g=0 runs, but its output edges land on the simulator's time points,
+   so a 1 ns line gave 0.8 to 1.9 ns from cycle to cycle.
