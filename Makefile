@@ -94,7 +94,7 @@ RELTOL ?= 1e-3
 LATCH_EDGE := build/latch_edge/reltol_$(RELTOL)
 
 latch-edge: build
-	$(PYTHON) benches/latch_edge_netlist.py build/kazmon_seq.spice --out build/latch_edge
+	$(PYTHON) benches/latch_edge_netlist.py spice/kazmon_delay.spice --out build/latch_edge
 	mkdir -p $(LATCH_EDGE)
 	for variant in nominal late early; do \
 		$(SIGNOFF) sim crossings/latch_edge.toml trip -D variant=$$variant -D reltol=$(RELTOL) --at code=8 --samples 0 -j 3 \
