@@ -90,7 +90,7 @@ review: build
 	$(SIGNOFF) sim crossings/review.toml kickback noise -j 3 --out build/crossings/review | tee build/crossings/review.txt
 
 # The latch's falling edge 1 ns late and 1 ns early, trip at code 8 at the signoff corners
-RELTOL ?= 1e-3
+RELTOL ?= 1e-4
 LATCH_EDGE := build/latch_edge/reltol_$(RELTOL)
 
 latch-edge: build

@@ -160,10 +160,11 @@ Whole-circuit results
 
 These figures come from ``make crossings-circuit`` (configuration
 ``crossings/kazmon.toml``, benches trip, step and function at code 8, the
-extracted core with the other blocks as schematics). The sequencer's delay line
-is the four nand3_1 steps, each loaded by a 330 fF MIM capacitor. The trip
-bench judges the core, the switches and the latch, the step bench the response,
-and the function bench the sequencer with every other block.
+extracted core with the other blocks as schematics), run on the design as it
+was signed off: five MIM-loaded delay steps and a 0.5 ns step limit in every
+whole-circuit deck. The trip bench judges the core, the switches and the latch,
+the step bench the response, and the function bench the sequencer with every
+other block.
 
 .. list-table::
    :header-rows: 1
@@ -175,39 +176,38 @@ and the function bench the sequencer with every other block.
      - Lowest fgr and fgf (V)
      - t_no (ns)
    * - ff_125C_1v45
-     - -2.92
+     - -2.95
      - 696.2
      - 0
-     - 0.523, 0.393
-     - 2.96
+     - 0.522, 0.392
+     - 2.82
    * - ss_m40C_1v45_rclow
-     - -0.85
-     - 697.2
+     - -0.81
+     - 697.1
      - 0
-     - 0.275, 0.206
-     - 4.54
+     - 0.271, 0.198
+     - 4.21
    * - ff_125C_1v98_rchigh
-     - -2.96
+     - -2.94
      - 696.1
      - 0
-     - 0.566, 0.494
-     - 3.69
+     - 0.565, 0.491
+     - 3.61
 
 Every row is met at every crossing: the trip error (-20 to 20 mV) and its
 stretch target (-10 to 10 mV), the response (at most 1000 ns) and the function
-checkpoints (none missed out of four). No figure comes near its limit. The
-largest trip error is -2.96 mV at ff_125C_1v98_rchigh and the slowest response
-697.2 ns at ss_m40C_1v45_rclow, so no figure would fail a row and no project
-row is added. The runs use reltol 1e-3, at which the trip bench at the ss
-signoff corner reads +10.02 mV at code 8 from one lost decision (Latch edge and
-deep step runs, Trip points), so a trip error at a slow crossing is worth
-repeating at reltol 1e-4 before it is trusted to better than a few mV. The lowest gate
-level, 0.206 V on fgf at ss_m40C_1v45_rclow, stays well above ground, so the
-plate transient does not forward-bias the reset switches there.
+checkpoints (none missed out of four). No figure comes near its limit, so no
+project row is added. The lowest gate level, 0.198 V on fgf at
+ss_m40C_1v45_rclow, stays well above ground, so the plate transient does not
+forward-bias the reset switches there.
 
-The nine runs took 654 s of CPU (ngspice's total time in each run's log):
-58 to 67 s for each trip run, 30 to 36 s for each step run, and 89 to 180 s
-for each function run, the longest at ss_m40C_1v45_rclow.
+The nine runs took 1,204 s of CPU (ngspice's total time in each run's log):
+290 s for the three trip runs, 215 s for the step runs and 699 s for the
+function runs.
+
+An earlier run of the same target on a line of four delay steps with 2 ns time
+steps read +10.02 mV at the ss signoff corner from lost decisions. Its cause
+and fix are in the design notes (Decisions lost at the latch's release).
 
 Kickback
 --------

@@ -2,12 +2,13 @@ Design review
 =============
 
 The architecture was reviewed before any circuit was designed, and a second
-reading of the plan added three cases (S1 to S3). Each finding below is kept
-with its failing case, its severity, the fix that is now in the design, and the
-test or run that covers it. The status says what has been run so far. Every
-figure in it comes from the sign-off run of ``signoff/kazmon.toml`` that
-``.ci/run`` made on a clean clone on 2026-12-25, on the schematic with estimated
-wire loads.
+reading of the plan added three cases (S1 to S3). The step that closed the
+corners and drew the core was reviewed in the same way (V1 to V5). Each finding
+below is kept with its failing case, its severity, the fix that is now in the
+design, and the test or run that covers it, with its status. Unless a row names
+another run, its figures come from the sign-off run of ``signoff/kazmon.toml``
+and ``signoff/kazmon_core.toml`` that ``.ci/run`` made on a clean clone of
+@@COMMIT@@, with the drawn core extracted and every other block schematic.
 
 .. list-table::
    :header-rows: 1
@@ -28,7 +29,9 @@ wire loads.
        at about 0.12 V or more. The pair is W/L = 200 in weak inversion and
        its gate capacitance is counted in CT.
      - ``ota_loop`` prints ``vsd_tail_v`` and ``vsd_pair_v`` at every corner.
-       At the reset point the tail has 0.215 V (ss), 0.367 V (tt) and 0.489 V (ff) and the pair 0.59 V, 0.84 V and 0.96 V. The trip rows are met at every corner.
+       Met. At the reset point the tail has @@R1TAIL@@ and the pair
+       @@R1PAIR@@ (ss, tt, ff). At the crossing ss_m40C_1v45_rclow the tail
+       has 0.204 V (Crossing corners, kickback and noise, Block results).
    * - R2
      - high
      - Below about 1.4 V (ss) the pair cannot conduct with its gates at vaz,
@@ -38,32 +41,35 @@ wire loads.
        current or with a dead bias. The sequencer counts a decision as low
        while ``ready`` or ``valid`` is low.
      - ``collapse`` prints ``deasserts`` (a row), ``high_below_1v45`` and
-       ``ready_fall_v`` at every corner and code. Met on the schematic at every corner and code: no deassertion and no high decision below 1.45 V. ``ready`` falls at 1.33 V (ss), 1.24 V (tt) and 1.13 V (ff).
+       ``ready_fall_v`` at every corner and code. Met: @@R2@@
    * - R3
      - high
      - Switching all plates on one edge drives fgf below ground, where the
        reset switch's junction takes charge off the gate.
      - Input plates rise before the bias plates fall and the bias plates rise
-       before the input plates fall. The OTA output is held while the plates
-       move, so their transient is not integrated.
-     - ``trip`` prints ``min_fgr_v`` and ``min_fgf_v``. At code 0, the lowest case, the gates stay at or above 0.30 V and 0.25 V at tt and 0.19 V and 0.17 V at ss.
+       before the input plates fall, one delay step apart. The OTA output is
+       held while the plates move, so their transient is not integrated.
+     - ``trip`` prints ``min_fgr_v`` and ``min_fgf_v`` and the plate intervals.
+       Met. @@R3@@
    * - R4
      - high
      - A latch that resets on the edge that releases the gates kicks fgf and
        shifts the trip point by about 21 mV.
-     - The StrongARM resets one t_no after the gates are reconnected, while
-       the OTA is in unity feedback, and nothing else switches on the release
-       edge.
-     - The trip rows at every corner. The run with the latch edge moved by
-       1 ns each way has not been made. Not yet built. Only the trip rows cover it now, and they are met at every corner.
+     - The StrongARM resets one step after phi_r rises, while the OTA is in
+       unity feedback, and nothing else switches on the release edge. Sample A
+       tracks again only after ``latch`` has fallen.
+     - ``make latch-edge`` (Latch edge and deep step runs) moves the latch's
+       falling edge by scaling the last delay step's capacitor and runs the
+       trip bench at code 8 at the three corners. @@R4@@
    * - R5
      - medium
      - Comparing a driven node with a bare hold capacitor leaves a
        code-dependent kickback error of 3 to 8 mV.
      - Two equal samples behind equal switches, so the StrongARM compares two
        passive nodes and its kickback is common mode.
-     - The OTA, samples and latch bench with mismatch off has not been built.
-       Not yet built. The trip rows are met at every corner on the whole circuit.
+     - The kickback bench of ``make review`` (bias, core, OTA, switches and
+       latch, mismatch off, phases from the bench with 1.5 ns steps). Not met.
+       @@R5@@
    * - R6
      - high
      - Reset asserts the flag and the hysteresis units, so a bench that starts
@@ -72,7 +78,9 @@ wire loads.
        step) before it moves. A figure is not printed when the flag is not
        clear where it must be.
      - The measurement library voids ``error_mv``, ``hysteresis_mv`` and
-       ``assert_ns`` in that case, and its tests cover it. Met. Every bench holds its clearing level until the flag is clear at every corner (see the design notes on the clearing time at ss), and pytest covers each voided case.
+       ``assert_ns`` in that case, and its tests cover it. Met. Every row bench
+       now starts at its clearing level from the DC operating point, and the
+       flag clears at 0.65 us at every corner.
    * - R7
      - medium
      - Sizing from the drawn unit area alone understates the MIM capacitance
@@ -80,13 +88,14 @@ wire loads.
      - The unit is 1.5 um square (5.45 fF by the kit's equation) and the
        sizing scripts take the capacitance from that equation.
      - A pytest test of the unit capacitance, ``current`` with each block's
-       share, and ``ota_loop`` at every corner. Met at typical. The pytest known-answer test of the unit capacitance passes, and the supply current with each block's share is in the README.
+       share, and ``ota_loop`` at every corner. Met. @@R7@@
    * - R8
      - medium
      - The sign-off run's whole-circuit time exceeds the CI budget.
      - 10 mV/us ramps, a jump to the threshold plus 22 mV after the clear, and
        2 us at 1.1 V.
-     - The CPU time per simulated microsecond is in the README. Not met. A whole-circuit run costs about 30 s of CPU per simulated microsecond, and the sequencer takes about half of it.
+     - The CPU time per simulated microsecond and the run's CPU sum are in the
+       README. See V2 and V5.
    * - S1
      - high
      - Far below the threshold (code 15, 1.45 V, ss, -40 C) the OTA slews to
@@ -95,15 +104,18 @@ wire loads.
      - The OTA output is held from before the plates switch until after A is
        taken (``phi_h``), so A always holds the reset level and B holds the
        integrated difference.
-     - Already handled. The project's rows ``deep_step_response`` and ``deep_step_hold`` step the rail from the threshold plus 80 mV to 1.45 V at code 15. At ss, -40 C the flag asserted 697 ns after the step and did not clear in 5 us. With ``ready`` high, sample A held 0.25 V and sample B 0.02 V, so a latch offset of either sign cannot decide. A run with a latch offset added of each sign was not made.
+     - The project's rows ``deep_step_response`` and ``deep_step_hold`` at every
+       corner, and ``make deep-step-mismatch`` (20 mismatch samples at ss,
+       -40 C, code 15). @@S1@@
    * - S2
      - high
      - A configuration of kind models judges the schematic core, so a drawn
        core with 20 fF more on one gate would pass here and miss 20 mV.
-     - Once the core is drawn, its extracted netlist goes into every
-       whole-circuit bench, with a configuration of kind analog for its DRC,
-       LVS and extracted simulation.
-     - Not built yet: the drawn core is on the pending list.
+     - The core is drawn, and its extracted netlist is in every whole-circuit
+       bench, with a configuration of kind analog for its DRC, LVS and
+       extracted simulation.
+     - Met. ``signoff/kazmon_core.toml`` passes DRC, LVS and its core row, and
+       every row of ``signoff/kazmon.toml`` simulates the extracted core.
    * - S3
      - medium
      - Ripple at an exact multiple of the clock (20 MHz) gives every decision
@@ -111,3 +123,49 @@ wire loads.
      - The model sweeps ripple frequency, including multiples of the clock at
        several phases, and amplitude, and records the false-trip boundary.
      - Not built yet: the model and its sweep are on the pending list.
+   * - V1
+     - high
+     - Unmatched coupling from a gate to a moving plate net shifts the trip
+       by VDD x DX / Cb, 3.7 mV per fF at tt and code 8. A met4 strap over
+       another net's bottom plate couples about 0.32 fF to it, so
+       interleaving the two gates' units forces such crossings.
+     - Each gate's groups form their own common-centroid block, the two
+       blocks are mirror images, and each gate's met4 straps run over its own
+       units only, with one pad geometry for every unit.
+     - The core row of ``signoff/kazmon_core.toml`` on the extracted core at
+       the three corners, every whole-circuit trip row on the extracted core,
+       and the coupling table of the drawn core (README). Met. @@V1@@
+   * - V2
+     - high
+     - The sequencer's delay line of 24 delay cells held about 8,400 of its
+       11,000 time points in 4 us, and neither route of the plan reached
+       12 s of CPU per simulated us.
+     - Each delay step is one slow edge: a nand3_1 charging a 330 fF MIM
+       capacitor in ``kazmon_delay``, squared by an inv_1. A fifth step lets
+       the StrongARM evaluate alone on its edge.
+     - ``make profile``, the trip bench's CPU time at tt, and the plate
+       intervals and lowest gate levels at ss and ff before and after.
+       @@V2@@
+   * - V3
+     - medium
+     - A layout fault that swaps two units of the two gates keeps every net,
+       so nothing fails and the faults check fails.
+     - The planted layout fault is a connectivity slip: a miscounted code
+       allocation that puts one pair of code-3 units on code 2.
+     - The ``[[fault]]`` of ``signoff/kazmon_core.toml``, which LVS catches.
+       Met: the faults check passed in the sign-off run.
+   * - V4
+     - medium
+     - On an even grid the centroid of a one-unit group (code 0) or a 37-unit
+       group cannot sit on the block's centre.
+     - Each gate's block is 11 by 19 sites with code 0 (fgf) and a fill unit
+       (fgr) on the centre site, and every group is built of point-symmetric
+       pairs of sites.
+     - ``make layout`` prints each group's centroid offset. Met: every offset
+       is 0.000 um in both axes (Drawn core, Array).
+   * - V5
+     - high
+     - CI must land within 120 minutes on a machine of 2 cores as well, so the
+       whole sign-off run must stay within about 2.5 hours of CPU.
+     - Operating-point starts, shorter benches and the delay line of V2.
+     - The README gives the run's wall time and CPU sum. @@V5@@
