@@ -212,6 +212,12 @@ and fix are in the design notes (Decisions lost at the latch's release).
 Kickback
 --------
 
+The kickback and noise figures below were made before the core was drawn and
+before the sequencer's delay line and decode changed, with the schematic core.
+They have not been repeated on the signed-off design. The kickback bench does
+not use the sequencer, so its phase order is the earlier one, in which sample A
+tracks from ``phi_r`` and the bias plates rise on the latch's edge.
+
 The kickback bench (``benches/kickback.sp``) contains the bias, the core, the
 OTA, the switches and the latch, with mismatch off. The phases come from
 pulse sources through sky130_fd_sc_hd__buf_2 cells, in the order of one

@@ -433,3 +433,27 @@ T element stops with method=gear
    "Timestep too small" at the first edge through it. The LTRA model with
    r=0 and g=0 runs, but its output edges land on the simulator's time points,
    so a 1 ns line gave 0.8 to 1.9 ns from cycle to cycle.
+
+A flip-flop set with no low decision
+   The first ``.ci/run`` with five delay steps and the 0.5 ns step limit
+   (reltol 1e-3) failed the hysteresis row at tt_27C_1v80 and code 0. The
+   flag asserted 10.8 ns after a rising clock edge at 2.66 us although every
+   decision before it was high, as ``valid`` fell on ``clr``. A rerun of the
+   same deck to 2.75 us saving the sequencer's nodes did not set the flag, so
+   the flip-flop had settled in the wrong state across a time step, as the
+   StrongARM had in the note on wrong decisions from a long time step. An ngspice run that depends on its stop
+   time or its saved nodes cannot be signed off, so ``signoff/kazmon.toml``
+   now runs at reltol 1e-4, at which the latch-edge and deep-step runs of an
+   earlier line had given the same decisions in every case (Latch edge and
+   deep step runs). Every whole-circuit run costs about twice as much.
+
+Simulation cost after three attempts
+   The first ``.ci/run`` at reltol 1e-4 (on 06739b6) took 21,945 s of CPU in
+   the sign-off run of ``signoff/kazmon.toml`` and 145 s for the trip bench at
+   tt and code 8 (6.0 us, 35,052 time points), about 24 s per simulated us,
+   against 12 s and about 2.5 hours. The three attempts were kit gate inputs
+   as the delay steps' load (277 s for 9.4 us, more than the delay cells), MIM
+   capacitors as the load (10.8 s per us, with wrong decisions), and the same
+   line with the 0.5 ns step limit and reltol 1e-4 that make every decision
+   right. The figure stays open in ``signoff/pending``.
+

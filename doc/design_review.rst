@@ -8,7 +8,7 @@ below is kept with its failing case, its severity, the fix that is now in the
 design, and the test or run that covers it, with its status. Unless a row names
 another run, its figures come from the sign-off run of ``signoff/kazmon.toml``
 and ``signoff/kazmon_core.toml`` that ``.ci/run`` made on a clean clone of
-@@COMMIT@@, with the drawn core extracted and every other block schematic.
+06739b6 on 2026-12-25, with the drawn core extracted and every other block schematic.
 
 .. list-table::
    :header-rows: 1
@@ -29,8 +29,8 @@ and ``signoff/kazmon_core.toml`` that ``.ci/run`` made on a clean clone of
        at about 0.12 V or more. The pair is W/L = 200 in weak inversion and
        its gate capacitance is counted in CT.
      - ``ota_loop`` prints ``vsd_tail_v`` and ``vsd_pair_v`` at every corner.
-       Met. At the reset point the tail has @@R1TAIL@@ and the pair
-       @@R1PAIR@@ (ss, tt, ff). At the crossing ss_m40C_1v45_rclow the tail
+       Met. At the reset point the tail has 0.215 V, 0.367 V and 0.489 V and the pair
+       0.59 V, 0.84 V and 0.96 V (ss, tt, ff). At the crossing ss_m40C_1v45_rclow the tail
        has 0.204 V (Crossing corners, kickback and noise, Block results).
    * - R2
      - high
@@ -41,7 +41,9 @@ and ``signoff/kazmon_core.toml`` that ``.ci/run`` made on a clean clone of
        current or with a dead bias. The sequencer counts a decision as low
        while ``ready`` or ``valid`` is low.
      - ``collapse`` prints ``deasserts`` (a row), ``high_below_1v45`` and
-       ``ready_fall_v`` at every corner and code. Met: @@R2@@
+       ``ready_fall_v`` at every corner and code. Met: no deassertion and no high decision
+       below 1.45 V at any corner and code, and ``ready`` falls at 1.33 V
+       (ss), 1.24 V (tt) and 1.13 V (ff).
    * - R3
      - high
      - Switching all plates on one edge drives fgf below ground, where the
@@ -50,7 +52,10 @@ and ``signoff/kazmon_core.toml`` that ``.ci/run`` made on a clean clone of
        before the input plates fall, one delay step apart. The OTA output is
        held while the plates move, so their transient is not integrated.
      - ``trip`` prints ``min_fgr_v`` and ``min_fgf_v`` and the plate intervals.
-       Met. @@R3@@
+       Met. At code 0, the lowest case, the gates stay at or
+       above 0.311 V and 0.245 V at tt, 0.202 V and 0.180 V at ss, and 0.431 V
+       and 0.303 V at ff. Every plate interval is longer than with the first
+       delay line (README, Simulation time).
    * - R4
      - high
      - A latch that resets on the edge that releases the gates kicks fgf and
@@ -60,7 +65,10 @@ and ``signoff/kazmon_core.toml`` that ``.ci/run`` made on a clean clone of
        tracks again only after ``latch`` has fallen.
      - ``make latch-edge`` (Latch edge and deep step runs) moves the latch's
        falling edge by scaling the last delay step's capacitor and runs the
-       trip bench at code 8 at the three corners. @@R4@@
+       trip bench at code 8 at the three corners. Open. This form has not been run on the signed-off design.
+       On the earlier line, whose latch edge was moved by 1 ns each way with a
+       lossless line, the trip point moved by at most 0.005 mV at every corner
+       at reltol 1e-4 (Latch edge and deep step runs, Earlier runs).
    * - R5
      - medium
      - Comparing a driven node with a bare hold capacitor leaves a
@@ -69,7 +77,12 @@ and ``signoff/kazmon_core.toml`` that ``.ci/run`` made on a clean clone of
        passive nodes and its kickback is common mode.
      - The kickback bench of ``make review`` (bias, core, OTA, switches and
        latch, mismatch off, phases from the bench with 1.5 ns steps). Not met.
-       @@R5@@
+       On the earlier design with the schematic core the
+       decision flipped 2.09, 1.39 and 1.64 mV from zero at the rail at tt, ss
+       and ff, against the 1 mV asked, while the latch's own share was at most
+       0.24 mV (Crossing corners, kickback and noise, Kickback). It has not
+       been repeated on the signed-off design, and it is in
+       ``signoff/pending``.
    * - R6
      - high
      - Reset asserts the flag and the hysteresis units, so a bench that starts
@@ -88,7 +101,9 @@ and ``signoff/kazmon_core.toml`` that ``.ci/run`` made on a clean clone of
      - The unit is 1.5 um square (5.45 fF by the kit's equation) and the
        sizing scripts take the capacitance from that equation.
      - A pytest test of the unit capacitance, ``current`` with each block's
-       share, and ``ota_loop`` at every corner. Met. @@R7@@
+       share, and ``ota_loop`` at every corner. Met. The supply current is 68.0 to 68.8 uA at tt against
+       80 uA, with each block's share in the README. The delay capacitors add
+       about 15 uA of it.
    * - R8
      - medium
      - The sign-off run's whole-circuit time exceeds the CI budget.
@@ -106,7 +121,13 @@ and ``signoff/kazmon_core.toml`` that ``.ci/run`` made on a clean clone of
        integrated difference.
      - The project's rows ``deep_step_response`` and ``deep_step_hold`` at every
        corner, and ``make deep-step-mismatch`` (20 mismatch samples at ss,
-       -40 C, code 15). @@S1@@
+       -40 C, code 15). The two rows are met at every corner
+       (assertion after 696.1 to 697.2 ns, no deassertion). With 20 mismatch samples at reltol 1e-3 on the
+       signed-off circuit no sample deasserted the flag and every sample
+       asserted it within 697.3 ns, but 6 of the 20 made high decisions at
+       1.45 V on alternate cycles (up to 5 in 5 us), from B - A of +30 to
+       +150 mV rather than from the latch offset. The cause is not traced, and
+       the case is in ``signoff/pending``.
    * - S2
      - high
      - A configuration of kind models judges the schematic core, so a drawn
@@ -134,7 +155,11 @@ and ``signoff/kazmon_core.toml`` that ``.ci/run`` made on a clean clone of
        units only, with one pad geometry for every unit.
      - The core row of ``signoff/kazmon_core.toml`` on the extracted core at
        the three corners, every whole-circuit trip row on the extracted core,
-       and the coupling table of the drawn core (README). Met. @@V1@@
+       and the coupling table of the drawn core (README). Met. The core row reads 0.42 to 1.84 mV on the extracted
+       core over the three corners and codes 0, 8 and 15, and the whole-circuit
+       trip rows -3.00 to +1.25 mV. The couplings predict +0.47, +0.78 and
+       +1.22 mV at codes 0, 8 and 15, and every group's centroid offset is
+       0.000 um.
    * - V2
      - high
      - The sequencer's delay line of 24 delay cells held about 8,400 of its
@@ -145,7 +170,14 @@ and ``signoff/kazmon_core.toml`` that ``.ci/run`` made on a clean clone of
        the StrongARM evaluate alone on its edge.
      - ``make profile``, the trip bench's CPU time at tt, and the plate
        intervals and lowest gate levels at ss and ff before and after.
-       @@V2@@
+       Not met. ``make profile`` fell from 48 to 109 s and
+       10,997 time points to 14.4 s and 4,538 points, and every interval
+       grew. Without a step limit the whole circuit cost 10.8 s per simulated
+       us at tt, but latch and flip-flop edges were crossed in one long step and
+       some decisions came out wrong. With the 0.5 ns step limit and reltol
+       1e-4 that make them right, the trip bench at tt costs about 24 s per
+       simulated us. The three attempts are in the design notes, and the item
+       is in ``signoff/pending``.
    * - V3
      - medium
      - A layout fault that swaps two units of the two gates keeps every net,
@@ -168,4 +200,7 @@ and ``signoff/kazmon_core.toml`` that ``.ci/run`` made on a clean clone of
      - CI must land within 120 minutes on a machine of 2 cores as well, so the
        whole sign-off run must stay within about 2.5 hours of CPU.
      - Operating-point starts, shorter benches and the delay line of V2.
-     - The README gives the run's wall time and CPU sum. @@V5@@
+     - The README gives the run's wall time and CPU sum. Not met. The sign-off run of ``signoff/kazmon.toml``
+       took 46.5 minutes on 8 cores and 21,945 s (6.1 hours) of CPU, and the
+       whole of ``.ci/run`` 47.2 minutes, so a machine of 2 cores could not
+       land it within 120 minutes. It is in ``signoff/pending``.

@@ -128,21 +128,22 @@ block's order, and the gates are read 60 ns later. The figure is the rail level
 at which both gates move by the same amount from their reset levels, interpolated
 between the two compares, minus the threshold.
 
-The table gives the figure from ``signoff run signoff/kazmon_core.toml`` on the
-extracted core, and from ``signoff sim signoff/kazmon_core.toml core --schematic``
-on the schematic.
+The table gives the figure on the extracted core from ``signoff run
+signoff/kazmon_core.toml`` in the ``.ci/run`` of the README's results, and on
+the schematic from ``signoff sim signoff/kazmon_core.toml core --schematic``,
+run before the bias plates' pull-down resistor was shortened.
 
 ===============  ====  ===================  ===================
 Corner           Code  Schematic (mV)       Extracted (mV)
 ===============  ====  ===================  ===================
-tt, 27 C, 1.80   0     0.18                 0.65
-tt, 27 C, 1.80   8     0.14                 0.90
-tt, 27 C, 1.80   15    0.12                 1.28
-ss, -40 C, 1.45  0     0.02                 0.43
-ss, -40 C, 1.45  8     -0.03                0.62
-ss, -40 C, 1.45  15    -0.05                0.94
+tt, 27 C, 1.80   0     0.18                 0.64
+tt, 27 C, 1.80   8     0.14                 0.89
+tt, 27 C, 1.80   15    0.12                 1.27
+ss, -40 C, 1.45  0     0.02                 0.42
+ss, -40 C, 1.45  8     -0.03                0.60
+ss, -40 C, 1.45  15    -0.05                0.93
 ff, 125 C, 1.98  0     0.35                 0.87
-ff, 125 C, 1.98  8     0.39                 1.29
+ff, 125 C, 1.98  8     0.39                 1.30
 ff, 125 C, 1.98  15    0.43                 1.84
 ===============  ====  ===================  ===================
 

@@ -1,15 +1,15 @@
 Latch edge and deep step runs
 =============================
 
-The StrongARM latch decides on the rising edge of ``latch``, when k1 falls one
-delay step after the falling clock edge, and returns to reset on its falling
-edge, when k4 falls one step after ``phi_r`` rises (``latch = k4 & !k1`` in the
-sequencer). By then the SR latch holds ``dec`` and ``valid`` and the
-preamplifier is in unity feedback, so the reset's kickback should be
-auto-zeroed before the gates are released. The runs below test that the trip
-point does not depend on where that falling edge lands, and that no latch
-offset can clear the flag after a step far below the threshold. Both run
-outside CI from configurations in ``crossings/``.
+The StrongARM decides on the rising edge of ``latch``, when k1 falls one delay
+step after the falling clock edge, and returns to reset when k5 falls, one
+step after ``phi_r`` rises. By then the SR latch holds ``dec`` and ``valid``
+and the preamplifier is in unity feedback, so the reset's kickback is
+auto-zeroed before the gates are released, and sample A tracks again only
+after ``latch`` has fallen. The runs below test that the trip point does not
+depend on where that falling edge lands, and that no latch offset can clear
+the flag after a step far below the threshold. Both run outside CI from
+configurations in ``crossings/``.
 
 .. list-table::
    :header-rows: 1
@@ -18,18 +18,49 @@ outside CI from configurations in ``crossings/``.
      - Runs
      - Output
    * - ``make latch-edge``
-     - trip at code 8, latch edge nominal, 1 ns late and 1 ns early, at the three signoff corners
-     - ``build/latch_edge/reltol_1e-3/compare.txt``
+     - trip at code 8, latch edge nominal, late and early, at the three signoff corners
+     - ``build/latch_edge/reltol_1e-4/compare.txt``
    * - ``make deep-step-mismatch``
      - deep_step at code 15 with 20 mismatch samples at ss_m40C_1v45
-     - ``build/deep_step/reltol_1e-3/runs.txt``
+     - ``build/deep_step/reltol_1e-4/runs.txt``
 
-Both targets take ``RELTOL=1e-4`` for the simulator's relative tolerance,
-which is 1e-3 in ``signoff/kazmon.toml`` and by default here, and write under
-``reltol_1e-4`` instead.
+Both targets take ``RELTOL`` for the simulator's relative tolerance, 1e-4 by
+default as in ``signoff/kazmon.toml``.
+
+``make latch-edge`` now moves the edge by scaling the capacitor of the fifth
+delay step (``benches/latch_edge_netlist.py`` writes the three delay netlists
+into ``build/latch_edge``): 1.4 times the area for the late edge and 0.6 times
+for the early one, about 1 ns each way at tt and more at ss. Only the latch
+gate reads k5, so nothing else moves. This form has not been run yet on the
+signed-off design, so review finding R4 stays open.
+
+Deep step on the signed-off design
+----------------------------------
+
+``make deep-step-mismatch RELTOL=1e-3`` ran on the signed-off circuit before
+its tolerance was tightened (configuration ``crossings/deep_step.toml``, bench
+deep_step, ss_m40C_1v45, code 15, 20 mismatch samples, the extracted core,
+2,000 s of CPU). Every sample asserted the flag 696.9 to 697.3 ns after the
+step and none deasserted it, so the response and hold rows are met. Six
+samples made high decisions with the rail at 1.45 V, on every other cycle and
+never three in a row: 5 in samples 3 and 16, 4 in sample 12, 3 in sample 20
+and 1 in samples 9 and 10. In these, B - A at the latch instant was positive
+(+30 mV to +150 mV), so the preamplifier's output and not the latch offset
+made them, and none was set after ``phi_r`` rose. The cause is not traced
+yet, and the run has not been repeated at reltol 1e-4, where the earlier line
+below gave none.
+
+Earlier runs
+------------
+
+The rest of this page records the runs made on an earlier sequencer, with four
+delay steps, the latch reset at k4 and sample A tracking from ``phi_r``, and no
+step limit in the decks. Its latch edge was moved by a lossless line in the
+sequencer netlist. These runs found the lost decisions whose fixes are in the
+design notes.
 
 Moving the latch edge
----------------------
+~~~~~~~~~~~~~~~~~~~~~
 
 ``benches/latch_edge_netlist.py`` writes three copies of the sequencer's
 netlist into ``build/latch_edge``. The nominal copy is the synthesised netlist
@@ -80,7 +111,7 @@ time points, so the shift spreads around its 1 ns from cycle to cycle.
 Each cell gives the median over the cycles and, in parentheses, the range.
 
 Trip points
------------
+~~~~~~~~~~~
 
 These figures come from ``make latch-edge`` (configuration
 ``crossings/latch_edge.toml``, bench trip, code 8, ``--samples 0``, reltol
@@ -243,7 +274,7 @@ loses ``valid``. The lines moved the falling edge by +0.83 to +0.95 ns and
 latch moved by at most 0.04 mV at the rail
 (``build/latch_edge/reltol_1e-4/compare.txt``).
 
-At reltol 1e-3, the tolerance of ``signoff/kazmon.toml``, the latch's falling
+At reltol 1e-3, the tolerance that ``signoff/kazmon.toml`` had then, the latch's falling
 edge can drop a resolved decision, and near the trip its decision at ss
 disagrees with B - A by up to 6.4 mV, about 2 mV at the rail. Which cycles go
 wrong changes with the latch edge and with the time steps, so the trip point
@@ -257,7 +288,7 @@ about double the time points. The nine runs at reltol 1e-4 took 1,688 s of
 CPU, 131 to 270 s each.
 
 Deep step with mismatch
------------------------
+~~~~~~~~~~~~~~~~~~~~~~~
 
 The deep step bench holds the rail at the code 15 clearing level (1.805 V)
 until the flag clears, steps it to 1.45 V in 10 ns at 955 ns and holds it for

@@ -14,11 +14,17 @@ k1 x VDD - k2 x Vref. A StrongARM latch decides, and the sequencer asserts the
 flag after three low decisions in a row and clears it after three high ones.
 While the flag is asserted a hysteresis unit raises the threshold by 30 mV.
 
-This is a first cut. Every block is transistors and kit cells, nothing is drawn
-yet, and every transistor row of the specification is met at every corner on
-the schematic. The rows whose benches are not built yet (the model, the logic
-bench and the flow), the drawn core, the planted faults and the datasheet are
-listed in `signoff/pending`.
+The floating-gate core (the MIM array and the input pair) is drawn, passes DRC
+and LVS, and every whole-circuit bench simulates its extracted netlist. The
+other blocks are transistors and kit cells with estimated wire loads. Every
+transistor row of the specification is met at every corner. The rows whose
+benches are not built yet (the model, the logic bench and the flow), their
+faults, the datasheet, and the figures that are not met yet are listed in
+`signoff/pending`.
+
+You need `signoff`, the sign-off command that this project is judged by. Only a
+run whose last line is `SIGNOFF PASS` is signed off. A last line of
+`SIGNOFF OPEN` means that everything that failed is in `signoff/pending`.
 
 ## Block diagram
 
@@ -31,79 +37,220 @@ listed in `signoff/pending`.
   |        |            plates, gate reset, samples A and B             |
   |        v                                                            v
   +-- kazmon_core ----- fgr, fgf (MIM array) -> PMOS pair ---> kazmon_ota --> out
-  |                                                             |
+  |   (drawn)                                                   |
   |                                 sample A, sample B <--------+
   +-- kazmon_latch ---- StrongARM and SR latch <-- A, B
   |        | dec, valid
   +-- kazmon_seq ------ phases, three-in-a-row filter, flag --> brownout_n
            ^ clk, rst_n, code[3:0], ready
+           | delay0 to delay4
+  +-- kazmon_delay ---- one MIM capacitor for each step of the delay line
 ```
 
 | Block | Source | Contents |
 |---|---|---|
 | kazmon_bias | `spice/kazmon_bias.spice` | Beta multiplier on res_high_po with start-up, mirrors, the vaz replica and the ready replica |
-| kazmon_core | `spice/kazmon_core.spice` | MIM gate array with dummies and the PMOS input pair, written by `spice/gen_core.py` |
+| kazmon_core | `spice/kazmon_core.spice`, `layout/kazmon_core.py` | MIM gate array with dummies and the PMOS input pair. The netlist is written by `spice/gen_core.py` and the layout by the gdstk script |
 | kazmon_ota | `spice/kazmon_ota.spice` | Two-stage OTA with Miller capacitor, nulling resistor and output hold |
 | kazmon_switches | `spice/kazmon_switches.spice` | Gate reset switches, samples A and B, plate switches |
 | kazmon_latch | `spice/kazmon_latch.spice` | PMOS-input StrongARM, SR latch with dec and valid |
-| kazmon_seq | `rtl/kazmon_seq.sv` | Phases from kit delay cells, filter and flag, synthesised to sky130_fd_sc_hd |
+| kazmon_delay | `spice/kazmon_delay.spice` | Five 330 fF MIM capacitors that slow the sequencer's delay steps |
+| kazmon_seq | `rtl/kazmon_seq.sv` | Phases from a five-step delay line, filter and flag, synthesised to sky130_fd_sc_hd |
 | kazmon | `spice/kazmon.spice` | Top level with a zero-volt source in each block's supply and estimated wire loads |
+
+## Timing
+
+Each step of the delay line is a nand3_1 that charges its capacitor in
+kazmon_delay, squared by an inv_1, so taps k1 to k5 follow each clock edge one
+step apart. The phases are decoded from the taps:
+
+| Edge | Rising clock edge (compare) | Falling clock edge (reset) |
+|---|---|---|
+| clk | phi_r falls, the gates float | B is taken (phi_b falls) |
+| k1 | phi_h rises, the OTA output is held | latch rises, the StrongARM evaluates alone |
+| k2 | input plates rise (phi_c), A is taken, B tracks | bias plates rise (phi_cb falls) |
+| k3 | bias plates fall (phi_cb) | input plates fall (phi_c) |
+| k4 | phi_h falls, the OTA integrates | phi_r rises, the gates are reset |
+| k5 | | latch falls, then A tracks again |
+
+A step lasts 3.9 ns at tt, 5.4 ns at ss, -40 C and 1.45 V and 2.9 ns at ff,
+125 C and 1.98 V on the rising edge (t_no in the trip bench at code 8), and
+longer on the falling edge at ss (5.5 ns). The bias plates fall through a
+resistor in about 3 ns at ss with the drawn plates' load.
 
 ## Results
 
 Every figure below comes from one run, `signoff run signoff/kazmon.toml` as
-`make check` calls it from `.ci/run` on a clean clone on 2026-12-25. It
-simulated the schematic with estimated wire loads, and nothing is extracted
-yet. Each cell gives the range over codes 0, 8 and 15, or over the code that
-the row names. The run ended in `SIGNOFF OPEN`, because the rows of the model,
-the logic bench and the flow are not built yet (see `signoff/pending`).
+`make check` calls it from `.ci/run` on a clean clone of 06739b6 on
+2026-12-25. Every bench in it simulates the extracted core
+(`build/signoff/kazmon/netlists/kazmon_core.spice`, capacitance only) with the
+other blocks as schematics and estimated wire loads, at reltol 1e-4 and with a
+0.5 ns step limit. signoff's own table calls these figures "met on the
+schematic", which is wrong for the core (see `signoff/pending`). Each cell gives
+the range over codes 0, 8 and 15, or over the code that the row names. The run
+ended in `SIGNOFF OPEN`, because the rows of the model, the logic bench and the
+flow are not built yet.
 
-| Row | Limit | tt, 27 C, 1.80 V | ss, -40 C, 1.45 V | ff, 125 C, 1.98 V |
-|---|---|---|---|---|
-| Trip error (mV) | -20 to 20 | -0.85 to -0.73 | -0.75 to 1.32 | -0.94 to -0.81 |
-| Trip error, mean +/- 3 sigma of 20 mismatch samples (mV) | -25 to 25 | -7.42 to 4.90 | not run | not run |
-| Trip error, stretch (mV) | -10 to 10 | -0.85 to -0.73 | -0.75 to 1.32 | -0.94 to -0.81 |
-| Hysteresis (mV) | 20 to 40 | 31.04 to 31.07 | 29.10 to 31.07 | 31.03 to 31.06 |
-| Response to a 1.65 V to 1.45 V step, code 8 (ns) | at most 1000 | 696 | 697 | 696 |
-| False trips, 1.70 V with 60 mVpp at 20.3 MHz, code 7 | 0 | 0 | 0 | 0 |
-| Deassertions as the rail collapses to 1.1 V | 0 | 0 | 0 | 0 |
-| Supply current (uA) | at most 80 | 52.3 to 53.1 | not run | not run |
-| Function errors through power-up and a dip | 0 | 0 | 0 | 0 |
-| OTA phase margin in unity feedback (deg) | at least 60 | 75.1 | 72.4 | 70.8 |
-| Reference current after a 1 us or 100 us ramp (uA) | at least 0.5 | 1.03 | 0.73 | 1.39 |
-| Response to a step to 1.45 V, code 15 (ns) | at most 1000 | 696 | 697 | 696 |
-| Deassertions in 5 us at 1.45 V, code 15 | 0 | 0 | 0 | 0 |
+| Row | Limit | Bench | tt, 27 C, 1.80 V | ss, -40 C, 1.45 V | ff, 125 C, 1.98 V |
+|---|---|---|---|---|---|
+| Trip error (mV) | -20 to 20 | trip | -2.93 to -0.80 | -2.84 to 1.25 | -3.00 to -0.87 |
+| Trip error, mean +/- 3 sigma of 20 mismatch samples (mV) | -25 to 25 | trip | -8.93 to 6.48 | not run | not run |
+| Trip error, stretch (mV) | -10 to 10 | trip | -2.93 to -0.80 | -2.84 to 1.25 | -3.00 to -0.87 |
+| Hysteresis (mV) | 20 to 40 | hysteresis | 30.97 to 32.95 | 30.99 to 31.07 | 30.95 to 32.94 |
+| Response to a 1.65 V to 1.45 V step, code 8 (ns) | at most 1000 | step | 696.5 | 697.2 | 696.1 |
+| False trips, 1.70 V with 60 mVpp at 20.3 MHz, code 7 | 0 | ripple | 0 | 0 | 0 |
+| Deassertions as the rail collapses to 1.1 V | 0 | collapse | 0 | 0 | 0 |
+| Supply current (uA) | at most 80 | current | 68.0 to 68.8 | not run | not run |
+| Function errors through power-up and a dip | 0 | function | 0 | 0 | 0 |
+| OTA phase margin in unity feedback (deg) | at least 60 | ota_loop | 71.9 | 69.9 | 66.6 |
+| Reference current after a 1 us or 100 us ramp (uA) | at least 0.5 | startup | 1.03 | 0.73 | 1.39 |
+| Response to a step to 1.45 V, code 15 (ns) | at most 1000 | deep_step | 696.5 | 697.2 | 696.1 |
+| Deassertions in 5 us at 1.45 V, code 15 | 0 | deep_step | 0 | 0 | 0 |
 
 The last two rows are the project's own, for a step far below the highest
 threshold. The trip point is read at the decisions of a 10 mV/us ramp, which
-are 2 mV apart, so the trip errors of the mismatch samples lie about 2 mV
-apart.
+are 2 mV apart, so trip errors lie about 2 mV apart.
+
+`signoff run signoff/kazmon_core.toml` in the same `.ci/run` passed every check
+of the drawn core (`SIGNOFF PASS`): zero DRC errors in KLayout and Magic, an
+LVS match, and its core row on the extracted netlist:
+
+| Row | Limit | tt, 27 C, 1.80 V | ss, -40 C, 1.45 V | ff, 125 C, 1.98 V |
+|---|---|---|---|---|
+| Core trip error, extracted core (mV) | -20 to 20 | 0.64 to 1.27 | 0.42 to 0.93 | 0.87 to 1.84 |
+
+## Drawn core
+
+Each gate has its own block of 11 x 19 sites on a 3.3 um pitch, and the fgf
+block is the mirror image of the fgr block. Every group is made of pairs of
+sites that are point-symmetric about its block's centre, so `make layout` prints
+a centroid offset of 0.000 um in both axes for every group, and code 0 takes the
+centre site of the fgf block. A ring of 86 dummies surrounds the array. Each
+gate's met4 straps run over its own units only, with the same pad on every unit.
+
+At the trip both gates return to their reset levels, so only a gate's coupling
+to a plate that moves shifts the trip, by the plate's move times the coupling
+over the 80 bias units. `python3 -m measure.core` reads the couplings from the
+extracted netlist:
+
+| Gate | Plate | Coupling (fF) | Shift, code 0 (mV) | Shift, code 8 (mV) | Shift, code 15 (mV) |
+|---|---|---|---|---|---|
+| fgr | prail | 33.297 | -114.66 | -123.83 | -131.86 |
+| fgr | pbp | 33.769 | +116.28 | +125.59 | +133.73 |
+| fgr | pref | 0.147 | -0.41 | -0.41 | -0.41 |
+| fgr | pc0 to pc3, phys | 0.000 | 0 | 0 | 0 |
+| fgf | prail | 0.055 | +0.19 | +0.20 | +0.22 |
+| fgf | pbp | 33.630 | -115.81 | -125.07 | -133.18 |
+| fgf | pref | 41.698 | +114.87 | +114.87 | +114.87 |
+| fgf | pc0 | 0.462 | 0 | 0 | +1.27 |
+| fgf | pc1 | 0.867 | 0 | 0 | +2.39 |
+| fgf | pc2 | 1.729 | 0 | 0 | +4.76 |
+| fgf | pc3 | 3.422 | 0 | +9.43 | +9.43 |
+| fgf | phys | 0.912 | 0 | 0 | 0 |
+| both | sum | | +0.47 | +0.78 | +1.22 |
+
+The table is for the extracted netlist of the sign-off run
+(`build/signoff/kazmon_core/netlists/kazmon_core.spice`) with a tt unit and the
+flag clear, so the hysteresis plate does not move. The groups' own couplings
+are large because every strap crosses its units' bottom plates, and they cancel
+between the groups that balance each other. The predicted sums agree with the
+core row's move from the schematic to the extracted netlist (the drawn core's
+document, Checks).
+
+The full tables, the routing and the planted layout fault are in the drawn
+core's document, `doc/layout.rst`, with a picture of the layout and of the unit
+allocation.
+
+## Supply current
+
+The supply current at tt, 1.8 V and 27 C is measured over ten clock periods
+with the flag clear, and each block's share through the zero-volt source in
+its supply. The figures are from the current bench of the sign-off run above.
+
+| Block | Code 0 (uA) | Code 8 (uA) | Code 15 (uA) |
+|---|---|---|---|
+| kazmon_bias | 7.82 | 7.82 | 7.82 |
+| kazmon_ota | 28.65 | 28.69 | 28.72 |
+| kazmon_switches (plates and samples) | 13.47 | 13.55 | 13.65 |
+| kazmon_latch | 1.04 | 1.15 | 1.18 |
+| kazmon_seq (with kazmon_delay) | 17.02 | 17.12 | 17.43 |
+| Whole monitor | 68.00 | 68.33 | 68.79 |
+
+The OTA carries the largest share because its second stage drives the gate
+array and sample A in the reset phase. The sequencer's share includes the five
+delay capacitors, which take about 3 uA each (330 fF charged to the rail once
+a cycle).
+
+## Simulation time
+
+The sign-off run of `signoff/kazmon.toml` above took 46.5 minutes of wall time on
+8 cores and 21,945 s (6.1 hours) of CPU in ngspice, the whole of `.ci/run` 47.2 minutes
+(367 minutes of user time in all). That is over the 2.5 hours of CPU that keep CI
+within 120 minutes on a machine of 2 cores, so such a machine cannot land it
+yet (see `signoff/pending`). Each bench's share, from ngspice's time in each
+run's log:
+
+| Bench | Runs | Simulated time each (us) | CPU (s) |
+|---|---|---|---|
+| trip | 69 | 6.0 | 10,393 |
+| collapse | 9 | 22.9 | 4,833 |
+| hysteresis | 9 | 12.7 | 2,937 |
+| function | 9 | 8.9 | 2,390 |
+| deep_step | 3 | 6.0 | 474 |
+| ripple | 3 | 5.0 | 410 |
+| current | 3 | 3.2 | 257 |
+| step | 3 | 3.1 | 239 |
+| startup | 6 | block | 13 |
+| ota_loop, faults | 6 | block | a few |
+| Sum | | | 21,945 |
+
+A whole-circuit transient at tt costs about 24 s of CPU per simulated
+microsecond (the trip bench at code 8 took 145 s for 6.0 us and
+35,052 time points, with the 8 cores loaded by the other runs). The
+sequencer's delay line was 24 delay cells and cost 26 to 32 s per simulated
+microsecond at reltol 1e-3 with 2 ns steps. Five steps that each charge one MIM
+capacitor brought that to 10.8 s, but at that cost ngspice crossed latch and
+flip-flop edges in one long step and some decisions came out wrong. The
+whole-circuit decks now limit the step to 0.5 ns and the configuration runs at
+reltol 1e-4, which about doubles the cost again. The design notes give each
+attempt. `make profile` runs the sequencer alone for 4 us at tt: 14.4 s and 4,538 time points (one run, reltol 1e-3, 2 ns steps, on an idle machine),
+against 48 to 109 s and 10,997 time points with the 24 delay cells.
+
+The delay line gives these intervals in the trip bench at code 8, before (24
+delay cells, schematic core, reltol 1e-3) and after (the sign-off run above):
+
+| Interval or level | ss, -40 C, 1.45 V before | after | ff, 125 C, 1.98 V before | after |
+|---|---|---|---|---|
+| phi_c rises to phi_cb rises, t_no (ns) | 3.74 | 5.41 | 2.46 | 2.90 |
+| phi_r falls to phi_c rises (ns) | 7.71 | 11.55 | 5.02 | 6.13 |
+| phi_h rises to phi_c rises (ns) | 3.88 | 5.92 | 2.53 | 3.15 |
+| phi_cb falls to phi_c falls (ns) | 3.09 | 5.53 | 2.18 | 2.52 |
+| phi_c falls to phi_r rises (ns) | 3.08 | 5.25 | 2.16 | 2.30 |
+| Lowest fgr (V) | 0.295 | 0.298 | 0.518 | 0.524 |
+| Lowest fgf (V) | 0.256 | 0.277 | 0.383 | 0.391 |
+
+The "before" figures come from `signoff sim signoff/kazmon.toml trip
+--samples 0 --at code=8` on the schematic with the 24 delay cells, as kept in
+the design notes (Loaded delay steps cost more than the delay cells). Every
+interval grew, so no plate ordering lost time.
 
 ## Getting started
 
-You need ngspice, Yosys, Python 3 with pytest, the sky130A PDK under
-`$PDK_ROOT`, and `signoff`, the sign-off command that this project is judged by.
-Only a run of `signoff` whose last line is `SIGNOFF PASS` is signed off. A last
-line of `SIGNOFF OPEN` means that everything that failed is in
-`signoff/pending`.
+You need ngspice, Yosys, Python 3 with pytest and gdstk, Magic, KLayout, the
+sky130A PDK under `$PDK_ROOT`, and `signoff`.
 
-To simulate the monitor at the typical corner through a dip below its threshold
-and print each edge of the flag with the rail there:
+| Command | What it does |
+|---|---|
+| `make demo` | Simulates the monitor at tt through a dip below its threshold and prints each edge of the flag |
+| `make check` | Builds the sizing tables, the sequencer netlist and the core's GDS, runs the tests of the project's scripts, and runs `signoff` on every configuration in `signoff/` |
+| `make layout` | Writes `build/kazmon_core.gds` and prints each group's centroid offset |
+| `make profile` | Runs the sequencer alone for 4 us at tt and prints its transient time |
+| `make crossings` | Runs each block's shortest bench at the crossing corners (outside CI) |
+| `make review` | Runs the kickback bench and the noise estimate at the three corners (outside CI) |
+| `make latch-edge`, `make deep-step-mismatch` | The latch-edge and deep-step review runs (outside CI) |
 
-```
-make demo
-```
-
-To build the sizing tables and the sequencer netlist, run the tests of the
-project's scripts, and run `signoff` on every configuration in `signoff/`:
-
-```
-make check
-```
-
-The whole check takes about 75 minutes on 8 cores. While you work on one block,
-`signoff sim signoff/kazmon.toml BENCH --corner tt_27C_1v80` runs one testbench
-at one corner.
+While you work on one block, `signoff sim signoff/kazmon.toml BENCH --corner
+tt_27C_1v80` runs one testbench at one corner.
 
 ## Ports
 
@@ -120,47 +267,10 @@ at one corner.
 The flag is active low because a low level can still be read by a 1.8 V domain
 when the rail is at 1.1 V.
 
-## Supply current
-
-The supply current at tt, 1.8 V and 27 C is measured over ten clock periods
-with the flag clear, and each block's share through the zero-volt source in
-its supply. The figures are from the current bench in the sign-off run above.
-
-| Block | Code 0 (uA) | Code 8 (uA) | Code 15 (uA) |
-|---|---|---|---|
-| kazmon_bias | 7.78 | 7.79 | 7.78 |
-| kazmon_ota | 28.61 | 28.64 | 28.67 |
-| kazmon_switches (plates and samples) | 8.97 | 9.04 | 9.14 |
-| kazmon_latch | 1.03 | 1.12 | 1.17 |
-| kazmon_seq | 5.93 | 6.04 | 6.34 |
-| Whole monitor | 52.32 | 52.63 | 53.11 |
-
-The OTA carries over half of the current because its second stage drives the
-1.5 pF of the gate array and sample A in the reset phase.
-
-## Simulation time
-
-A whole-circuit transient at the typical corner costs about 26 to 32 s of CPU
-time per simulated microsecond, about three times the budget of 10 s. In the
-sign-off run above, the trip bench at code 8 took 297 s for 9.4 us and the
-hysteresis bench at code 8 took 519 s for 20.1 us. Both figures are ngspice's
-transient analysis time on one thread, with the 8 cores fully loaded by the
-other runs.
-
-The sequencer is the largest single cost. It is 530 of the 754 transistors,
-and `make profile`, which runs it alone for 4 us at tt with the same options,
-took 63 s (16 s per simulated microsecond, with three other runs on the
-machine). It needs 11,000 time points in those 4 us, five times what the 2 ns
-step limit alone would give.
-
-The whole of `.ci/run` took 73 minutes on 8 cores, almost all of it in the
-sign-off run's simulations, which is far over the 30 minutes that CI aims at.
-Most of it is the 60 mismatch runs of the trip bench and the long ramps of the
-hysteresis and collapse benches, which run for up to 27 us of simulated time
-each.
-
 ## Documents
 
-The design review in `doc/` keeps each finding of the review of the plan with
-its fix and its status, and the design notes keep each failure met while the
-blocks were designed, with its cause and fix.
+The documents in `doc/` are the design review (each finding of the reviews of
+the plan with its fix, its test and its status), the design notes (each failure
+met while the blocks were designed, with its cause and fix), the drawn core,
+the crossing corners with the kickback and noise benches, and the latch-edge and
+deep-step runs.
