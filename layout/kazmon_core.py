@@ -287,6 +287,17 @@ def sd_x(index):
     return PAIR_X + SD / 2 + index * (FINGER_L + SD)
 
 
+
+def contact_strip(cell, x0, x1, y):
+    """A tap's li and met1 strip, contacted every 0.5 um."""
+    rect(cell, LI, x0, y - 0.17, x1, y + 0.17)
+    rect(cell, MET1, x0, y - 0.17, x1, y + 0.17)
+    x = x0 + 0.3
+    while x < x1 - 0.3:
+        square(cell, LICON, x, y, 0.085)
+        square(cell, MCON, x, y, 0.085)
+        x += 0.5
+
 def draw_pair(cell):
     pattern = ["A", "B", "B", "A"] * 5
     gates = ["T", "T"] + [side for side in pattern for _ in (0, 1)] + ["T", "T"]
@@ -305,13 +316,7 @@ def draw_pair(cell):
     rect(cell, NSDM, x0 - 0.125, well_tap[0] - 0.125, x1 + 0.125, well_tap[1] + 0.125)
     rect(cell, NWELL, x0 - 0.38, y0 - 2.0, x1 + 0.38, well_tap[1] + 0.38)
     tap_y = sum(well_tap) / 2
-    rect(cell, LI, x0, tap_y - 0.17, x1, tap_y + 0.17)
-    rect(cell, MET1, x0, tap_y - 0.17, x1, tap_y + 0.17)
-    x = x0 + 0.3
-    while x < x1 - 0.3:
-        square(cell, LICON, x, tap_y, 0.085)
-        square(cell, MCON, x, tap_y, 0.085)
-        x += 0.5
+    contact_strip(cell, x0, x1, tap_y)
 
     # Draw the fingers: fgr fingers up to the top poly bus, fgf down to the bottom one
     top_bus = (y1 + 0.35, y1 + 0.95)
@@ -392,13 +397,7 @@ def draw_pair(cell):
     sub_y = -2 * PITCH
     rect(cell, TAP, x0, sub_y - 0.25, x1, sub_y + 0.25)
     rect(cell, PSDM, x0 - 0.125, sub_y - 0.375, x1 + 0.125, sub_y + 0.375)
-    rect(cell, LI, x0, sub_y - 0.17, x1, sub_y + 0.17)
-    rect(cell, MET1, x0, sub_y - 0.17, x1, sub_y + 0.17)
-    x = x0 + 0.3
-    while x < x1 - 0.3:
-        square(cell, LICON, x, sub_y, 0.085)
-        square(cell, MCON, x, sub_y, 0.085)
-        x += 0.5
+    contact_strip(cell, x0, x1, sub_y)
     via_stack(cell, x0 + 0.5, sub_y, 1, 4)
     frame_x = COLUMNS * PITCH
     rect(cell, MET4, frame_x - STRAP_HALF, sub_y - 0.3, x0 + 0.5 + 0.55, sub_y + 0.3)

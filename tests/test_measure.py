@@ -106,14 +106,19 @@ def test_trip_void_when_first_decision_low():
         trip(waves)
 
 
+def drop(waves, names, start, stop):
+    for i, t in enumerate(waves.time):
+        if start <= t < stop:
+            for name in names:
+                waves.columns[name][i] = 0.0
+
+
 def test_trip_void_when_decision_lost_after_release():
     waves = build(5e-6, ramp(1e-6, 1.642, 1e4), flag=lambda t: False, decide=lambda v: v > 1.625,
                   mark=lambda t: float(t > 0.5e-6))
 
     # Drop valid after the latch releases at 1.17 us, before the clock edge at 1.25 us
-    for i, t in enumerate(waves.time):
-        if 1.180e-6 <= t < 1.255e-6:
-            waves.columns["v(xdut.valid)"][i] = 0.0
+    drop(waves, ["v(xdut.valid)"], 1.180e-6, 1.255e-6)
     with pytest.raises(NotMeasured, match="release"):
         trip(waves)
 
@@ -123,10 +128,7 @@ def test_trip_keeps_lost_decision_with_ready_low():
                   mark=lambda t: float(t > 0.5e-6))
 
     # Drop valid and ready together in the same window, so the decision counts as low
-    for i, t in enumerate(waves.time):
-        if 1.180e-6 <= t < 1.255e-6:
-            waves.columns["v(xdut.valid)"][i] = 0.0
-            waves.columns["v(xdut.ready)"][i] = 0.0
+    drop(waves, ["v(xdut.valid)", "v(xdut.ready)"], 1.180e-6, 1.255e-6)
     assert trip(waves)["trip_v"] > 1.63
 
 
