@@ -107,6 +107,11 @@ flow are not built yet.
 | Response to a step to 1.45 V, code 15 (ns) | at most 1000 | deep_step | 696.5 | 697.2 | 696.1 |
 | Deassertions in 5 us at 1.45 V, code 15 | 0 | deep_step | 0 | 0 | 0 |
 
+The commits after 06739b6 change only documents, the project's own rows of
+`signoff/pending`, the code structure of the layout script (its GDS is the same
+polygon for polygon, and `signoff run signoff/kazmon_core.toml` passed again
+on it) and a helper in the measurement tests.
+
 The last two rows are the project's own, for a step far below the highest
 threshold. The trip point is read at the decisions of a 10 mV/us ramp, which
 are 2 mV apart, so trip errors lie about 2 mV apart.
