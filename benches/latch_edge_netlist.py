@@ -5,7 +5,7 @@ import pathlib
 import re
 import sys
 
-# Capacitor area of the fifth step against nominal, for the latch 1 ns late and 1 ns early at tt
+# Capacitor area of the fifth step against nominal, aimed at about 1 ns late and early at tt
 SCALES = {"nominal": 1.0, "late": 1.4, "early": 0.6}
 MIM_EDGE_UM = 0.15
 

@@ -53,10 +53,10 @@ module kazmon_seq (
   // Every gate sees at most one changing input at a time, so no phase can glitch.
   // Sample A opens with the plates because the OTA output is held from k1 to k4.
   // The StrongARM evaluates alone at k1 falling. The bias plates rise one step later and the
-  // input plates one step after that, because a plate edge on the evaluating edge flipped
-  // decisions of 10 mV at ss, -40 C. Sample A tracks again only after latch has fallen,
-  // because a sample switch that opened on the same edge moved A while the StrongARM was
-  // still evaluating and flipped its decision at ss, -40 C.
+  // input plates one step after that, so that no plate edge lands on the evaluating edge.
+  // Sample A tracks again only after latch has fallen, because a sample switch that opened
+  // on the same edge moved A while the StrongARM was still evaluating and flipped its
+  // decision at ss, -40 C.
   logic phi_c_int, latch_int;
 
   (* keep *) sky130_fd_sc_hd__nor2_2  u_phi_r  (.A(clk_buf), .B(k4), .Y(phi_r));

@@ -110,7 +110,8 @@ flow are not built yet.
 The commits after 06739b6 change only documents, the project's own rows of
 `signoff/pending`, the code structure of the layout script (its GDS is the same
 polygon for polygon, and `signoff run signoff/kazmon_core.toml` passed again
-on it), a helper in the measurement tests and a comment in the delay capacitors' netlist.
+on it), a helper in the measurement tests, and comments in the delay capacitors' netlist, the
+sequencer and a review script (the sequencer's synthesised netlist is the same).
 
 The last two rows are the project's own, for a step far below the highest
 threshold. The trip point is read at the decisions of a 10 mV/us ramp, which
