@@ -7,5 +7,5 @@ vrail rail_src 0 pwl(0 1.8 {tramp} 1.8 {tramp + 20u} 1.1 {tramp + 22u} 1.1)
 vmark mark 0 pwl(0 0 {tramp} 0 {tramp + 1n} 1)
 vexpect expect 0 {0*code}
 
-.tran 2n {tramp + 22u} 0 {max_step}
+.tran 2n {tramp + 22u}
 .end

@@ -7,5 +7,5 @@ vrail rail_src 0 {vdd}
 vmark mark 0 pwl(0 0 {tstart} 0 {tstart + 1p} 1 {tstart + 2u} 1 {tstart + 2u + 1p} 0)
 vexpect expect 0 {0*code}
 
-.tran 2n {tstart + 2.1u} 0 {max_step}
+.tran 2n {tstart + 2.1u}
 .end

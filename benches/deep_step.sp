@@ -7,5 +7,5 @@ vrail rail_src 0 pwl(0 {vth + 0.08} {tstep} {vth + 0.08} {tstep + 10n} 1.45 {tst
 vmark mark 0 pwl(0 0 {tstep} 0 {tstep + 1p} 1)
 vexpect expect 0 0
 
-.tran 2n {tstep + 5u} 0 {max_step}
+.tran 2n {tstep + 5u}
 .end

@@ -10,5 +10,5 @@ vmark mark 0 {0*code}
 vexpect expect 0 pwl(0 0 1.0u 0 1.001u 1 1.15u 1 1.151u 0 4.0u 0 4.001u -1 4.4u -1 4.401u 0
 + 6.0u 0 6.001u 1 6.4u 1 6.401u 0 8.4u 0 8.401u -1 8.9u -1)
 
-.tran 2n 8.9u 0 {max_step}
+.tran 2n 8.9u
 .end

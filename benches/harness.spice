@@ -32,11 +32,6 @@ rc2l code2 0 {bit2 > 0.5 ? 1T : 10k}
 rc3h code3 vdd_pin {bit3 > 0.5 ? 10k : 1T}
 rc3l code3 0 {bit3 > 0.5 ? 1T : 10k}
 
-* Limit the time step
-* Every bench runs with max_step as its longest step. With 2 ns steps ngspice crossed the latch's
-* falling edge in one step and flipped the decision or valid latch in some cycles.
-.param max_step=0.5n
-
 * Monitor and its load, a kit buffer on the digital domain
 xdut vdd_pin 0 vref_pin clk rst_n code0 code1 code2 code3 brownout_n kazmon
 xload brownout_n 0 0 vio vio flag_out sky130_fd_sc_hd__buf_1

@@ -15,5 +15,5 @@ vrail rail_src 0 pwl(0 {vth + 0.08} {tclear} {vth + 0.08} {tclear + 10n} {vstart
 vmark mark 0 pwl(0 0 {tclear} 0 {tclear + 1n} 1 {tlow + 10n} 1 {tlow + 11n} 2 {tup} 2 {tup + 1n} 3)
 vexpect expect 0 0
 
-.tran 2n {tup + 0.2u} 0 {max_step}
+.tran 2n {tup + 0.2u}
 .end

@@ -8,5 +8,5 @@ vripple rail_dc 0 sin(0 0.03 20.3meg)
 vmark mark 0 {0*code}
 vexpect expect 0 0
 
-.tran 2n 5u 0 {max_step}
+.tran 2n 5u
 .end

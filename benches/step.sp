@@ -7,5 +7,5 @@ vrail rail_src 0 pwl(0 1.8 {tclear} 1.8 {tclear + 10n} 1.65 {tstep} 1.65 {tstep 
 vmark mark 0 pwl(0 0 {tstep} 0 {tstep + 1p} 1)
 vexpect expect 0 {0*code}
 
-.tran 2n {tstep + 1.5u} 0 {max_step}
+.tran 2n {tstep + 1.5u}
 .end

@@ -9,5 +9,5 @@ vrail rail_src 0 pwl(0 {vth + 0.08} {tclear} {vth + 0.08} {tclear + 10n} {vstart
 vmark mark 0 pwl(0 0 {tclear} 0 {tclear + 1n} 1)
 vexpect expect 0 0
 
-.tran 2n {tend + 0.2u} 0 {max_step}
+.tran 2n {tend + 0.2u}
 .end

@@ -395,7 +395,7 @@ Decisions lost at the latch's release
    trip. About 1.1 mV of the shift remains at ss. The group test above puts
    0.83 mV of it on the couplings to ``tail``, where fgr has 12.3 fF against
    10.5 fF on fgf.
-=======
+
 Latch edge and deep step runs
 -----------------------------
 

@@ -77,26 +77,22 @@ module kazmon_seq (
   end
   (* keep *) sky130_fd_sc_hd__and2_2 u_en_hys (.A(phi_c_int), .B(flag), .X(en_hys));
 
-  // Count the decisions
-  // A decision counts as high only when the latch resolved and the bias is ready.
+  // Filter the decisions
+  // The flag changes on the third equal decision in a row. Two flip-flops keep the last two
+  // decisions; reset loads them low with the flag set, which needs three highs to clear.
   logic decision;
-  logic [1:0] low_count, high_count;
+  logic [1:0] last;
 
   assign decision = dec & valid & ready;
 
   always_ff @(posedge clk_buf or negedge rst_n) begin
     if (!rst_n) begin
-      low_count  <= 2'd0;
-      high_count <= 2'd0;
-      flag       <= 1'b1;
-    end else if (decision) begin
-      low_count <= 2'd0;
-      if (high_count == 2'd2) flag <= 1'b0;
-      else high_count <= high_count + 2'd1;
+      last <= 2'b00;
+      flag <= 1'b1;
     end else begin
-      high_count <= 2'd0;
-      if (low_count == 2'd2) flag <= 1'b1;
-      else low_count <= low_count + 2'd1;
+      last <= {last[0], decision};
+      if (decision && last == 2'b11) flag <= 1'b0;
+      else if (!decision && last == 2'b00) flag <= 1'b1;
     end
   end
 
