@@ -32,15 +32,19 @@ rc2l code2 0 {bit2 > 0.5 ? 1T : 10k}
 rc3h code3 vdd_pin {bit3 > 0.5 ? 10k : 1T}
 rc3l code3 0 {bit3 > 0.5 ? 1T : 10k}
 
+* Stop early where a deck drives halt above 0.5 V
+rhalt halt 0 1meg
+
 * Monitor and its load, a kit buffer on the digital domain
 xdut vdd_pin 0 vref_pin clk rst_n code0 code1 code2 code3 brownout_n kazmon
 xload brownout_n 0 0 vio vio flag_out sky130_fd_sc_hd__buf_1
 
 .control
-save v(vdd_pin) v(clk) v(rst_n) v(mark) v(thr) v(expect) v(flag_out) v(xdut.latch) v(xdut.dec) v(xdut.valid) v(xdut.ready)
+save v(halt) v(vdd_pin) v(clk) v(rst_n) v(mark) v(thr) v(expect) v(flag_out) v(xdut.latch) v(xdut.dec) v(xdut.valid) v(xdut.ready)
 + v(xdut.fgr) v(xdut.fgf) v(xdut.out) v(xdut.a) v(xdut.b) v(xdut.vaz) i(vrail) i(v.xdut.xbias.vsense)
 + v(xdut.phi_r) v(xdut.phi_c) v(xdut.phi_cb) v(xdut.phi_b) v(xdut.phi_h) v(xdut.prail) v(xdut.pbp)
 + i(v.xdut.vbias) i(v.xdut.vota) i(v.xdut.vswitch) i(v.xdut.vlatch) i(v.xdut.vseq)
+stop when v(halt) > 0.5
 run
 set wr_singlescale
 set wr_vecnames

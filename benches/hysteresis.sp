@@ -15,5 +15,8 @@ vrail rail_src 0 pwl(0 {vth + 0.08} {tclear} {vth + 0.08} {tclear + 10n} {vstart
 vmark mark 0 pwl(0 0 {tclear} 0 {tclear + 1n} 1 {tlow + 10n} 1 {tlow + 11n} 2 {tup} 2 {tup + 1n} 3)
 vexpect expect 0 0
 
+* Stop once the flag clears on the up-ramp
+bhalt halt 0 v = v(mark) > 1.5 && v(flag_out) > 0.5*v(vio) ? 1 : 0
+
 .tran 2n {tup + 0.2u}
 .end

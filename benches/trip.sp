@@ -9,5 +9,8 @@ vrail rail_src 0 pwl(0 {vth + 0.08} {tclear} {vth + 0.08} {tclear + 10n} {vstart
 vmark mark 0 pwl(0 0 {tclear} 0 {tclear + 1n} 1)
 vexpect expect 0 0
 
+* Stop once the flag asserts on the ramp, which no later decision can change
+bhalt halt 0 v = v(mark) > 0.5 && v(flag_out) < 0.5*v(vio) ? 1 : 0
+
 .tran 2n {tend + 0.2u}
 .end

@@ -457,3 +457,58 @@ Simulation cost after three attempts
    line with the 0.5 ns step limit and reltol 1e-4 that make every decision
    right. The figure stays open in ``signoff/pending``.
 
+
+Simulation cost after a fourth attempt
+   The fourth attempt left the circuit's timing alone and looked for options
+   under which every decision is right at a lower cost. Copies of
+   ``signoff/kazmon.toml`` that differed only in their options ran ``signoff
+   sim ... trip --corner tt_27C_1v80 --samples 0 --at code=8`` (6.0 us, the
+   extracted core, six to eight runs at once on 8 cores). Each run's decisions
+   were compared with the sign of B - A at its latch instant.
+
+   ===========================================  ============  ============  =======  ================================
+   Options (all with KLU)                        Longest step  Time points   CPU (s)  Decisions
+   ===========================================  ============  ============  =======  ================================
+   reltol 1e-4, gear (the signed-off run)        0.5 ns        35,052        156      all right, trip -0.87 mV
+   reltol 1e-4, gear, bypass                     0.5 ns        35,072        126      the same to 0.1 uV
+   reltol 1e-4, gear                             2 ns          28,895        139      all right
+   reltol 1e-3, gear                             2 ns          11,943        71       one high at 1.597 V, B - A -105 mV
+   reltol 1e-3, gear, bypass                     2 ns          11,835        58       one high at 1.607 V
+   reltol 1e-3, gear, bypass                     0.5 ns        18,860        73       trip a cycle late, -2.87 mV
+   reltol 1e-4, trtol 20, gear, bypass           2 ns          20,579        94       all right
+   reltol 1e-4, trtol 40, gear, bypass           2 ns          15,441        72       all right
+   reltol 1e-4, trtol 20, trapezoidal, bypass    2 ns          13,516        68       all right, trip -0.88 mV
+   ===========================================  ============  ============  =======  ================================
+
+   The wrong high at reltol 1e-3 came from one 0.4 ns step that took
+   ``latch`` from 0 V to 1.29 V. Over so long a step the StrongARM's equations
+   can have two solutions, and Newton found the one against B - A. Device
+   bypass is exact at reltol 1e-4 in transient, but it also acts in the DC
+   operating point: in ``make deep-step-mismatch`` at ss, sample 1 started
+   from a point that drew 122 mA from the rail, and its ``ready`` never rose
+   at 1.805 V. The same point without bypass converged to 0.86 uA of
+   reference current with ``ready`` high. The measurement library now voids a
+   run whose first time point draws more than 1 mA.
+
+   Trapezoidal steps were the cheapest, but the trip bench at ss with the
+   latch edge late (``crossings/latch_edge.toml``, ``-D variant=late``) lost a
+   decision with every trapezoidal option tried (trtol 20 with and without
+   bypass, and trtol 15 and 20 with xmu 0.4). In each, ``dec`` fell inside one
+   step of about 0.6 ns while ``latch`` was still high, so the StrongARM had
+   settled in its other state. Gear at trtol 7, 20 and 40 kept that decision.
+   The configuration therefore runs gear at reltol 1e-4 and trtol 20, with no
+   bypass and no step limit: 100 s for the 6.0 us trip run at tt (20,567 time
+   points), 16.7 s per simulated us.
+
+   The decision filter also lost two flip-flops. Two registers now keep the
+   last two decisions in place of two 2-bit counters, and the flag changes on
+   the third equal decision in a row as before. An Icarus run of the old and
+   new sequencer side by side, with random decisions, valid, ready and resets
+   over 200,000 cycles, gave the same brownout_n on every cycle. The netlist
+   went from 44 to 33 cells, and the trapezoidal trip run above from 68 s to
+   57 s.
+
+   The trip and hysteresis decks stop once their figure is fixed: the trip
+   deck when the flag asserts on the ramp (3.85 us in place of 6.0 us at tt
+   and code 8), and the hysteresis deck when the flag clears on the up-ramp.
+   Neither stimulus changes up to that point.

@@ -8,6 +8,7 @@ CLOCK = "v(clk)"
 MARK = "v(mark)"
 LOW_RAIL = 1.45
 RELEASE_MARGIN = 1e-9
+SPURIOUS_CURRENT = 1e-3
 
 
 class NotMeasured(Exception):
@@ -33,6 +34,11 @@ def operating_point(waves, log):
     when its own fails and says so only in a note in its log, so such a run gives no figure."""
     if log is None or "Transient op started" in log:
         raise WaveError("the DC operating point did not converge (ngspice started a transient one)")
+
+    # Void a spurious operating point, which shows as a crowbar current at the first time point
+    drawn = -waves.columns["i(vrail)"][0]
+    if abs(drawn) > SPURIOUS_CURRENT:
+        raise WaveError(f"the DC operating point draws {drawn * 1e3:.3g} mA from the rail, so it is not the circuit's")
     edges = waves.crossings(CLOCK, digital_level(waves), rising=True)
     if not edges:
         raise WaveError("the clock never rises")
@@ -154,12 +160,14 @@ def trip(waves):
 
 def hysteresis(waves):
     """Rising trip at the first high decision after the flag asserts, so that a decision flickering at
-    the falling trip point is not taken for it. The up-ramp runs between marker levels 2 and 3."""
+    the falling trip point is not taken for it. The up-ramp runs from marker level 2 to level 3, or to
+    the end of a run that stopped when the flag cleared."""
     instant, falling = falling_trip(waves)
     asserts = [t for t, asserted in flag_edges(waves) if asserted and t > instant]
     if not asserts:
         raise NotMeasured("the flag never asserts after the falling trip")
-    up_start, up_end = mark_time(waves, 2), mark_time(waves, 3)
+    up_start = mark_time(waves, 2)
+    up_end = mark_time(waves, 3) if waves.at(MARK, waves.time[-1]) > 2.5 else waves.time[-1]
     later = decisions(waves, asserts[0])
     rising = next(((t, rail) for t, rail, high in later if high), None)
     if rising is None or rising[0] > up_end:

@@ -132,7 +132,7 @@ def test_trip_keeps_lost_decision_with_ready_low():
     assert trip(waves)["trip_v"] > 1.63
 
 
-def hysteresis_run(high_when_asserted, flicker=False):
+def hysteresis_run(high_when_asserted, flicker=False, stop=10e-6):
     """Down-ramp from 1.642 V to 1.602 V at 4 us, then the up-ramp to 1.660 V at 9.8 us (marker 2 to 3).
     The falling trip is at 1.625 V; with flicker the decision after the first low one is high once."""
     def rail(t):
@@ -153,7 +153,7 @@ def hysteresis_run(high_when_asserted, flicker=False):
 
     def mark(t):
         return 0.0 if t < 0.2e-6 else 1.0 if t < 4e-6 else 2.0 if t < 9.8e-6 else 3.0
-    return build(10e-6, rail, flag=flag, decide=decide, mark=mark)
+    return build(stop, rail, flag=flag, decide=decide, mark=mark)
 
 
 def test_hysteresis_known_answer():
@@ -166,6 +166,11 @@ def test_hysteresis_ignores_flicker_at_falling_trip():
     waves = hysteresis_run(1.655, flicker=True)
     assert any(high for _, rail, high in decisions(waves) if rail < 1.625)
     assert 28.0 <= hysteresis(waves)["hysteresis_mv"] <= 34.0
+
+
+def test_hysteresis_run_stopped_on_the_up_ramp():
+    figures = hysteresis(hysteresis_run(1.640, stop=8.5e-6))
+    assert 12.0 <= figures["hysteresis_mv"] <= 18.0
 
 
 def test_hysteresis_void_outside_up_ramp():
@@ -206,6 +211,15 @@ def test_operating_point_levels_and_void():
     for log in (None, "Warning: source stepping failed\nNote: Transient op started\n"):
         with pytest.raises(WaveError, match="operating point"):
             operating_point(waves, log)
+
+
+def test_operating_point_void_on_crowbar_current():
+    waves = build(2e-6, lambda t: 1.8, flag=lambda t: False)
+    waves.columns["i(vrail)"][0] = -0.122
+    with pytest.raises(WaveError, match="0.122|122 mA"):
+        operating_point(waves, "Note: Dynamic gmin stepping completed\n")
+    waves.columns["i(vrail)"][0] = -70e-6
+    assert operating_point(waves, "Note: Dynamic gmin stepping completed\n")["ready_v"] > 0
 
 
 def test_main_prints_no_figure_without_operating_point(tmp_path, capsys):
