@@ -160,11 +160,12 @@ Whole-circuit results
 
 These figures come from ``make crossings-circuit`` (configuration
 ``crossings/kazmon.toml``, benches trip, step and function at code 8, the
-extracted core with the other blocks as schematics), run on the design as it
-was signed off: five MIM-loaded delay steps and a 0.5 ns step limit in every
-whole-circuit deck. The trip bench judges the core, the switches and the latch,
-the step bench the response, and the function bench the sequencer with every
-other block.
+extracted core with the other blocks as schematics), run on the signed-off
+design: five MIM-loaded delay steps, the two-register decision filter, and gear
+steps at reltol 1e-4 and trtol 20. The trip bench judges the core, the
+switches and the latch, the step bench the response, and the function bench
+the sequencer with every other block. The trip run stops when the flag
+asserts, so its lowest gate levels cover the ramp down to the trip.
 
 .. list-table::
    :header-rows: 1
@@ -176,34 +177,32 @@ other block.
      - Lowest fgr and fgf (V)
      - t_no (ns)
    * - ff_125C_1v45
-     - -2.95
+     - -0.94
      - 696.2
      - 0
-     - 0.522, 0.392
-     - 2.82
+     - 0.544, 0.538
+     - 2.89
    * - ss_m40C_1v45_rclow
-     - -0.81
-     - 697.1
+     - -0.78
+     - 697.2
      - 0
-     - 0.271, 0.198
-     - 4.21
+     - 0.291, 0.287
+     - 4.28
    * - ff_125C_1v98_rchigh
      - -2.94
      - 696.1
      - 0
-     - 0.565, 0.491
-     - 3.61
+     - 0.586, 0.583
+     - 3.67
 
 Every row is met at every crossing: the trip error (-20 to 20 mV) and its
 stretch target (-10 to 10 mV), the response (at most 1000 ns) and the function
 checkpoints (none missed out of four). No figure comes near its limit, so no
-project row is added. The lowest gate level, 0.198 V on fgf at
-ss_m40C_1v45_rclow, stays well above ground, so the plate transient does not
-forward-bias the reset switches there.
+project row is added.
 
-The nine runs took 1,204 s of CPU (ngspice's total time in each run's log):
-290 s for the three trip runs, 215 s for the step runs and 699 s for the
-function runs.
+The nine runs took 981 s of CPU (ngspice's total time in each run's log, with
+six to nine runs sharing 8 cores): 245 s for the three trip runs, 179 s for
+the step runs and 557 s for the function runs.
 
 An earlier run of the same target on a line of four delay steps with 2 ns time
 steps read +10.02 mV at the ss signoff corner from lost decisions. Its cause
@@ -212,41 +211,37 @@ and fix are in the design notes (Decisions lost at the latch's release).
 Kickback
 --------
 
-The kickback and noise figures below were made before the core was drawn and
-before the sequencer's delay line and decode changed, with the schematic core.
-They have not been repeated on the signed-off design. The kickback bench does
-not use the sequencer, so its phase order is the earlier one, in which sample A
-tracks from ``phi_r`` and the bias plates rise on the latch's edge.
-
-The kickback bench (``benches/kickback.sp``) contains the bias, the core, the
-OTA, the switches and the latch, with mismatch off. The phases come from
-pulse sources through sky130_fd_sc_hd__buf_2 cells, in the order of one
-sequencer cycle with a 1.5 ns step between taps.
+The kickback bench (``benches/kickback.sp``) contains the bias, the core (the
+extracted netlist), the OTA, the switches and the latch, with mismatch off. The
+phases come from pulse sources through sky130_fd_sc_hd__buf_2 cells, in the
+order of the sequencer's decode with a 3.9 ns step between taps, the step at
+tt (t_no in the trip bench). Each phase below is given from the rising clock
+edge, with t the step.
 
 .. list-table::
    :header-rows: 1
 
    * - Phase
-     - High from clk rising plus
-     - Until clk rising plus
+     - High from
+     - Until
+   * - phi_h
+     - t
+     - 4t
+   * - phi_b
+     - 2t
+     - 100 ns
+   * - clr
+     - 2t
+     - 100 ns + t
+   * - latch
+     - 100 ns + t
+     - 100 ns + 5t
    * - phi_r
-     - 104.5 ns
+     - 100 ns + 4t
      - 200 ns
    * - phi_a
-     - 104.5 ns
-     - 203 ns
-   * - phi_h
-     - 1.5 ns
-     - 6 ns
-   * - phi_b
-     - 3 ns
-     - 100 ns
-   * - latch
-     - 101.5 ns
-     - 106 ns
-   * - clr
-     - 3 ns
-     - 101.5 ns
+     - 100 ns + 5t
+     - 200 ns + 2t
 
 The plates stay at their reset levels, and an input difference is injected on
 fgr through one array unit driven through 1 kOhm with a 1 ns edge at phi_c
@@ -273,39 +268,38 @@ and by k1.
      - Flip at the rail (mV)
      - Latch share at the rail (mV)
    * - tt_27C_1v80
-     - 0.348
-     - 8.5
-     - 0.727
-     - 2.09
-     - 0.24
-   * - ss_m40C_1v45
-     - 0.356
-     - 5.6
-     - 0.494
-     - 1.39
+     - 0.316
+     - 7.6
+     - 0.602
+     - 1.91
      - 0.21
+   * - ss_m40C_1v45
+     - 0.329
+     - 5.1
+     - 0.462
+     - 1.41
+     - -0.28
    * - ff_125C_1v98
-     - 0.336
-     - 12.6
-     - 0.549
-     - 1.64
-     - -0.16
+     - 0.298
+     - 11.4
+     - 0.426
+     - 1.43
+     - -0.25
 
 These figures come from ``make review`` (configuration ``crossings/review.toml``,
-bench kickback, schematic), which took 262 s of CPU for the three corners.
-The decision flips 1.4 to 2.1 mV from zero at the rail, against the 1 mV that
-the review's test for R5 asks. The latch and its kickback account for at most
-0.24 mV, and the rest comes from the samples. In a run of the same deck at tt
-with no injected step, out settles 2.3 mV below its reset level once the hold
-ends, and sample A is taken while the hold edge lifts out by about 2.5 mV, so
-B - A is -5.5 mV at the latch edge. The sign-off run's trip error at tt is
--0.85 to -0.73 mV, so terms that this bench leaves out, such as the plate
-transient, must offset this one in the whole circuit.
+bench kickback, the extracted core, reltol 1e-3 with gear steps). The decision
+flips 1.4 to 1.9 mV from zero at the rail, against the 1 mV that the review's
+test for R5 asks. The latch and its kickback account for at most 0.28 mV, and
+the rest comes from the samples. On the earlier design, whose phases this
+bench then followed, a run with no injected step showed out settling 2.3 mV
+below its reset level once the hold ends, while sample A is taken with the
+output held, so B - A carries that move. That offset is the same at every
+code and is part of the residual offset that the trip rows measure: the trip
+error at tt is -2.9 to -0.8 mV in the sign-off run.
 
 The bench has no row, because the specification has none for it, and it
 belongs in ``crossings/review.toml`` beside the noise estimate, outside CI. It
-runs at the signoff corners, which ``crossings/kazmon.toml`` does not hold, and
-its 87 s of CPU a corner would add over 4 minutes of CPU to every CI run.
+runs at the signoff corners, which ``crossings/kazmon.toml`` does not hold.
 
 Noise estimate
 --------------
@@ -348,36 +342,35 @@ corner.
      - Compare at the rail (uV)
      - Total at the rail (uV rms)
    * - tt_27C_1v80
-     - 1.17
-     - 84
-     - 294
-     - 845
-     - 370
-     - 922
+     - 1.28
+     - 80
+     - 289
+     - 915
+     - 408
+     - 1002
    * - ss_m40C_1v45
-     - 1.44
-     - 67
-     - 232
-     - 653
-     - 355
-     - 743
+     - 1.56
+     - 64
+     - 229
+     - 699
+     - 384
+     - 798
    * - ff_125C_1v98
-     - 0.94
-     - 108
-     - 363
-     - 1084
-     - 373
-     - 1146
+     - 1.06
+     - 102
+     - 354
+     - 1192
+     - 419
+     - 1263
 
 These figures come from ``make review`` (configuration ``crossings/review.toml``,
-bench noise, schematic), 7.5 s of CPU for the three corners. The estimate is
-0.74 to 1.15 mV rms at the rail, two to four times the 0.3 mV of the
-architecture plan's error budget. The auto-zero term dominates, because the
-OTA's noise is sampled over the whole unity-feedback bandwidth of 9 to 22 MHz
-(ota_loop at the signoff corners), while kT/C alone is about 0.1 mV at the
-gates. The kT/C of the sample capacitors A and B is not included. Divided by
-the gain to B - A from the kickback bench, it adds about 0.1 mV at the rail at
-tt.
+bench noise, the extracted core). The estimate is 0.80 to 1.26 mV rms at the
+rail, about three to four times the 0.3 mV of the architecture plan's error
+budget. The auto-zero term dominates, because the OTA's noise is sampled over
+the whole unity-feedback bandwidth of 9 to 22 MHz (ota_loop at the signoff
+corners), while kT/C alone is about 0.1 mV at the gates. The kT/C of the
+sample capacitors A and B is not included. Divided by the gain to B - A from
+the kickback bench, it adds about 0.1 mV at the rail at tt.
 
 Planted circuit fault
 ---------------------

@@ -65,10 +65,10 @@ and ``signoff/kazmon_core.toml`` that ``.ci/run`` made on a clean clone of
        tracks again only after ``latch`` has fallen.
      - ``make latch-edge`` (Latch edge and deep step runs) moves the latch's
        falling edge by scaling the last delay step's capacitor and runs the
-       trip bench at code 8 at the three corners. Open. This form has not been run on the signed-off design.
-       On the earlier line, whose latch edge was moved by 1 ns each way with a
-       lossless line, the trip point moved by at most 0.005 mV at every corner
-       at reltol 1e-4 (Latch edge and deep step runs, Earlier runs).
+       trip bench at code 8 at the three corners. Met. With the edge 0.86 to
+       1.87 ns late or early, the trip point did not move at any corner, and
+       the gates and samples moved by at most 0.009 mV at the rail (Latch edge
+       and deep step runs, Latch edge on the signed-off design).
    * - R5
      - medium
      - Comparing a driven node with a bare hold capacitor leaves a
@@ -76,13 +76,14 @@ and ``signoff/kazmon_core.toml`` that ``.ci/run`` made on a clean clone of
      - Two equal samples behind equal switches, so the StrongARM compares two
        passive nodes and its kickback is common mode.
      - The kickback bench of ``make review`` (bias, core, OTA, switches and
-       latch, mismatch off, phases from the bench with 1.5 ns steps). Not met.
-       On the earlier design with the schematic core the
-       decision flipped 2.09, 1.39 and 1.64 mV from zero at the rail at tt, ss
-       and ff, against the 1 mV asked, while the latch's own share was at most
-       0.24 mV (Crossing corners, kickback and noise, Kickback). It has not
-       been repeated on the signed-off design, and it is in
-       ``signoff/pending``.
+       latch, mismatch off, the extracted core, the phases of the signed-off
+       decode with 3.9 ns steps). Not met. The decision flipped 1.91, 1.41 and
+       1.43 mV from zero at the rail at tt, ss and ff, against the 1 mV asked.
+       The latch and its kickback account for 0.21 to 0.28 mV of it, and the
+       rest comes from the samples. On the earlier design that rest was traced
+       to the OTA output's move when the hold ends, which sample B sees and
+       sample A does not (Crossing corners, kickback and noise, Kickback).
+       It is in ``signoff/pending``.
    * - R6
      - high
      - Reset asserts the flag and the hysteresis units, so a bench that starts

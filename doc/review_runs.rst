@@ -27,12 +27,58 @@ configurations in ``crossings/``.
 Both targets take ``RELTOL`` for the simulator's relative tolerance, 1e-4 by
 default as in ``signoff/kazmon.toml``.
 
-``make latch-edge`` now moves the edge by scaling the capacitor of the fifth
+``make latch-edge`` moves the edge by scaling the capacitor of the fifth
 delay step (``benches/latch_edge_netlist.py`` writes the three delay netlists
 into ``build/latch_edge``): 1.4 times the area for the late edge and 0.6 times
-for the early one, about 1 ns each way at tt and more at ss. Only the latch
-gate reads k5, so nothing else moves. This form has not been run yet on the
-signed-off design, so review finding R4 stays open.
+for the early one. Only the latch gate reads k5, so nothing else moves.
+
+Latch edge on the signed-off design
+-----------------------------------
+
+These figures come from ``make latch-edge`` (configuration
+``crossings/latch_edge.toml``, bench trip, code 8, ``--samples 0``, the
+extracted core, reltol 1e-4 and trtol 20 with gear steps as in
+``signoff/kazmon.toml``). Each trip run stops when the flag asserts, so 15
+decisions lie on the ramp. The shifts of the edge are the median and range
+over those cycles against the nominal run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Trip point, all three runs (V)
+     - Late edge shift (ns)
+     - Early edge shift (ns)
+     - Trip shift, late, from the gates and from B - A (mV)
+     - Trip shift, early, from the gates and from B - A (mV)
+   * - tt_27C_1v80
+     - 1.6191
+     - +1.08 (+1.02 to +1.12)
+     - -1.09 (-1.12 to -1.05)
+     - +0.002, -0.006
+     - +0.001, -0.008
+   * - ss_m40C_1v45
+     - 1.6192
+     - +1.80 (+1.69 to +1.90)
+     - -1.87 (-1.98 to -1.83)
+     - +0.009, -0.003
+     - -0.001, -0.009
+   * - ff_125C_1v98
+     - 1.6191
+     - +0.86 (+0.80 to +0.91)
+     - -0.88 (-0.91 to -0.87)
+     - +0.006, +0.004
+     - +0.007, +0.003
+
+The trip point is the same in all three runs at every corner, and the gates
+and samples move by at most 0.009 mV at the rail, against the 1 mV of the
+test, so finding R4 is closed. The rising edge of ``latch`` does not move. The
+nine runs took 695 s of CPU, with six to nine runs sharing 8 cores.
+
+With trapezoidal steps in place of gear (trtol 15 or 20, with or without
+device bypass), the late run at ss lost its decision as described in the
+design notes (Simulation cost after a fourth attempt), which is why the
+configuration keeps gear.
 
 Deep step on the signed-off design
 ----------------------------------
