@@ -53,7 +53,7 @@ xen_c3 in_c3_src en_c3 rail phase
 * Core with its bias, preamplifier and switch block
 xbias rail 0 pbias nbias vaz ready kazmon_bias
 xcore rail 0 fgr fgf tail d1 d2 prail pref pc0 pc1 pc2 pc3 phys pbp kazmon_core
-xota rail 0 pbias tail d1 d2 out phi_h kazmon_ota
+xota rail 0 pbias tail d1 d2 out phi_h 0 kazmon_ota
 xswitch rail 0 vref vaz out fgr fgf a b prail pref pc0 pc1 pc2 pc3 phys pbp
 + phi_r phi_c phi_cb phi_a phi_b en_c0 en_c1 en_c2 en_c3 en_hys kazmon_switches
 

@@ -23,7 +23,7 @@ vclr clr 0 0
 * Place the blocks
 xbias vdd 0 pbias nbias vaz ready kazmon_bias
 xcore vdd 0 fgr fgf tail d1 d2 prail pref pc0 pc1 pc2 pc3 phys pbp kazmon_core
-xota vdd 0 pbias tail d1 d2 amp phi_h kazmon_ota
+xota vdd 0 pbias tail d1 d2 amp phi_h 0 kazmon_ota
 xswitches vdd 0 vref vaz out fgr fgf a b prail pref pc0 pc1 pc2 pc3 phys pbp
 + phi_r phi_c phi_cb phi_a phi_b en_c0 en_c1 en_c2 en_c3 en_hys kazmon_switches
 xlatch vdd 0 a b latch clr dec valid kazmon_latch

@@ -18,7 +18,8 @@ module kazmon_seq (
     output logic [3:0] en_c,
     output logic       en_hys,
     output logic       brownout_n,
-    output logic [4:0] delay
+    output logic [4:0] delay,
+    output logic       phi_g
 );
 
   // Delay line of five slow edges, one step of it being the non-overlap time t_no
@@ -67,6 +68,10 @@ module kazmon_seq (
   (* keep *) sky130_fd_sc_hd__nor2_2  u_phi_a  (.A(k2), .B(latch_int), .Y(phi_a));
   (* keep *) sky130_fd_sc_hd__and2b_2 u_latch  (.A_N(k1), .B(k5), .X(latch_int));
   (* keep *) sky130_fd_sc_hd__and2_1  u_clr    (.A(k1), .B(k2), .X(clr));
+
+  // Restore the preamplifier for the first step of reset
+  // k4 falls before k5 only after the falling clock edge, so phi_g is one step long and starts with phi_r.
+  (* keep *) sky130_fd_sc_hd__and2b_2 u_phi_g  (.A_N(k4), .B(k5), .X(phi_g));
 
   assign phi_c = phi_c_int;
   assign latch = latch_int;

@@ -12,7 +12,7 @@ vseq vdd vdd_seq 0
 * Analog blocks
 xbias vdd_bias vss pbias nbias vaz ready kazmon_bias
 xcore vdd vss fgr fgf tail d1 d2 prail pref pc0 pc1 pc2 pc3 phys pbp kazmon_core
-xota vdd_ota vss pbias tail d1 d2 out phi_h kazmon_ota
+xota vdd_ota vss pbias tail d1 d2 out phi_h phi_g kazmon_ota
 xswitch vdd_switch vss vref vaz out fgr fgf a b prail pref pc0 pc1 pc2 pc3 phys pbp
 + phi_r phi_c phi_cb phi_a phi_b en_c0 en_c1 en_c2 en_c3 en_hys kazmon_switches
 xlatch vdd_latch vss a b latch clr dec valid kazmon_latch
@@ -20,7 +20,7 @@ xlatch vdd_latch vss a b latch clr dec valid kazmon_latch
 * Sequencer, kit cells from the synthesised netlist
 xseq vdd_seq vss clk rst_n code0 code1 code2 code3 ready dec valid
 + phi_r phi_c phi_cb phi_a phi_b phi_h latch clr en_c0 en_c1 en_c2 en_c3 en_hys brownout_n
-+ delay0 delay1 delay2 delay3 delay4 kazmon_seq
++ delay0 delay1 delay2 delay3 delay4 phi_g kazmon_seq
 xdelay vss delay0 delay1 delay2 delay3 delay4 kazmon_delay
 
 * Estimated wire loads
@@ -40,6 +40,7 @@ cw_phi_cb phi_cb vss 8f
 cw_phi_a phi_a vss 5f
 cw_phi_b phi_b vss 5f
 cw_phi_h phi_h vss 5f
+cw_phi_g phi_g vss 5f
 cw_latch latch vss 5f
 cw_clr clr vss 3f
 cw_en_c0 en_c0 vss 3f

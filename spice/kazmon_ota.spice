@@ -1,6 +1,6 @@
 * Kazmon preamplifier
 
-.subckt kazmon_ota vdd vss pbias tail d1 d2 out phi_h
+.subckt kazmon_ota vdd vss pbias tail d1 d2 out phi_h phi_g
 
 * Source the tail from five bias units
 Xtail_0 tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -84,5 +84,12 @@ Xrest_cap_0 rest vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 Xrest_cap_1 rest vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 Xclamp_1 d1 phi_h rest rest sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xclamp_2 d2 phi_h rest rest sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Restore d1, d2 and the second stage gate to rest while phi_g is high
+* A compare far below the threshold leaves out at the floor and the second stage gate high, and the
+* plates' return then cuts the pair off. At ss, -40 C and 1.45 V the loop took the whole reset phase to
+* leave the floor, so every other decision at code 15 came out high. The pass switch is closed here.
+Xrestore_1 d1 phi_g rest rest sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the hold clamps
+Xrestore_2 d2 phi_g rest rest sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends kazmon_ota
