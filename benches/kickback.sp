@@ -8,7 +8,8 @@ rreference vref_pin vref 1k
 * Drive the phases through kit buffers in the order of one sequencer cycle
 * The first 200 ns are reset. tno is the sequencer's delay step at tt, and the taps k1 to k5 follow
 * the clock by 1 to 5 steps: phi_h k1 to k4, phi_b k2 to the falling clock, clr k2 to k1 falling,
-* latch k1 falling to k5 falling, phi_r k4 falling to the rising clock, phi_a after latch to k2.
+* latch k1 falling to k5 falling, phi_r k4 falling to the rising clock, phi_g k4 falling to k5 falling,
+* phi_a after latch to k2.
 .param tno=3.9n vstep=0
 vclk_r src_r 0 pulse({vdd} 0 200n 1n 1n {100n + 4*tno - 1n} 200n)
 vclk_a src_a 0 pulse({vdd} 0 {200n + 2*tno} 1n 1n {100n + 3*tno - 1n} 200n)
@@ -16,12 +17,14 @@ vclk_h src_h 0 pulse(0 {vdd} {200n + tno} 1n 1n {3*tno - 1n} 200n)
 vclk_b src_b 0 pulse(0 {vdd} {200n + 2*tno} 1n 1n {100n - 2*tno - 1n} 200n)
 vclk_l src_l 0 pulse(0 {vdd} {300n + tno} 1n 1n {4*tno - 1n} 200n)
 vclk_c src_c 0 pulse(0 {vdd} {200n + 2*tno} 1n 1n {100n - tno - 1n} 200n)
+vclk_g src_g 0 pulse(0 {vdd} {300n + 4*tno} 1n 1n {tno - 1n} 200n)
 xbuf_r src_r 0 0 vdd vdd phi_r sky130_fd_sc_hd__buf_2
 xbuf_a src_a 0 0 vdd vdd phi_a sky130_fd_sc_hd__buf_2
 xbuf_h src_h 0 0 vdd vdd phi_h sky130_fd_sc_hd__buf_2
 xbuf_b src_b 0 0 vdd vdd phi_b sky130_fd_sc_hd__buf_2
 xbuf_l src_l 0 0 vdd vdd latch sky130_fd_sc_hd__buf_2
 xbuf_c src_c 0 0 vdd vdd clr sky130_fd_sc_hd__buf_1
+xbuf_g src_g 0 0 vdd vdd phi_g sky130_fd_sc_hd__buf_2
 
 * Hold the plates at their reset levels
 * The gates then move only by the injected difference.
@@ -42,7 +45,7 @@ xinject_f fgf 0 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
 * Place the blocks
 xbias vdd 0 pbias nbias vaz ready kazmon_bias
 xcore vdd 0 fgr fgf tail d1 d2 prail pref pc0 pc1 pc2 pc3 phys pbp kazmon_core
-xota vdd 0 pbias tail d1 d2 out phi_h 0 kazmon_ota
+xota vdd 0 pbias tail d1 d2 out phi_h phi_g kazmon_ota
 xswitches vdd 0 vref vaz out fgr fgf a b prail pref pc0 pc1 pc2 pc3 phys pbp
 + phi_r phi_c phi_cb phi_a phi_b en_c0 en_c1 en_c2 en_c3 en_hys kazmon_switches
 xlatch vdd 0 a b latch clr dec valid kazmon_latch
@@ -60,6 +63,7 @@ cw_phi_r phi_r 0 8f
 cw_phi_a phi_a 0 5f
 cw_phi_b phi_b 0 5f
 cw_phi_h phi_h 0 5f
+cw_phi_g phi_g 0 5f
 cw_latch latch 0 5f
 
 * Run four compare cycles a probe and keep the fourth decision

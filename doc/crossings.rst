@@ -239,6 +239,9 @@ edge, with t the step.
    * - phi_r
      - 100 ns + 4t
      - 200 ns
+   * - phi_g
+     - 100 ns + 4t
+     - 100 ns + 5t
    * - phi_a
      - 100 ns + 5t
      - 200 ns + 2t
