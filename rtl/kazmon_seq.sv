@@ -58,6 +58,8 @@ module kazmon_seq (
   // Sample A tracks again only after latch has fallen, because a sample switch that opened
   // on the same edge moved A while the StrongARM was still evaluating and flipped its
   // decision at ss, -40 C.
+  // clr clears valid from the falling clock edge until the StrongARM evaluates, so the decision
+  // changes only while the clock is low and the flip-flops' masters are open.
   logic phi_c_int, latch_int;
 
   (* keep *) sky130_fd_sc_hd__nor2_2  u_phi_r  (.A(clk_buf), .B(k4), .Y(phi_r));
@@ -67,7 +69,7 @@ module kazmon_seq (
   (* keep *) sky130_fd_sc_hd__and2_2  u_phi_cb (.A(k2), .B(k3), .X(phi_cb));
   (* keep *) sky130_fd_sc_hd__nor2_2  u_phi_a  (.A(k2), .B(latch_int), .Y(phi_a));
   (* keep *) sky130_fd_sc_hd__and2b_2 u_latch  (.A_N(k1), .B(k5), .X(latch_int));
-  (* keep *) sky130_fd_sc_hd__and2_1  u_clr    (.A(k1), .B(k2), .X(clr));
+  (* keep *) sky130_fd_sc_hd__and2b_1 u_clr    (.A_N(clk_buf), .B(k1), .X(clr));
 
   // Restore the preamplifier for the first step of reset
   // k4 falls before k5 only after the falling clock edge, so phi_g is one step long and starts with phi_r.
