@@ -512,3 +512,44 @@ Simulation cost after a fourth attempt
    deck when the flag asserts on the ramp (3.85 us in place of 6.0 us at tt
    and code 8), and the hysteresis deck when the flag clears on the up-ramp.
    Neither stimulus changes up to that point.
+
+A flip-flop set while the clock was high
+   The ``.ci/run`` on 3da18fb failed the mismatch row: the trip run at
+   tt_27C_1v80, code 0, sample 10 stopped when ``brownout_n`` fell 10.4 ns
+   after a rising clock edge at 1.65 us, although every decision of the ramp
+   had been high. It is the failure of an earlier line (A flip-flop set with
+   no low decision) in a second form. In both, the decision input of the
+   filter's flip-flops fell when ``clr`` cleared ``valid`` two delay steps
+   after the rising clock edge, while the flip-flops' masters were closed, and
+   ngspice settled a flip-flop in its other state across that step. ``clr``
+   now runs from the falling clock edge until the StrongARM evaluates (k1
+   falling), so ``valid`` and ``dec`` change only while the clock is low and
+   the masters follow their input. A copy of that run's deck with the new
+   sequencer and preamplifier netlists gave +3.19 mV and asserted the flag
+   only after three low decisions.
+
+Incomplete reset after a compare far below the threshold
+   ``make deep-step-mismatch`` (configuration ``crossings/deep_step.toml``,
+   ss_m40C_1v45, code 15, 20 samples, the extracted core, reltol 1e-4,
+   trtol 20, gear) asserted the flag in every sample within 697.3 ns and never
+   deasserted it, but 12 samples made 1 to 6 high decisions at 1.45 V, every
+   other cycle. B - A was positive in them, by up to 129 mV in sample 16. A
+   copy of sample 16's deck that saved the preamplifier's nodes showed why.
+   After a low decision ``out`` sits at the floor (14 mV) when sample B is
+   taken, with the second stage gate about 75 mV above its rest level. When the
+   plates return, both gates rise to 0.8 to 0.9 V and cut the pair off, so
+   ``d2`` falls to 0.19 V and the mirror stops sinking ``d1``. ``phi_r`` then
+   ties fgf to ``out`` at the floor, and the loop left it only when ``d2``
+   had recovered, 45 ns later. At the end of reset fgf was at 0.10 V against
+   0.25 V on fgr, so the next compare started 150 mV off and came out high,
+   after which the reset was complete again.
+
+   Two switches in the preamplifier now tie ``d1`` and ``d2`` to the rest
+   level for one delay step at the start of reset (``phi_g``, from k4
+   falling to k5 falling, a new output of the sequencer), with the pass switch
+   closed, so the mirror and the second stage start the reset from rest. The
+   same copy of sample 16 then decided low on all 16 cycles at 1.45 V, and
+   fgf reached 0.21 V by the end of every reset. The trip bench at code 8
+   gave -0.89, -0.79 and -0.96 mV at tt, ss and ff (``signoff sim
+   signoff/kazmon.toml trip --samples 0 --at code=8``), ota_loop 71.8, 69.8
+   and 66.5 degrees, and the current bench 67.7 to 68.5 uA at tt.
