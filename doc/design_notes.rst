@@ -496,9 +496,22 @@ Simulation cost after a fourth attempt
    bypass, and trtol 15 and 20 with xmu 0.4). In each, ``dec`` fell inside one
    step of about 0.6 ns while ``latch`` was still high, so the StrongARM had
    settled in its other state. Gear at trtol 7, 20 and 40 kept that decision.
-   The configuration therefore runs gear at reltol 1e-4 and trtol 20, with no
-   bypass and no step limit: 100 s for the 6.0 us trip run at tt (20,567 time
-   points), 16.7 s per simulated us.
+
+   Gear at reltol 1e-4 and trtol 20, with no bypass and no step limit, cost
+   100 s for the 6.0 us trip run at tt (20,567 time points, 16.7 s per
+   simulated us with few other runs on the machine), and its ``.ci/run`` on
+   3da18fb took 25.8 minutes with 11,661 s of CPU in ngspice for
+   ``signoff/kazmon.toml``, where the trip run at tt and code 8 took 84 s for
+   3.85 us (21.8 s per us with 8 runs on 8 cores). That run failed one
+   mismatch sample through a flip-flop that changed state with its clock high
+   (A flip-flop set while the clock was high, below), and
+   ``make deep-step-mismatch`` showed the flag's flip-flop setting itself
+   0.2 ns into the fall of ``ready``, with its input unchanged and the clock
+   high, in sample 5. The same deck at trtol 7 kept the flip-flop's state.
+   The configuration therefore keeps gear at reltol 1e-4 with the default
+   trtol of 7, no bypass and no step limit. Against the signed-off run this
+   drops only the 0.5 ns limit (35,052 to 28,895 time points at tt and code 8
+   on the earlier sequencer), and the cost stays above the target.
 
    The decision filter also lost two flip-flops. Two registers now keep the
    last two decisions in place of two 2-bit counters, and the flag changes on

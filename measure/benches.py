@@ -7,6 +7,7 @@ FLAG = "v(flag_out)"
 CLOCK = "v(clk)"
 MARK = "v(mark)"
 LOW_RAIL = 1.45
+DEEP_RAIL = 1.5
 RELEASE_MARGIN = 1e-9
 SPURIOUS_CURRENT = 1e-3
 
@@ -196,7 +197,10 @@ def deep_step(waves):
     start = mark_time(waves)
     asserted_at = start + figures["assert_ns"] * 1e-9
     figures["deasserts"] = float(sum(1 for t, on in flag_edges(waves) if not on and t > asserted_at))
-    figures["high_after_step"] = float(sum(1 for _, _, high in decisions(waves, start) if high))
+
+    # Count high decisions taken on the low rail
+    # The first latch instant after the step may still evaluate the compare phase before it.
+    figures["high_after_step"] = float(sum(1 for _, rail, high in decisions(waves, start) if high and rail < DEEP_RAIL))
 
     # Count the decisions that the comparator made with ready high
     instants = waves.crossings("v(xdut.latch)", 0.5, rising=True, start=start, reference=RAIL)

@@ -271,6 +271,14 @@ def test_deep_step_counts_high_decisions_after_step_only():
     assert figures["deasserts"] == 0
 
 
+def test_deep_step_ignores_decision_of_compare_before_step():
+    # The step lands at 950 ns, just before the latch instant at 954.5 ns, and the rail falls 20 ns later
+    waves = build(3e-6, lambda t: 1.8 if t < 0.97e-6 else 1.45, flag=lambda t: t > 1.65e-6,
+                  decide=lambda v: v > 1.6, mark=lambda t: float(t >= 0.95e-6))
+    assert any(high for _, _, high in decisions(waves, 0.95e-6))
+    assert deep_step(waves)["high_after_step"] == 0
+
+
 def test_ripple_counts_only_after_first_clear():
     # Asserted until 1 us, then trips at 2 and 3 us inside the window
     waves = build(6e-6, lambda t: 1.7, flag=lambda t: t < 1e-6 or 2e-6 < t < 2.2e-6 or 3e-6 < t < 3.2e-6)

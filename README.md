@@ -51,7 +51,7 @@ run whose last line is `SIGNOFF PASS` is signed off. A last line of
 |---|---|---|
 | kazmon_bias | `spice/kazmon_bias.spice` | Beta multiplier on res_high_po with start-up, mirrors, the vaz replica and the ready replica |
 | kazmon_core | `spice/kazmon_core.spice`, `layout/kazmon_core.py` | MIM gate array with dummies and the PMOS input pair. The netlist is written by `spice/gen_core.py` and the layout by the gdstk script |
-| kazmon_ota | `spice/kazmon_ota.spice` | Two-stage OTA with Miller capacitor, nulling resistor and output hold |
+| kazmon_ota | `spice/kazmon_ota.spice` | Two-stage OTA with Miller capacitor, nulling resistor, output hold and a restore of its first stage at the start of reset |
 | kazmon_switches | `spice/kazmon_switches.spice` | Gate reset switches, samples A and B, plate switches |
 | kazmon_latch | `spice/kazmon_latch.spice` | PMOS-input StrongARM, SR latch with dec and valid |
 | kazmon_delay | `spice/kazmon_delay.spice` | Five 330 fF MIM capacitors that slow the sequencer's delay steps |
@@ -66,12 +66,12 @@ step apart. The phases are decoded from the taps:
 
 | Edge | Rising clock edge (compare) | Falling clock edge (reset) |
 |---|---|---|
-| clk | phi_r falls, the gates float | B is taken (phi_b falls) |
-| k1 | phi_h rises, the OTA output is held | latch rises, the StrongARM evaluates alone |
+| clk | phi_r falls, the gates float | B is taken (phi_b falls), clr clears valid |
+| k1 | phi_h rises, the OTA output is held | clr falls, latch rises, the StrongARM evaluates alone |
 | k2 | input plates rise (phi_c), A is taken, B tracks | bias plates rise (phi_cb falls) |
 | k3 | bias plates fall (phi_cb) | input plates fall (phi_c) |
-| k4 | phi_h falls, the OTA integrates | phi_r rises, the gates are reset |
-| k5 | | latch falls, then A tracks again |
+| k4 | phi_h falls, the OTA integrates | phi_r and phi_g rise, the gates are reset and the OTA's first stage is restored |
+| k5 | | latch and phi_g fall, then A tracks again |
 
 A step lasts 3.9 ns at tt, 5.4 ns at ss, -40 C and 1.45 V and 2.9 ns at ff,
 125 C and 1.98 V on the rising edge (t_no in the trip bench at code 8), and
