@@ -26,6 +26,7 @@ vinput input 0 dc 0 ac 1
 xinput_r fgr input sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
 xinput_f fgf 0 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
 iprobe 0 fgr dc 0 ac 0
+isample 0 a dc 0 ac 0
 
 * Hold the floating gates at their reset levels for the operating point
 * 1 TOhm puts the pole near 0.1 Hz and adds under 1 nV/rtHz above 100 kHz.
@@ -62,8 +63,7 @@ bkelvin kelvin 0 v=temper+273.15
 .control
 set num_threads=1
 
-* Sample the gates at the end of reset
-* The gate difference is integrated from 100 kHz, because the two samples 100 ns apart cancel slower noise.
+* Check the poly resistor's thermal noise
 op
 let kelvin = v(kelvin)
 let resistor_kohm = v(resistor_out)*1e-3/1e-6
@@ -73,42 +73,80 @@ set resistor_plot = $curplot
 setplot const
 let resistor_noise = {$resistor_plot}.onoise_total^2/9e5
 let resistor_noise_ratio = resistor_noise/(4*1.380649e-23*{$op_plot}.kelvin*{$op_plot}.resistor_kohm*1e3)
-setplot $op_plot
-noise v(fgr,fgf) vinput dec 20 100k 10g
-set reset_plot = $curplot
-setplot const
 let kelvin = {$op_plot}.kelvin
-let reset_gate_uv = 1e6*{$reset_plot}.onoise_total
 
-* Take k1 and the gate capacitance in compare
+* Sample the gates at the end of reset
+noise v(fgr,fgf) vinput dec 20 100k 10g
+setplot previous
+set reset_plot = $curplot
+ac dec 20 100k 10g
+set loop_plot = $curplot
+
+* Take k1, the gate and sample capacitances and the open-loop gain in compare
 alterparam compare=1
 reset
 ac lin 1 1meg 1meg
 let slope = mag(v(fgr) - v(fgf))
+let gain = mag(v(out)/(v(fgr) - v(fgf)))
 set slope_plot = $curplot
 alter vinput ac = 0
 alter iprobe ac = 1
+alter isample ac = 1
 ac lin 1 1meg 1meg
 let gate_pf = 1e12/(2*pi*1e6*mag(v(fgr)))
+let sample_pf = 1e12/(2*pi*1e6*mag(v(a)))
 set gate_plot = $curplot
 setplot const
 let k1 = 80*{$slope_plot}.slope/(1 - {$slope_plot}.slope)
 let gate_pf = {$gate_plot}.gate_pf
+let sample_pf = {$gate_plot}.sample_pf
 let ktc_gate_uv = 1e6*sqrt(2*1.380649e-23*kelvin/(gate_pf*1e-12))
 
-* Integrate the open-loop noise over the compare window
-* 100 ns of integration has a noise bandwidth of 5 MHz. The input is one of the 80 rail units.
+* Refer the open-loop noise to the rail
+* The input is one of the 80 rail units.
 alter vinput ac = 1
 alter iprobe ac = 0
-noise v(out) vinput dec 20 100k 5meg
+alter isample ac = 0
+noise v(out) vinput dec 20 100k 10g
+setplot previous
 set compare_plot = $curplot
 setplot const
-let compare_rail_uv = 1e6*{$compare_plot}.inoise_total/80
+
+* Weight the spectra by the decision
+* B - A integrates the gate difference over the 80 ns from the end of the hold to the fall of phi_b,
+* centred 60 ns after the gates are released. The OTA's noise frozen on the gates and the same noise in
+* that window cancel below about 3 MHz, so their common part is subtracted with its phase. It is taken
+* as the smaller of the open-loop spectrum and the reset spectrum over the loop's gain.
+let f = {$reset_plot}.frequency
+let df = f*ln(10)/20
+let points = length(f)
+let loop = {$loop_plot}.v(fgf)/{$loop_plot}.v(fgr)
+let reset_psd = ({$reset_plot}.onoise_spectrum/k1)^2
+let compare_psd = ({$compare_plot}.inoise_spectrum/80)^2
+let shared_psd = reset_psd/mag(loop)^2
+let index = 0
+while index < points
+  if compare_psd[index] < shared_psd[index]
+    let shared_psd[index] = compare_psd[index]
+  end
+  let index = index + 1
+end
+let x = pi*f*80e-9
+let window = sin(x)/x
+let delay = 2*pi*f*60e-9
+let cross = real(loop)*cos(delay) - imag(loop)*sin(delay)
+
+* Add the kT/C of samples A and B over the gain to B - A
+let integrator_gain = 2*pi*1e6*{$slope_plot}.gain*80e-9
+let samples_rail_uv = 1e6*sqrt(2*1.380649e-23*kelvin/(sample_pf*1e-12))/(integrator_gain*k1)
 
 * Sum in power at the rail
-let reset_rail_uv = reset_gate_uv/k1
-let estimate_rail_uv = sqrt(reset_rail_uv^2 + compare_rail_uv^2)
-print resistor_noise_ratio k1 gate_pf ktc_gate_uv reset_gate_uv reset_rail_uv compare_rail_uv estimate_rail_uv
+let reset_rail_uv = 1e6*sqrt(points*mean(reset_psd*df))
+let reset_gate_uv = k1*reset_rail_uv
+let compare_rail_uv = 1e6*sqrt(points*mean(window^2*compare_psd*df))
+let uncorrelated_rail_uv = sqrt(reset_rail_uv^2 + compare_rail_uv^2 + samples_rail_uv^2)
+let estimate_rail_uv = sqrt(1e12*points*mean((reset_psd + window^2*compare_psd - 2*window*cross*shared_psd)*df) + samples_rail_uv^2)
+print resistor_noise_ratio k1 gate_pf ktc_gate_uv reset_gate_uv reset_rail_uv compare_rail_uv sample_pf integrator_gain samples_rail_uv uncorrelated_rail_uv estimate_rail_uv
 .endc
 
 .end

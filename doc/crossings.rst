@@ -308,24 +308,35 @@ Noise estimate
 --------------
 
 Devices are silent in an ngspice transient, so the trip point's noise is an
-estimate from ``.noise`` in ``benches/noise.sp``. It has two parts, summed in
-power.
+estimate from ``.noise`` in ``benches/noise.sp``. The decision is the sign of
+B - A, which integrates the gate difference from the end of the OTA hold to the
+fall of phi_b (about 80 ns, centred about 60 ns after the gates are released).
+Its noise has three parts.
 
 #. The auto-zero. With the OTA in unity feedback (phi_r and phi_a high), the
-   noise of the gate difference fgr - fgf is integrated from 100 kHz to
-   10 GHz. The reset switch's thermal noise on the gate capacitance (kT/C) and
-   the OTA's noise over the loop bandwidth are both in this figure, and the
-   whole of it is frozen on the gates when phi_r falls. It is divided by k1.
-#. The compare phase. With the gates floating on the array (1 TOhm to their
+   noise spectrum of fgr - fgf is taken from 100 kHz to 10 GHz and divided by
+   k1. The whole band counts, because the sample frozen when phi_r falls holds
+   all of it. The reset switches' kT/C and the OTA's noise over its loop
+   bandwidth are both in this spectrum.
+#. The compare window. With the gates floating on the array (1 TOhm to their
    reset levels for the operating point) and the plates at their compare
    levels for code 8, the OTA's open-loop noise at out is referred to an
-   injection unit on fgr and integrated from 100 kHz to 5 MHz, the noise
-   bandwidth of the 100 ns between samples A and B. One injection unit is one
-   of the 80 rail units, so this is divided by 80 to refer it to the rail.
+   injection unit on fgr, divided by 80 (one injection unit is one of the 80
+   rail units), and weighted by the window's sinc squared.
+#. The samples. The kT/C of A and B is divided by the gain to B - A, taken as
+   2 pi x 1 MHz x |out / (fgr - fgf)| x 80 ns from an ``.ac`` run in compare,
+   and by k1.
 
-Noise below 100 kHz is left out, because samples A and B are taken 100 ns apart
-and cancel it. k1 comes from an ``.ac`` run in the compare configuration, and
-the gate capacitance from a current driven into fgr at 1 MHz.
+The OTA's own noise is in the first two parts with opposite signs, so the
+frozen sample and the same noise in the window cancel below about 3 MHz. The
+bench subtracts their common part with its phase, 2 W Re(L exp(j 2 pi f 60 ns))
+times the common spectrum, where W is the window's sinc and L is fgf / fgr in
+the reset loop. The common spectrum is taken as the smaller of the open-loop
+spectrum and the reset spectrum over |L| squared. Below 100 kHz the weight of
+this difference is under 0.2 %, and the same run from 1 kHz gave the same
+estimate at tt to 0.1 uV. k1 comes from an ``.ac`` run in the compare
+configuration, and the gate and sample capacitances from currents driven into
+fgr and A at 1 MHz.
 
 The monitor's configuration uses KLU, which breaks ``.noise``, so the noise
 bench runs from ``crossings/review.toml``, whose ``[spice]`` options leave it
@@ -339,41 +350,59 @@ corner.
 
    * - Corner
      - Gate capacitance (pF)
+     - k1
      - kT/C of both gates (uV)
      - Auto-zero at the gates (uV)
      - Auto-zero at the rail (uV)
-     - Compare at the rail (uV)
-     - Total at the rail (uV rms)
+     - Compare window at the rail (uV)
+     - Samples at the rail (uV)
+     - Sum without the common part (uV)
+     - Estimate at the rail (uV rms)
    * - tt_27C_1v80
      - 1.28
+     - 0.315
      - 80
      - 289
-     - 915
-     - 408
-     - 1002
+     - 917
+     - 433
+     - 99
+     - 1019
+     - 961
    * - ss_m40C_1v45
      - 1.56
+     - 0.328
      - 64
-     - 229
-     - 699
-     - 384
-     - 798
+     - 230
+     - 700
+     - 412
+     - 121
+     - 821
+     - 718
    * - ff_125C_1v98
      - 1.06
+     - 0.297
      - 102
-     - 354
-     - 1192
-     - 419
-     - 1263
+     - 355
+     - 1194
+     - 447
+     - 87
+     - 1278
+     - 1243
 
-These figures come from ``make review`` (configuration ``crossings/review.toml``,
-bench noise, the extracted core). The estimate is 0.80 to 1.26 mV rms at the
-rail, about three to four times the 0.3 mV of the architecture plan's error
-budget. The auto-zero term dominates, because the OTA's noise is sampled over
-the whole unity-feedback bandwidth of 9 to 22 MHz (ota_loop at the signoff
-corners), while kT/C alone is about 0.1 mV at the gates. The kT/C of the
-sample capacitors A and B is not included. Divided by the gain to B - A from
-the kickback bench, it adds about 0.1 mV at the rail at tt.
+These figures come from ``signoff sim crossings/review.toml noise`` (bench
+noise, the extracted core, the other blocks as schematics, 9.8 s of CPU for
+the three corners). The estimate is 0.72 to 1.24 mV rms at the rail, against
+the 0.3 mV of the architecture plan's error budget. The auto-zero term
+dominates. Of its 289 uV at the gates at tt, the NMOS mirror load gives about
+220 uV, the input pair about 100 uV, the reset switches about 70 uV and the
+bias about 45 uV (per-device totals of the same ``.noise`` run). The StrongARM's
+own noise cannot be taken from ``.noise`` and is not included.
+
+The gates' kT/C alone is 0.26 mV at the rail at tt, 0.20 mV at ss and 0.34 mV
+at ff, and with the samples' kT/C it is 0.27, 0.23 and 0.35 mV, so with the
+present array the budget cannot be met at ff even with a noiseless OTA. The
+attempts to lower the estimate are in the design notes (Noise estimate and
+three attempts).
 
 Planted circuit fault
 ---------------------

@@ -512,3 +512,97 @@ Simulation cost after a fourth attempt
    deck when the flag asserts on the ramp (3.85 us in place of 6.0 us at tt
    and code 8), and the hysteresis deck when the flag clears on the up-ramp.
    Neither stimulus changes up to that point.
+
+Noise estimate and three attempts
+---------------------------------
+
+Figures in this section come from ``signoff sim crossings/review.toml noise``
+(the noise bench, the extracted core), and for the attempts from scratch
+copies of ``signoff/kazmon.toml`` and ``crossings/review.toml`` that differ
+only in the OTA's netlist: ``trip --samples 0 --at code=8`` at tt_27C_1v80,
+ss_m40C_1v45 and ff_125C_1v98, ``ota_loop`` at the three corners, and the
+noise bench. Each trip run took 41 to 78 s of CPU, each ota_loop run of three
+corners 5 to 7 s and each noise run of three corners 9 s.
+
+Compare term counted twice
+   The earlier estimate summed the frozen gate difference and the OTA's
+   open-loop noise from 100 kHz to 5 MHz in power, so the OTA's noise below a
+   few megahertz was added twice where the auto-zero cancels it. The auto-zero
+   band (the whole spectrum, as the held sample aliases it) and the division
+   by k1 were right. The bench now weights the compare spectrum by the sinc
+   of an 80 ns window, subtracts the common part of the two spectra with its
+   phase, and adds the kT/C of samples A and B over the gain to B - A. At tt
+   the estimate moved from 1002 uV to 961 uV: the common part takes off about
+   340 uV and the samples add about 100 uV.
+
+Floor of the present array
+   The gates' kT/C, sqrt(2kT/C) over k1, is 255 uV at tt, 196 uV at ss and
+   343 uV at ff at the rail, and the samples' kT/C adds 99, 121 and 87 uV. In
+   a Miller OTA in unity feedback with the pair in weak inversion, the pair
+   alone freezes about n kT/Cc on the gates (n near 1.3, Cc the Miller
+   capacitor), 107 uV at tt, and the ``.noise`` run gives the pair 103 uV. So
+   the smallest figure with a noiseless mirror and second stage at the present
+   Cc is about 0.43 mV at tt, and with a noiseless OTA 0.23 to 0.35 mV. The
+   0.3 mV of the error budget is out of reach at ff with this array whatever
+   the OTA. At tt it would need a noiseless mirror and a Cc about eight times
+   the present 0.47 pF, and at ss about twice, and twice already moved the trip
+   by +22 mV at ss (first attempt).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - OTA
+        - Estimate at tt, ss, ff (uV rms)
+        - Trip error at tt, ss, ff (mV)
+        - Phase margin at tt, ss, ff (deg)
+      * - Present (four Miller units)
+        - 961, 718, 1243
+        - -0.89, -0.79, -0.96
+        - 71.8, 69.8, 66.5
+      * - Miller 8 units (0.94 pF)
+        - 826, 637, 1063
+        - +5.11, +21.20, +1.03
+        - 94.8, 90.3, 94.0
+      * - Mirror load w=1.83 l=2
+        - 913, 699, 1181
+        - +5.11, +7.20, +5.03
+        - 68.6, 67.8, 62.3
+      * - Miller 6 units (0.70 pF)
+        - 864, 650, 1118
+        - +1.12, +7.19, -0.96
+        - 86.8, 83.3, 84.1
+
+First attempt, a Miller capacitor twice as large
+   Eight units in place of four narrow the reset loop to 7.9, 4.8 and
+   12.3 MHz (ota_loop, tt, ss, ff) with 94.8, 90.3 and 94.0 degrees of
+   margin. The auto-zero term fell only from 289 to 250 uV at the gates at tt,
+   because its part below 3 MHz (about 105 uV), the switches'
+   73 uV and the bias's 44 to 57 uV do not fall with Cc. The gain to B - A
+   halved (7.2 to 3.7), so the samples' share doubled to 193 uV. The trip
+   error read +21.2 mV at ss, outside the specification's 20 mV. There the
+   loop has about 2.4 time constants in the reset phase and the gain to B - A
+   is 2.4, and which of the two moved the trip was not traced. Not kept. The
+   same capacitor with a mirror load of four times the area (w=14.6 l=1) gave
+   827, 632 and 1065 uV and the same +21.2 mV at ss.
+
+Second attempt, a quieter mirror load
+   The NMOS mirror load gives about 60 % of the auto-zero power at tt, as it
+   runs in weak inversion with a larger gm than the pair (54 uS against 44 uS
+   a side). A load sixteen times narrower for its length (w=1.83 l=2, with the
+   rest diode at the same density) lowered the estimate by only 5 %. The
+   margin fell to 62.3 degrees at ff, the supply current of the ota_loop bench
+   rose from 63.6 to 87.8 uA at tt (unchanged at ss and ff), and the trip error
+   moved by +6 to +8 mV at every corner. The causes were not traced. Not kept.
+   The current bench was not run.
+
+Third attempt, a Miller capacitor half as large again
+   Six units give 10.2, 6.3 and 15.7 MHz with 86.8, 83.3 and 84.1 degrees, and
+   the estimate falls by about 10 % (864, 650 and 1118 uV). The trip error
+   stays within the specification's limits and the stretch target at code 8,
+   but it moves by +8.0 mV at ss and +2.0 mV at tt (cause not traced), for a
+   gain that leaves the figure at two to four times the budget. Not kept. The
+   supply current of the ota_loop bench is unchanged, and codes 0 and 15 were
+   not run.
+
+The row stays open with the estimate of the design as signed off, 0.72 to
+1.24 mV rms at the rail.
