@@ -390,7 +390,7 @@ corner.
      - 1243
 
 These figures come from ``signoff sim crossings/review.toml noise`` (bench
-noise, the extracted core, the other blocks as schematics, 9.8 s of CPU for
+noise, the extracted core, the other blocks as schematics, about 10 s of CPU for
 the three corners). The estimate is 0.72 to 1.24 mV rms at the rail, against
 the 0.3 mV of the architecture plan's error budget. The auto-zero term
 dominates. Of its 289 uV at the gates at tt, the NMOS mirror load gives about
