@@ -231,7 +231,7 @@ edge, with t the step.
      - 2t
      - 100 ns
    * - clr
-     - 2t
+     - 100 ns
      - 100 ns + t
    * - latch
      - 100 ns + t
@@ -272,33 +272,62 @@ and by k1.
      - Latch share at the rail (mV)
    * - tt_27C_1v80
      - 0.316
-     - 7.6
-     - 0.602
-     - 1.91
-     - 0.21
+     - 7.58
+     - -0.053
+     - -0.17
+     - -0.09
    * - ss_m40C_1v45
      - 0.329
-     - 5.1
-     - 0.462
-     - 1.41
-     - -0.28
+     - 5.05
+     - 0.048
+     - 0.15
+     - 0.33
    * - ff_125C_1v98
      - 0.298
-     - 11.4
-     - 0.426
-     - 1.43
+     - 11.3
+     - 0.025
+     - 0.08
+     - -0.12
+
+These figures come from ``signoff sim crossings/review.toml kickback``, the
+bench that ``make review`` runs (the extracted core, reltol 1e-3 with gear
+steps). The decision flips within 0.17 mV of zero at the rail at every corner, inside the 1 mV that
+the review's test for R5 asks.
+
+Without the dummy on sample B (``Xlift_b`` in the switch block) the same bench
+flipped 1.86, 1.90 and 1.45 mV from zero at tt, ss and ff. A copy of the
+bench with no injected step, which reads out, A and B at each sample edge, splits that offset as below, each part referred to the rail
+through the gain and k1 of the same corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part (mV at the rail)
+     - tt_27C_1v80
+     - ss_m40C_1v45
+     - ff_125C_1v98
+   * - Move of out from sample A to sample B
+     - 1.56
+     - 1.74
+     - 1.64
+   * - Charge injection and feedthrough of switch B less switch A
+     - 0.26
+     - 0.13
+     - 0.18
+   * - Droop of A while it holds
+     - -0.18
+     - -0.23
+     - -0.13
+   * - Latch
+     - 0.22
+     - 0.23
      - -0.25
 
-These figures come from ``make review`` (configuration ``crossings/review.toml``,
-bench kickback, the extracted core, reltol 1e-3 with gear steps). The decision
-flips 1.4 to 1.9 mV from zero at the rail, against the 1 mV that the review's
-test for R5 asks. The latch and its kickback account for at most 0.28 mV, and
-the rest comes from the samples. On the earlier design, whose phases this
-bench then followed, a run with no injected step showed out settling 2.3 mV
-below its reset level once the hold ends, while sample A is taken with the
-output held, so B - A carries that move. That offset is the same at every
-code and is part of the residual offset that the trip rows measure: the trip
-error at tt is -2.9 to -0.8 mV in the sign-off run.
+Once phi_h falls, out dips by 2.5 to 9 mV within a step and settles about 3 mV
+(tt) below the level that sample A holds. That part is nearly the same at the
+rail at every corner, because it grows with the preamplifier's gain. The
+dummy on B cancels it and the switches' difference together. The droop of A
+and the latch's share are left, and they differ in sign between corners.
 
 The bench has no row, because the specification has none for it, and it
 belongs in ``crossings/review.toml`` beside the noise estimate, outside CI. It

@@ -512,3 +512,56 @@ Simulation cost after a fourth attempt
    deck when the flag asserts on the ramp (3.85 us in place of 6.0 us at tt
    and code 8), and the hysteresis deck when the flag clears on the up-ramp.
    Neither stimulus changes up to that point.
+
+Kickback offset
+---------------
+
+Figures in this section come from ``signoff sim crossings/review.toml
+kickback`` (the bench that ``make review`` runs, the extracted core,
+reltol 1e-3, gear), at the three signoff corners, with ``clr`` in the bench
+following the present decode (the falling clock edge to k1 falling). The
+attempts with a moved phase or extra dummies ran from copies of the bench
+outside the project.
+
+Offset from the samples
+   The bench flipped 1.86, 1.90 and 1.45 mV from zero at the rail at tt, ss
+   and ff, against 1 mV. A copy of the bench with no injected step, reading
+   out, A and B at each sample edge, split that into the move of out from
+   sample A to sample B (1.56, 1.74 and 1.64 mV), the charge injection and
+   feedthrough of switch B less switch A (0.26, 0.13 and 0.18 mV), the droop
+   of A while it holds (-0.18, -0.23 and -0.13 mV) and the latch (0.22, 0.23
+   and -0.25 mV). Once phi_h falls, out dips by 2.5 to 9 mV within a step and
+   then settles about 3 mV (tt) below the level that A holds. That part is
+   nearly equal at the rail at every corner, because it grows with the
+   preamplifier's gain like the input does.
+
+Attempt 1, sample A at k5
+   Taking A one step after the hold ends (phi_a falling at k5 of the rising
+   edge in place of k2) flipped at -1.09, -0.52 and -1.14 mV. A then sees the
+   dip that follows the hold edge, which out has partly recovered from by the
+   time B is taken. It would also need a phase moved in the sequencer and
+   loses 4 % of the gain to B - A. Not kept.
+
+Attempt 2, matched dummies on A and B
+   Half-size dummies (0.42 um nfets with drain and source on a and b, gated
+   by phi_an and phi_bn) equalise the two switches' charge, and flipped at
+   1.38, 1.79 and 1.43 mV. The switches' difference is only 0.13 to 0.26 mV of
+   the offset. Not kept.
+
+Attempt 3, a dummy that lifts B
+   One 0.5 um nfet on b gated by phi_bn (``Xlift_b``) takes back B's switch
+   charge and adds about 3 mV at tt, which cancels the move of out after the
+   hold. With the dummy outside the switch block, 0.42 um had left -0.35,
+   0.22 and -1.13 mV of B - A with no input, and 0.84 um 3.15, 2.89 and
+   3.08 mV. In the switch block, 0.5 um flips at -0.17, 0.15 and 0.08 mV
+   at the rail, and the latch's share is -0.09, 0.33 and -0.12 mV. Its cost
+   is 1 fF on phi_bn. Kept.
+
+Trip after the dummy
+   ``signoff sim signoff/kazmon.toml trip --samples 0 --at code=8`` (the
+   extracted core) read -2.89, -2.79 and -2.96 mV at tt, ss and ff with the
+   dummy, and -0.89, -0.79 and -0.96 mV without it. Each moved by one
+   2 mV step of the ramp. The comparator's offset of about +1.7 mV at the rail
+   had been hiding part of a negative offset elsewhere in the trip, which is
+   not traced here. Every trip row is met. The current bench at tt and code 8
+   read 68.01 uA with the dummy and without it (switch block 13.49 uA).

@@ -30,7 +30,7 @@ Xhold_b b vss sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
 * Raise B by the step that out takes after its hold
 * When phi_h falls, out settles about 3 mV at tt below the level that A holds, in proportion to the
 * preamplifier's gain, so B - A carried 1.9 mV at the rail. This dummy takes electrons from b as B opens.
-Xlift_b b phi_bn b vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 0.42 um left 0.4 mV at the rail, 0.84 um -1.3 mV
+Xlift_b b phi_bn b vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 0.42 um leaves up to 0.4 mV at the rail and 0.84 um -1.2 mV
 
 * Drive the rail plates
 Xrail_in_n phi_cn phi_c vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
