@@ -563,5 +563,6 @@ Trip after the dummy
    dummy, and -0.89, -0.79 and -0.96 mV without it. Each moved by one
    2 mV step of the ramp. The comparator's offset of about +1.7 mV at the rail
    had been hiding part of a negative offset elsewhere in the trip, which is
-   not traced here. Every trip row is met. The current bench at tt and code 8
+   not traced here. Every trip row is met, and at tt the dummy's run read
+   -2.82 mV at code 0 and -2.96 mV at code 15. The current bench at tt and code 8
    read 68.01 uA with the dummy and without it (switch block 13.49 uA).
