@@ -82,8 +82,11 @@ Block results
 -------------
 
 These figures come from ``make crossings-blocks`` (configuration
-``crossings/kazmon.toml``, benches ota_loop and startup, schematic). The three
-ota_loop corners and the eight startup cases took 21 s of CPU in all.
+``crossings/kazmon.toml``, benches ota_loop and startup, schematic) on the
+signed-off design, with the preamplifier's restore switches. The three
+ota_loop corners and the eight startup cases took 24 s of CPU in all. The
+1.1 V row comes from ``signoff sim crossings/kazmon.toml ota_loop --corner
+tt_27C_1v10``.
 
 .. list-table::
    :header-rows: 1
@@ -95,36 +98,41 @@ ota_loop corners and the eight startup cases took 21 s of CPU in all.
      - Tail Vsd (V)
      - Pair Vsd (V)
    * - ff_125C_1v45
-     - 68.1
-     - 17.7
+     - 64.2
+     - 17.3
      - 70.0
      - 0.402
      - 0.524
    * - ss_m40C_1v45_rclow
-     - 65.7
-     - 16.2
+     - 62.0
+     - 15.9
      - 70.7
      - 0.204
      - 0.591
    * - ff_125C_1v98_rchigh
-     - 75.2
-     - 12.2
+     - 72.1
+     - 12.0
      - 73.2
      - 0.471
      - 0.995
    * - tt_27C_1v10 (not judged)
-     - 40.4
-     - 4.2
+     - 37.1
+     - 4.0
      - 66.7
      - 0.090
      - 0.448
 
 The phase margin row (at least 60 degrees) is met at every crossing from 1.45 V
-up. The lowest tail Vsd, 0.204 V at ss_m40C_1v45_rclow, is close to the
+up, with 2 degrees to spare at ss_m40C_1v45_rclow. An earlier run of the same
+target on the design before the restore switches and the latest sequencer read
+68.1, 65.7 and 75.2 degrees. What moved the margins by 3 degrees has not been
+traced: the signoff corners read the same before and after the restore
+switches (ota_loop in the design notes, Incomplete reset after a compare far
+below the threshold). The lowest tail Vsd, 0.204 V at ss_m40C_1v45_rclow, is close to the
 0.215 V of the ss signoff corner, and the loop gain there is as high as at that
 corner, so the tail is still saturated. At 1.1 V, in a run of
 ``signoff sim crossings/kazmon.toml ota_loop --corner tt_27C_1v10``, the tail
-is in triode and the margin falls to 40 degrees. The loop is still stable, and below the rail where
+is in triode and the margin falls to 37 degrees. The loop is still stable, and below the rail where
 ``ready`` falls no decision is used, so the row is not applied at 1.1 V.
 
 .. list-table::
@@ -161,8 +169,8 @@ Whole-circuit results
 These figures come from ``make crossings-circuit`` (configuration
 ``crossings/kazmon.toml``, benches trip, step and function at code 8, the
 extracted core with the other blocks as schematics), run on the signed-off
-design: five MIM-loaded delay steps, the two-register decision filter, and gear
-steps at reltol 1e-4 and trtol 20. The trip bench judges the core, the
+design (c6ec48e): five MIM-loaded delay steps, the two-register decision
+filter, the preamplifier's restore switches, and gear steps at reltol 1e-4. The trip bench judges the core, the
 switches and the latch, the step bench the response, and the function bench
 the sequencer with every other block. The trip run stops when the flag
 asserts, so its lowest gate levels cover the ramp down to the trip.
@@ -177,32 +185,32 @@ asserts, so its lowest gate levels cover the ramp down to the trip.
      - Lowest fgr and fgf (V)
      - t_no (ns)
    * - ff_125C_1v45
-     - -0.94
+     - -2.95
      - 696.2
      - 0
-     - 0.544, 0.538
+     - 0.542, 0.542
      - 2.89
    * - ss_m40C_1v45_rclow
-     - -0.78
+     - -0.79
      - 697.2
      - 0
-     - 0.291, 0.287
+     - 0.292, 0.288
      - 4.28
    * - ff_125C_1v98_rchigh
-     - -2.94
+     - -4.95
      - 696.1
      - 0
-     - 0.586, 0.583
-     - 3.67
+     - 0.584, 0.583
+     - 3.68
 
 Every row is met at every crossing: the trip error (-20 to 20 mV) and its
 stretch target (-10 to 10 mV), the response (at most 1000 ns) and the function
 checkpoints (none missed out of four). No figure comes near its limit, so no
 project row is added.
 
-The nine runs took 981 s of CPU (ngspice's total time in each run's log, with
-six to nine runs sharing 8 cores): 245 s for the three trip runs, 179 s for
-the step runs and 557 s for the function runs.
+The nine runs took 1,316 s of CPU (ngspice's total time in each run's log, with
+up to nine runs sharing 8 cores): 322 s for the three trip runs, 231 s for
+the step runs and 764 s for the function runs.
 
 An earlier run of the same target on a line of four delay steps with 2 ns time
 steps read +10.02 mV at the ss signoff corner from lost decisions. Its cause
@@ -438,8 +446,7 @@ Planted circuit fault
 
 ``tests/faults/miller_to_ground.patch`` ends the four Miller capacitor units on
 vss instead of out, so the OTA has no Miller compensation. Its entry in
-``signoff/kazmon.toml`` names the row ota_stability. In
-``signoff run signoff/kazmon.toml --only faults`` the patched row read 10.6,
-8.8 and 7.5 degrees at tt, ss and ff, against at least 60, so the fault is
-caught. Without the patch, ``signoff sim signoff/kazmon.toml ota_loop`` reads
-75.1, 72.4 and 70.8 degrees.
+``signoff/kazmon.toml`` names the row ota_stability. In the faults check of
+the sign-off run on c6ec48e the patched row read 8.4, 6.7 and 5.1 degrees at
+tt, ss and ff, against at least 60, so the fault is caught. Without the patch
+the same run read 71.8, 69.8 and 66.5 degrees.

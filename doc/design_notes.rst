@@ -512,6 +512,10 @@ Simulation cost after a fourth attempt
    trtol of 7, no bypass and no step limit. Against the signed-off run this
    drops only the 0.5 ns limit (35,052 to 28,895 time points at tt and code 8
    on the earlier sequencer), and the cost stays above the target.
+   The ``.ci/run`` on c6ec48e with these options took 34.0 minutes on 8 cores
+   and 15,443 s of CPU in ngspice for ``signoff/kazmon.toml``, where the trip
+   run at tt and code 8 took 94.4 s for 4.05 us (20,251 time points), about
+   23 s per simulated us.
 
    The decision filter also lost two flip-flops. Two registers now keep the
    last two decisions in place of two 2-bit counters, and the flag changes on

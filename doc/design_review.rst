@@ -8,7 +8,7 @@ below is kept with its failing case, its severity, the fix that is now in the
 design, and the test or run that covers it, with its status. Unless a row names
 another run, its figures come from the sign-off run of ``signoff/kazmon.toml``
 and ``signoff/kazmon_core.toml`` that ``.ci/run`` made on a clean clone of
-06739b6 on 2026-12-25, with the drawn core extracted and every other block schematic.
+c6ec48e on 2026-12-26, with the drawn core extracted and every other block schematic.
 
 .. list-table::
    :header-rows: 1
@@ -53,9 +53,12 @@ and ``signoff/kazmon_core.toml`` that ``.ci/run`` made on a clean clone of
        held while the plates move, so their transient is not integrated.
      - ``trip`` prints ``min_fgr_v`` and ``min_fgf_v`` and the plate intervals.
        Met. At code 0, the lowest case, the gates stay at or
-       above 0.311 V and 0.245 V at tt, 0.202 V and 0.180 V at ss, and 0.431 V
-       and 0.303 V at ff. Every plate interval is longer than with the first
-       delay line (README, Simulation time).
+       above 0.326 V and 0.324 V at tt, 0.220 V and 0.206 V at ss, and 0.445 V
+       and 0.444 V at ff down to the trip, where the deck now stops. Over the
+       whole ramp to the threshold minus 25 mV, the run on 06739b6 gave
+       0.311 V and 0.245 V at tt, 0.202 V and 0.180 V at ss, and 0.431 V and
+       0.303 V at ff. Every plate interval is longer than with the first delay
+       line (README, Simulation time).
    * - R4
      - high
      - A latch that resets on the edge that releases the gates kicks fgf and
@@ -65,9 +68,9 @@ and ``signoff/kazmon_core.toml`` that ``.ci/run`` made on a clean clone of
        tracks again only after ``latch`` has fallen.
      - ``make latch-edge`` (Latch edge and deep step runs) moves the latch's
        falling edge by scaling the last delay step's capacitor and runs the
-       trip bench at code 8 at the three corners. Met. With the edge 0.86 to
-       1.87 ns late or early, the trip point did not move at any corner, and
-       the gates and samples moved by at most 0.009 mV at the rail (Latch edge
+       trip bench at code 8 at the three corners. Met. With the edge 0.88 to
+       1.95 ns late or early, the trip point did not move at any corner, and
+       the gates and samples moved by at most 0.022 mV at the rail (Latch edge
        and deep step runs, Latch edge on the signed-off design).
    * - R5
      - medium
@@ -77,13 +80,11 @@ and ``signoff/kazmon_core.toml`` that ``.ci/run`` made on a clean clone of
        passive nodes and its kickback is common mode.
      - The kickback bench of ``make review`` (bias, core, OTA, switches and
        latch, mismatch off, the extracted core, the phases of the signed-off
-       decode with 3.9 ns steps). Not met. The decision flipped 1.91, 1.41 and
-       1.43 mV from zero at the rail at tt, ss and ff, against the 1 mV asked.
-       The latch and its kickback account for 0.21 to 0.28 mV of it, and the
-       rest comes from the samples. On the earlier design that rest was traced
-       to the OTA output's move when the hold ends, which sample B sees and
-       sample A does not (Crossing corners, kickback and noise, Kickback).
-       It is in ``signoff/pending``.
+       decode with 3.9 ns steps). Met. The decision flips at -0.17, 0.15 and
+       0.08 mV from zero at the rail at tt, ss and ff, after a 0.5 um dummy on
+       sample B cancels the drop of out after the hold ends, which had put the
+       flip at 1.45 to 1.90 mV (Crossing corners, kickback and noise, Kickback,
+       and the design notes, Kickback offset).
    * - R6
      - high
      - Reset asserts the flag and the hysteresis units, so a bench that starts
@@ -102,7 +103,7 @@ and ``signoff/kazmon_core.toml`` that ``.ci/run`` made on a clean clone of
      - The unit is 1.5 um square (5.45 fF by the kit's equation) and the
        sizing scripts take the capacitance from that equation.
      - A pytest test of the unit capacitance, ``current`` with each block's
-       share, and ``ota_loop`` at every corner. Met. The supply current is 68.0 to 68.8 uA at tt against
+       share, and ``ota_loop`` at every corner. Met. The supply current is 67.8 to 68.6 uA at tt against
        80 uA, with each block's share in the README. The delay capacitors add
        about 15 uA of it.
    * - R8
@@ -122,13 +123,13 @@ and ``signoff/kazmon_core.toml`` that ``.ci/run`` made on a clean clone of
        integrated difference.
      - The project's rows ``deep_step_response`` and ``deep_step_hold`` at every
        corner, and ``make deep-step-mismatch`` (20 mismatch samples at ss,
-       -40 C, code 15). The two rows are met at every corner
-       (assertion after 696.1 to 697.2 ns, no deassertion). With 20 mismatch samples at reltol 1e-3 on the
-       signed-off circuit no sample deasserted the flag and every sample
-       asserted it within 697.3 ns, but 6 of the 20 made high decisions at
-       1.45 V on alternate cycles (up to 5 in 5 us), from B - A of +30 to
-       +150 mV rather than from the latch offset. The cause is not traced, and
-       the case is in ``signoff/pending``.
+       -40 C, code 15). Met. The two rows are met at every corner (assertion
+       after 696.1 to 697.2 ns, no deassertion), and with 20 mismatch samples
+       every sample asserted within 697.3 ns, none deasserted, and none made a
+       high decision with the rail below 1.5 V (Latch edge and deep step runs,
+       Deep step on the signed-off design). Earlier runs of the same target
+       found a reset that did not finish after a compare far below the
+       threshold, fixed by the preamplifier's restore switches.
    * - S2
      - high
      - A configuration of kind models judges the schematic core, so a drawn
@@ -158,7 +159,7 @@ and ``signoff/kazmon_core.toml`` that ``.ci/run`` made on a clean clone of
        the three corners, every whole-circuit trip row on the extracted core,
        and the coupling table of the drawn core (README). Met. The core row reads 0.42 to 1.84 mV on the extracted
        core over the three corners and codes 0, 8 and 15, and the whole-circuit
-       trip rows -3.00 to +1.25 mV. The couplings predict +0.47, +0.78 and
+       trip rows -3.02 to -0.75 mV. The couplings predict +0.47, +0.78 and
        +1.22 mV at codes 0, 8 and 15, and every group's centroid offset is
        0.000 um.
    * - V2
@@ -171,14 +172,13 @@ and ``signoff/kazmon_core.toml`` that ``.ci/run`` made on a clean clone of
        the StrongARM evaluate alone on its edge.
      - ``make profile``, the trip bench's CPU time at tt, and the plate
        intervals and lowest gate levels at ss and ff before and after.
-       Not met. ``make profile`` fell from 48 to 109 s and
-       10,997 time points to 14.4 s and 4,538 points, and every interval
-       grew. Without a step limit the whole circuit cost 10.8 s per simulated
-       us at tt, but latch and flip-flop edges were crossed in one long step and
-       some decisions came out wrong. With the 0.5 ns step limit and reltol
-       1e-4 that make them right, the trip bench at tt costs about 24 s per
-       simulated us. The three attempts are in the design notes, and the item
-       is in ``signoff/pending``.
+       Not met. ``make profile`` fell from 48 to 109 s and 10,997 time points
+       to 12.6 s and 4,607 points, and every interval grew. The whole circuit
+       costs about 23 s per simulated us at tt with 8 cores loaded and 16.7 s
+       on a lightly loaded machine, against 12 s. Looser simulator settings
+       reached 9.5 s, but a StrongARM or a kit flip-flop then settled in its
+       other state across one time step. The four attempts are in the design
+       notes, and the item is in ``signoff/pending``.
    * - V3
      - medium
      - A layout fault that swaps two units of the two gates keeps every net,
@@ -201,7 +201,23 @@ and ``signoff/kazmon_core.toml`` that ``.ci/run`` made on a clean clone of
      - CI must land within 120 minutes on a machine of 2 cores as well, so the
        whole sign-off run must stay within about 2.5 hours of CPU.
      - Operating-point starts, shorter benches and the delay line of V2.
-     - The README gives the run's wall time and CPU sum. Not met. The sign-off run of ``signoff/kazmon.toml``
-       took 46.5 minutes on 8 cores and 21,945 s (6.1 hours) of CPU, and the
-       whole of ``.ci/run`` 47.2 minutes, so a machine of 2 cores could not
-       land it within 120 minutes. It is in ``signoff/pending``.
+     - The README gives the run's wall time and CPU sum. Not met. The trip
+       and hysteresis decks now stop once their figure is fixed, and the
+       sign-off run of ``signoff/kazmon.toml`` took 15,443 s (4.3 hours) of CPU
+       in ngspice, and the whole of ``.ci/run`` 34.0 minutes on 8 cores, so a
+       machine of 2 cores could not land it within 120 minutes. It is in
+       ``signoff/pending``.
+
+Noise estimate
+--------------
+
+The plan's error budget gives the sampled noise 0.3 mV rms at the rail. The
+noise bench of ``make review`` (configuration ``crossings/review.toml``, the
+extracted core) estimates 0.96, 0.72 and 1.24 mV rms at tt, ss and ff, with
+the compare window weighted, the preamplifier noise that the auto-zero cancels
+subtracted, and the samples' kT/C added. The gates' kT/C alone is 0.20 to
+0.34 mV at the rail, so the budget is out of reach at ff with the present
+array whatever the preamplifier. Three attempts to lower the estimate (a
+0.94 pF and a 0.70 pF Miller capacitor, and a strong-inversion mirror load)
+are in the design notes, none was kept, and the item is in
+``signoff/pending`` (Crossing corners, kickback and noise, Noise estimate).

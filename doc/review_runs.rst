@@ -37,10 +37,10 @@ Latch edge on the signed-off design
 
 These figures come from ``make latch-edge`` (configuration
 ``crossings/latch_edge.toml``, bench trip, code 8, ``--samples 0``, the
-extracted core, reltol 1e-4 and trtol 20 with gear steps as in
-``signoff/kazmon.toml``). Each trip run stops when the flag asserts, so 15
-decisions lie on the ramp. The shifts of the edge are the median and range
-over those cycles against the nominal run.
+extracted core, gear steps at reltol 1e-4 as in ``signoff/kazmon.toml``), on
+c6ec48e. Each trip run stops when the flag asserts, so 16 decisions lie on the
+ramp. The shifts of the edge are the median and range over those cycles
+against the nominal run.
 
 .. list-table::
    :header-rows: 1
@@ -52,49 +52,63 @@ over those cycles against the nominal run.
      - Trip shift, late, from the gates and from B - A (mV)
      - Trip shift, early, from the gates and from B - A (mV)
    * - tt_27C_1v80
-     - 1.6191
-     - +1.08 (+1.02 to +1.12)
-     - -1.09 (-1.12 to -1.05)
-     - +0.002, -0.006
-     - +0.001, -0.008
+     - 1.6171
+     - +1.09 (+1.07 to +1.12)
+     - -1.12 (-1.15 to -1.08)
+     - +0.000, -0.000
+     - -0.001, -0.004
    * - ss_m40C_1v45
-     - 1.6192
-     - +1.80 (+1.69 to +1.90)
-     - -1.87 (-1.98 to -1.83)
-     - +0.009, -0.003
-     - -0.001, -0.009
+     - 1.6172
+     - +1.89 (+1.83 to +1.97)
+     - -1.95 (-2.03 to -1.88)
+     - +0.018, +0.010
+     - +0.022, +0.015
    * - ff_125C_1v98
-     - 1.6191
-     - +0.86 (+0.80 to +0.91)
-     - -0.88 (-0.91 to -0.87)
-     - +0.006, +0.004
-     - +0.007, +0.003
+     - 1.6170
+     - +0.88 (+0.87 to +0.90)
+     - -0.89 (-0.92 to -0.88)
+     - +0.000, -0.002
+     - +0.007, +0.004
 
 The trip point is the same in all three runs at every corner, and the gates
-and samples move by at most 0.009 mV at the rail, against the 1 mV of the
+and samples move by at most 0.022 mV at the rail, against the 1 mV of the
 test, so finding R4 is closed. The rising edge of ``latch`` does not move. The
-nine runs took 695 s of CPU, with six to nine runs sharing 8 cores.
+nine runs took 1,000 s of CPU, with up to nine runs sharing 8 cores.
 
 With trapezoidal steps in place of gear (trtol 15 or 20, with or without
 device bypass), the late run at ss lost its decision as described in the
-design notes (Simulation cost after a fourth attempt), which is why the
-configuration keeps gear.
+design notes (Simulation cost after a fourth attempt), which is one reason
+the configuration keeps gear.
 
 Deep step on the signed-off design
 ----------------------------------
 
-``make deep-step-mismatch RELTOL=1e-3`` ran on the signed-off circuit before
-its tolerance was tightened (configuration ``crossings/deep_step.toml``, bench
+``make deep-step-mismatch`` (configuration ``crossings/deep_step.toml``, bench
 deep_step, ss_m40C_1v45, code 15, 20 mismatch samples, the extracted core,
-2,000 s of CPU). Every sample asserted the flag 696.9 to 697.3 ns after the
-step and none deasserted it, so the response and hold rows are met. Six
-samples made high decisions with the rail at 1.45 V, on every other cycle and
-never three in a row: 5 in samples 3 and 16, 4 in sample 12, 3 in sample 20
-and 1 in samples 9 and 10. In these, B - A at the latch instant was positive
-(+30 mV to +150 mV), so the preamplifier's output and not the latch offset
-made them, and none was set after ``phi_r`` rose. The cause is not traced
-yet, and the run has not been repeated at reltol 1e-4, where the earlier line
-below gave none.
+gear steps at reltol 1e-4) on c6ec48e asserted the flag 697.1 to 697.3 ns
+after the step in every sample, never deasserted it, and made no high
+decision with the rail below 1.5 V, so the project's rows
+``deep_step_response_mismatch``, ``deep_step_hold_mismatch`` and
+``deep_step_high_mismatch`` are met. ``ready`` fell at 1.45 V in some samples,
+which then counted every later decision low (1 to 18 decisions with ``ready``
+high in 5 us). The 20 runs took 2,893 s of CPU.
+
+Three earlier runs of the same target led there.
+
+#. At reltol 1e-3, before the configuration's tolerance was tightened, 6
+   samples made high decisions at 1.45 V on every other cycle, never three in
+   a row, from B - A of +30 to +150 mV.
+#. At reltol 1e-4 with trtol 20, 12 samples made 1 to 6 such decisions. A copy
+   of sample 16 traced them to a reset that did not finish after a compare far
+   below the threshold, fixed by the preamplifier's restore switches (design
+   notes, Incomplete reset after a compare far below the threshold).
+#. With that fix, still at trtol 20, no high decision was left on the low rail,
+   but samples 5 and 20 asserted the flag 160 ns after the step, because the
+   flag's flip-flop set itself as ``ready`` fell with the clock high. The same
+   deck at the default trtol kept the flip-flop's state (design notes,
+   Simulation cost after a fourth attempt). The count of high decisions also
+   took in the first decision after the step, whose compare phase came before
+   it, and now counts only decisions taken with the rail below 1.5 V.
 
 Earlier runs
 ------------

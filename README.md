@@ -81,37 +81,35 @@ resistor in about 3 ns at ss with the drawn plates' load.
 ## Results
 
 Every figure below comes from one run, `signoff run signoff/kazmon.toml` as
-`make check` calls it from `.ci/run` on a clean clone of 06739b6 on
-2026-12-25. Every bench in it simulates the extracted core
+`make check` calls it from `.ci/run` on a clean clone of c6ec48e on
+2026-12-26. Every bench in it simulates the extracted core
 (`build/signoff/kazmon/netlists/kazmon_core.spice`, capacitance only) with the
-other blocks as schematics and estimated wire loads, at reltol 1e-4 and with a
-0.5 ns step limit. signoff's own table calls these figures "met on the
-schematic", which is wrong for the core (see `signoff/pending`). Each cell gives
-the range over codes 0, 8 and 15, or over the code that the row names. The run
-ended in `SIGNOFF OPEN`, because the rows of the model, the logic bench and the
-flow are not built yet.
+other blocks as schematics and estimated wire loads, with gear steps at
+reltol 1e-4. signoff's own table calls these figures "met on the schematic",
+which is wrong for the core (see `signoff/pending`). Each cell gives the range
+over codes 0, 8 and 15, or over the code that the row names. The run ended in
+`SIGNOFF OPEN`, because the rows of the model, the logic bench and the flow are
+not built yet.
 
 | Row | Limit | Bench | tt, 27 C, 1.80 V | ss, -40 C, 1.45 V | ff, 125 C, 1.98 V |
 |---|---|---|---|---|---|
-| Trip error (mV) | -20 to 20 | trip | -2.93 to -0.80 | -2.84 to 1.25 | -3.00 to -0.87 |
-| Trip error, mean +/- 3 sigma of 20 mismatch samples (mV) | -25 to 25 | trip | -8.93 to 6.48 | not run | not run |
-| Trip error, stretch (mV) | -10 to 10 | trip | -2.93 to -0.80 | -2.84 to 1.25 | -3.00 to -0.87 |
-| Hysteresis (mV) | 20 to 40 | hysteresis | 30.97 to 32.95 | 30.99 to 31.07 | 30.95 to 32.94 |
+| Trip error (mV) | -20 to 20 | trip | -2.95 to -2.81 | -2.84 to -0.75 | -3.02 to -2.88 |
+| Trip error, mean +/- 3 sigma of 20 mismatch samples (mV) | -25 to 25 | trip | -7.88 to 3.15 | not run | not run |
+| Trip error, stretch (mV) | -10 to 10 | trip | -2.95 to -2.81 | -2.84 to -0.75 | -3.02 to -2.88 |
+| Hysteresis (mV) | 20 to 40 | hysteresis | 30.95 to 32.98 | 29.02 to 31.07 | 30.94 to 32.96 |
 | Response to a 1.65 V to 1.45 V step, code 8 (ns) | at most 1000 | step | 696.5 | 697.2 | 696.1 |
 | False trips, 1.70 V with 60 mVpp at 20.3 MHz, code 7 | 0 | ripple | 0 | 0 | 0 |
 | Deassertions as the rail collapses to 1.1 V | 0 | collapse | 0 | 0 | 0 |
-| Supply current (uA) | at most 80 | current | 68.0 to 68.8 | not run | not run |
+| Supply current (uA) | at most 80 | current | 67.8 to 68.6 | not run | not run |
 | Function errors through power-up and a dip | 0 | function | 0 | 0 | 0 |
-| OTA phase margin in unity feedback (deg) | at least 60 | ota_loop | 71.9 | 69.9 | 66.6 |
+| OTA phase margin in unity feedback (deg) | at least 60 | ota_loop | 71.8 | 69.8 | 66.5 |
 | Reference current after a 1 us or 100 us ramp (uA) | at least 0.5 | startup | 1.03 | 0.73 | 1.39 |
 | Response to a step to 1.45 V, code 15 (ns) | at most 1000 | deep_step | 696.5 | 697.2 | 696.1 |
 | Deassertions in 5 us at 1.45 V, code 15 | 0 | deep_step | 0 | 0 | 0 |
 
-The commits after 06739b6 change only documents, the project's own rows of
-`signoff/pending`, the code structure of the layout script (its GDS is the same
-polygon for polygon, and `signoff run signoff/kazmon_core.toml` passed again
-on it), a helper in the measurement tests, and comments in the delay capacitors' netlist, the
-sequencer and a review script (the sequencer's synthesised netlist is the same).
+The mismatch row runs at tt alone, as the specification's row sets it. Its
+samples' mean and standard deviation are -1.81 and 1.65 mV at code 0, -2.58
+and 1.75 mV at code 8, and -3.15 and 1.58 mV at code 15.
 
 The last two rows are the project's own, for a step far below the highest
 threshold. The trip point is read at the decisions of a 10 mV/us ramp, which
@@ -176,11 +174,11 @@ its supply. The figures are from the current bench of the sign-off run above.
 | Block | Code 0 (uA) | Code 8 (uA) | Code 15 (uA) |
 |---|---|---|---|
 | kazmon_bias | 7.82 | 7.82 | 7.82 |
-| kazmon_ota | 28.65 | 28.69 | 28.72 |
+| kazmon_ota | 28.66 | 28.70 | 28.72 |
 | kazmon_switches (plates and samples) | 13.47 | 13.55 | 13.65 |
-| kazmon_latch | 1.04 | 1.15 | 1.18 |
-| kazmon_seq (with kazmon_delay) | 17.02 | 17.12 | 17.43 |
-| Whole monitor | 68.00 | 68.33 | 68.79 |
+| kazmon_latch | 1.02 | 1.13 | 1.16 |
+| kazmon_seq (with kazmon_delay) | 16.83 | 16.93 | 17.23 |
+| Whole monitor | 67.81 | 68.13 | 68.58 |
 
 The OTA carries the largest share because its second stage drives the gate
 array and sample A in the reset phase. The sequencer's share includes the five
@@ -189,38 +187,43 @@ a cycle).
 
 ## Simulation time
 
-The sign-off run of `signoff/kazmon.toml` above took 46.5 minutes of wall time on
-8 cores and 21,945 s (6.1 hours) of CPU in ngspice, the whole of `.ci/run` 47.2 minutes
-(367 minutes of user time in all). That is over the 2.5 hours of CPU that keep CI
-within 120 minutes on a machine of 2 cores, so such a machine cannot land it
-yet (see `signoff/pending`). Each bench's share, from ngspice's time in each
-run's log:
+The sign-off run of `signoff/kazmon.toml` above took 15,443 s (4.3 hours) of
+CPU in ngspice, and the whole of `.ci/run` took 34.0 minutes of wall time on
+8 cores (15,564 s of user time in all). That is over the 2.5 hours of CPU that
+keep CI within 120 minutes on a machine of 2 cores, and over the 30 minutes on
+8 cores. On 2 cores the same CPU time would take about 2.2 hours, so such a
+machine could not land CI within its 120 minutes. Both stay open in
+`signoff/pending`. Each bench's share, from ngspice's total time in
+each run's log:
 
 | Bench | Runs | Simulated time each (us) | CPU (s) |
 |---|---|---|---|
-| trip | 69 | 6.0 | 10,393 |
-| collapse | 9 | 22.9 | 4,833 |
-| hysteresis | 9 | 12.7 | 2,937 |
-| function | 9 | 8.9 | 2,390 |
-| deep_step | 3 | 6.0 | 474 |
-| ripple | 3 | 5.0 | 410 |
-| current | 3 | 3.2 | 257 |
-| step | 3 | 3.1 | 239 |
-| startup | 6 | block | 13 |
+| trip | 69 | 3.65 to 4.25 | 6,387 |
+| collapse | 9 | 22.9 | 3,872 |
+| function | 9 | 8.9 | 2,269 |
+| hysteresis | 9 | 9.65 to 9.85 | 1,835 |
+| deep_step | 3 | 6.0 | 360 |
+| ripple | 3 | 5.0 | 310 |
+| current | 3 | 3.2 | 207 |
+| step | 3 | 3.1 | 190 |
+| startup | 6 | block | 12 |
 | ota_loop, faults | 6 | block | a few |
-| Sum | | | 21,945 |
+| Sum | | 702 in all | 15,443 |
 
-A whole-circuit transient at tt costs about 24 s of CPU per simulated
-microsecond (the trip bench at code 8 took 145 s for 6.0 us and
-35,052 time points, with the 8 cores loaded by the other runs). The
-sequencer's delay line was 24 delay cells and cost 26 to 32 s per simulated
-microsecond at reltol 1e-3 with 2 ns steps. Five steps that each charge one MIM
-capacitor brought that to 10.8 s, but at that cost ngspice crossed latch and
-flip-flop edges in one long step and some decisions came out wrong. The
-whole-circuit decks now limit the step to 0.5 ns and the configuration runs at
-reltol 1e-4, which about doubles the cost again. The design notes give each
-attempt. `make profile` runs the sequencer alone for 4 us at tt: 14.4 s and 4,538 time points (one run, reltol 1e-3, 2 ns steps, on an idle machine),
-against 48 to 109 s and 10,997 time points with the 24 delay cells.
+The trip deck stops once the flag asserts on its ramp, and the hysteresis
+deck once the flag clears on its up-ramp, because no later decision can change
+their figures. A whole-circuit transient at tt costs about 23 s of CPU per
+simulated microsecond with the 8 cores loaded by the other runs (the trip
+bench at code 8 took 94.4 s for 4.05 us and 20,251 time points), and 16.7 s on
+a lightly loaded machine (the design notes, Simulation cost after a fourth
+attempt), against 12 s. The first cut's sequencer cost 26 to 32 s. Looser
+simulator settings reach 9.5 s, but with them a StrongARM or a kit flip-flop
+settled in its other state across one time step, so the configuration keeps
+gear steps at reltol 1e-4 with the default step control. The design notes give
+each attempt. `make profile` runs the sequencer alone for 4 us at tt: 12.6 s
+and 4,607 time points (one run, reltol 1e-3, 2 ns steps, with seven other runs
+on the machine), against 48 to 109 s and 10,997 time points with the 24 delay
+cells.
 
 The delay line gives these intervals in the trip bench at code 8, before (24
 delay cells, schematic core, reltol 1e-3) and after (the sign-off run above):
@@ -228,17 +231,19 @@ delay cells, schematic core, reltol 1e-3) and after (the sign-off run above):
 | Interval or level | ss, -40 C, 1.45 V before | after | ff, 125 C, 1.98 V before | after |
 |---|---|---|---|---|
 | phi_c rises to phi_cb rises, t_no (ns) | 3.74 | 5.41 | 2.46 | 2.90 |
-| phi_r falls to phi_c rises (ns) | 7.71 | 11.55 | 5.02 | 6.13 |
-| phi_h rises to phi_c rises (ns) | 3.88 | 5.92 | 2.53 | 3.15 |
+| phi_r falls to phi_c rises (ns) | 7.71 | 11.53 | 5.02 | 6.11 |
+| phi_h rises to phi_c rises (ns) | 3.88 | 5.87 | 2.53 | 3.13 |
 | phi_cb falls to phi_c falls (ns) | 3.09 | 5.53 | 2.18 | 2.52 |
-| phi_c falls to phi_r rises (ns) | 3.08 | 5.25 | 2.16 | 2.30 |
+| phi_c falls to phi_r rises (ns) | 3.08 | 5.31 | 2.16 | 2.33 |
 | Lowest fgr (V) | 0.295 | 0.298 | 0.518 | 0.524 |
 | Lowest fgf (V) | 0.256 | 0.277 | 0.383 | 0.391 |
 
 The "before" figures come from `signoff sim signoff/kazmon.toml trip
 --samples 0 --at code=8` on the schematic with the 24 delay cells, as kept in
-the design notes (Loaded delay steps cost more than the delay cells). Every
-interval grew, so no plate ordering lost time.
+the design notes (Loaded delay steps cost more than the delay cells). The
+lowest gate levels "after" come from the sign-off run on 06739b6, whose trip
+deck ran its whole ramp; the present deck stops at the trip. Every interval
+grew, so no plate ordering lost time.
 
 ## Getting started
 
