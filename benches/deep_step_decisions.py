@@ -6,10 +6,8 @@ import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-from measure.benches import RAIL, decisions, mark_time  # noqa: E402
+from measure.benches import DEEP_RAIL, RAIL, decisions, mark_time  # noqa: E402
 from measure.waves import Waves  # noqa: E402
-
-STEPPED = 1.5
 
 
 def high_decisions(waves):
@@ -21,7 +19,7 @@ def high_decisions(waves):
     dec_rises = waves.crossings("v(xdut.dec)", 0.5, rising=True, start=start, reference=RAIL)
     found = []
     for instant, rail, high in decisions(waves, start):
-        if not high or rail >= STEPPED:
+        if not high or rail >= DEEP_RAIL:
             continue
         fall = next(t for t in latch_falls if t > instant)
         reset = next(t for t in reset_starts if t > instant)
@@ -39,7 +37,7 @@ def main():
     for folder in sorted(args.runs.iterdir(), key=lambda path: (len(path.name), path.name)):
         found = high_decisions(Waves.read(folder / "waves.txt"))
         late = sum(1 for entry in found if entry[4])
-        print(f"{folder.name}: {len(found)} high decisions below {STEPPED} V, {late} set after phi_r rose")
+        print(f"{folder.name}: {len(found)} high decisions below {DEEP_RAIL} V, {late} set after phi_r rose")
         for instant, rise, reset, fall, _, gap in found:
             when = f"{rise * 1e9:.1f}" if rise is not None else "before"
             print(f"  latch {instant * 1e9:.1f} ns, dec rose {when} ns, phi_r rose {reset * 1e9:.1f} ns, "

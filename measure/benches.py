@@ -40,6 +40,7 @@ def operating_point(waves, log):
     drawn = -waves.columns["i(vrail)"][0]
     if abs(drawn) > SPURIOUS_CURRENT:
         raise WaveError(f"the DC operating point draws {drawn * 1e3:.3g} mA from the rail, so it is not the circuit's")
+
     edges = waves.crossings(CLOCK, digital_level(waves), rising=True)
     if not edges:
         raise WaveError("the clock never rises")
