@@ -90,6 +90,6 @@ Xclamp_2 d2 phi_h rest rest sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 p
 * plates' return then cuts the pair off. At ss, -40 C and 1.45 V the loop took the whole reset phase to
 * leave the floor, so every other decision at code 15 came out high. The pass switch is closed here.
 Xrestore_1 d1 phi_g rest rest sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the hold clamps
-Xrestore_2 d2 phi_g rest rest sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xrestore_2 d2 phi_g rest rest sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches Xrestore_1, so d1 and d2 start equal
 
 .ends kazmon_ota
