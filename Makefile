@@ -9,6 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: all build tables sizing seq test signoff check demo profile clean
 .PHONY: crossings crossings-blocks crossings-circuit review latch-edge deep-step-mismatch
+.PHONY: ripple-map
 
 all: build
 
@@ -109,6 +110,10 @@ deep-step-mismatch: build
 	mkdir -p $(DEEP_STEP)
 	$(SIGNOFF) sim crossings/deep_step.toml deep_step -D reltol=$(RELTOL) -j 3 --out $(DEEP_STEP)/runs | tee $(DEEP_STEP)/runs.txt
 	$(PYTHON) benches/deep_step_decisions.py $(DEEP_STEP)/runs/spec/deep_step | tee $(DEEP_STEP)/decisions.txt
+
+# False-trip boundary of the model over ripple frequency, phase and amplitude, at tt (outside CI)
+ripple-map:
+	$(PYTHON) -m model.ripple_map
 
 clean:
 	rm -rf build

@@ -1,8 +1,8 @@
 """Kazmon model against the transistors, fed by same-corner block runs"""
 
 import argparse
+import resource
 import sys
-import time
 
 from measure.benches import NotMeasured, operating_point, trip
 from measure.waves import WaveError, Waves
@@ -57,6 +57,11 @@ def model_ripple(folder, values, vref):
     return false_trips(output)
 
 
+def child_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
 def show(values, details):
     for name, value in {**values, **details}.items():
         print(f"model: {name} = {value:.6g}", flush=True)
@@ -68,10 +73,9 @@ def agreement(corner):
     values, details = parameters(corner, corner.code)
     show(values, details)
 
-    began = time.process_time()
+    began = child_seconds()
     modelled = model_trip(corner.folder, values, corner.code, corner.vref)
-    print(f"model: model trip point {modelled:.5f} V ({time.process_time() - began:.1f} s of CPU "
-          f"in this process, Icarus as a child)", flush=True)
+    print(f"model: model trip point {modelled:.5f} V, Icarus took {child_seconds() - began:.1f} s of CPU", flush=True)
 
     print("model: transistor trip bench", flush=True)
     measured = transistor_trip(corner)
@@ -85,7 +89,9 @@ def agreement(corner):
 def ripple(corner):
     values, details = parameters(corner, RIPPLE_CODE, RIPPLE_RAIL)
     show(values, details)
+    began = child_seconds()
     trips = model_ripple(corner.folder, values, corner.vref)
+    print(f"model: Icarus took {child_seconds() - began:.1f} s of CPU", flush=True)
     print(f"model: ngspice took {sum(corner.cpu_seconds.values()):.1f} s of CPU in all", flush=True)
     print(f"false_trips = {trips}")
 

@@ -68,7 +68,7 @@ def front_end(corner, code, step_ns):
     rail = threshold(code)
     vio = rail
     t = step_ns * UNIT
-    start = 3 * HALF
+    start = HALF
     table = cycles(code)
     edges = {name: [] for name in PHASES}
     rail_points = [(0.0, rail)]
@@ -232,22 +232,22 @@ def preamplifier(ratio, gain_window, window_ns):
 def latch_threshold(corner, level, step_ns, rail):
     """Difference of B less A at which the StrongARM's decision turns high, through the sample switches."""
     t = step_ns * UNIT
-    differences = [-10e-3 + x * 0.75e-3 for x in range(17)]
-    period = 100e-9
+    differences = [-9e-3 + x * 1e-3 for x in range(13)]
+    period = 80e-9
     edges = {"phi_a": [], "phi_b": [], "latch": [], "clr": []}
     out_points = [(0.0, level)]
     measures = []
     for index, difference in enumerate(differences):
         begin = 100e-9 + index * period
-        edges["phi_a"] += [(begin + 5e-9, 0), (begin + 80e-9, 1)]
-        edges["phi_b"] += [(begin + 5e-9, 1), (begin + 50e-9, 0)]
-        edges["clr"] += [(begin + 50e-9, 1), (begin + 50e-9 + t, 0)]
-        edges["latch"] += [(begin + 50e-9 + t, 1), (begin + 50e-9 + 5 * t, 0)]
-        out_points += [(begin + 15e-9, level + difference), (begin + 85e-9, level)]
+        edges["phi_a"] += [(begin + 3e-9, 0), (begin + 66e-9, 1)]
+        edges["phi_b"] += [(begin + 3e-9, 1), (begin + 35e-9, 0)]
+        edges["clr"] += [(begin + 35e-9, 1), (begin + 35e-9 + t, 0)]
+        edges["latch"] += [(begin + 35e-9 + t, 1), (begin + 35e-9 + 5 * t, 0)]
+        out_points += [(begin + 8e-9, level + difference), (begin + 70e-9, level)]
         measures += [
-            f".meas tran held{index} find par('v(b) - v(a)') at={begin + 50e-9 + t - 0.3e-9:.6g}",
-            f".meas tran dec{index} find v(dec) at={begin + 79e-9:.6g}",
-            f".meas tran valid{index} find v(valid) at={begin + 79e-9:.6g}",
+            f".meas tran held{index} find par('v(b) - v(a)') at={begin + 35e-9 + t - 0.3e-9:.6g}",
+            f".meas tran dec{index} find v(dec) at={begin + 65e-9:.6g}",
+            f".meas tran valid{index} find v(valid) at={begin + 65e-9:.6g}",
         ]
     stop = 100e-9 + len(differences) * period
 
@@ -293,22 +293,25 @@ def latch_threshold(corner, level, step_ns, rail):
     ])
     figures = corner.run("latch", body)
 
-    # Find the band where the decision changes
-    # Inputs within a step or two of the threshold can decide either way in a transient, so the
-    # threshold is the middle of the band between the highest low decision and the lowest high one.
     held = [figures[f"held{index}"] for index in range(len(differences))]
-    high = []
     for index in range(len(differences)):
         if figures[f"valid{index}"] < 0.5 * rail:
             raise SpiceError(f"latch: the StrongARM did not resolve at {held[index] * 1e3:+.2f} mV")
-        high.append(figures[f"dec{index}"] > 0.5 * rail)
-    pattern = "".join("1" if h else "0" for h in high)
-    if high[0] or not high[-1]:
+    return decision_threshold(held, [figures[f"dec{index}"] > 0.5 * rail for index in range(len(differences))])
+
+
+def decision_threshold(held, high, band=2e-3):
+    """Middle of the band between the highest input that decided low and the lowest that decided high.
+    Inputs within a step or two of the threshold can decide either way in a transient."""
+    if len(held) != len(high) or not held:
+        raise SpiceError("latch: no decisions to read")
+    pattern = "".join("1" if h else "0" for _, h in sorted(zip(held, high)))
+    if pattern[0] == "1" or pattern[-1] == "0":
         raise SpiceError(f"latch: decisions {pattern} do not span the threshold")
     highest_low = max(h for h, on in zip(held, high) if not on)
     lowest_high = min(h for h, on in zip(held, high) if on)
-    if highest_low - lowest_high > 2e-3:
-        raise SpiceError(f"latch: decisions {pattern} change over more than 2 mV")
+    if highest_low - lowest_high > band:
+        raise SpiceError(f"latch: decisions {pattern} change over more than {band * 1e3:g} mV")
     return 0.5 * (highest_low + lowest_high)
 
 

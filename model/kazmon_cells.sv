@@ -38,7 +38,7 @@ endmodule
 // The nand3_1 of each step charges a MIM capacitor of kazmon_delay, so its output carries one
 // step t_no (ns) on both edges. The other cells switch in zero time, which keeps the phases in
 // the order and non-overlap that the steps set. A run at another corner sets +t_no=NS.
-module sky130_fd_sc_hd__nand3_1 #(parameter real t_no = 3.9) (
+module sky130_fd_sc_hd__nand3_1 #(parameter real t_no = 4.2) (
   input  logic A,
   input  logic B,
   input  logic C,

@@ -15,24 +15,24 @@ module kazmon_model (
   // The reference, code and hysteresis groups sit on fgf, so their coefficients are the
   // magnitudes that lower the difference. k_bias is signed and near zero, because both
   // gates carry 80 bias units.
-  real k_rail = 0.32311;
-  real k_reference = 0.40381;
-  real k_code0 = 0.0040381;
-  real k_code1 = 0.0080762;
-  real k_code2 = 0.016152;
-  real k_code3 = 0.032305;
-  real k_hysteresis = 0.0080762;
-  real k_bias = 0.0;
+  real k_rail = 0.34038;
+  real k_reference = 0.42531;
+  real k_code0 = 0.0042812;
+  real k_code1 = 0.0085246;
+  real k_code2 = 0.017044;
+  real k_code3 = 0.034104;
+  real k_hysteresis = 0.0085118;
+  real k_bias = 0.00023;
 
   // Residual offset at the gates after auto-zero, samples and latch (V)
-  real offset = 0.0;
+  real offset = 0.00077;
 
   // Preamplifier in compare, one pole: DC gain and time constant (ns)
-  real gain = 1000.0;
-  real tau = 11300.0;
+  real gain = 34.6;
+  real tau = 344.0;
 
   // Rail below which the bias replica drops ready (V)
-  real v_ready = 1.25;
+  real v_ready = 1.238;
 
   // Read a corner's parameters
   initial begin

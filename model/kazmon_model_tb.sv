@@ -5,13 +5,14 @@
 module kazmon_model_tb;
 
   // Stimulus settings
-  // +ramp runs the trip bench's ramp. Otherwise the rail is +rail_v with a sine of +amplitude_v at
-  // +frequency_mhz, whose phase +phase_deg is taken at the first rising clock edge, for
-  // +decisions decisions after the flag first clears.
+  // +ramp runs the trip bench's ramp. Otherwise the rail clears the flag at +clear_v for 1 us and
+  // then sits at +rail_v with a sine of +amplitude_v at +frequency_mhz for +decisions decisions. The
+  // sine's phase +phase_deg is taken at the rising clock edges.
   logic ramp = 1'b0;
   int code_value = 8;
   int decisions = 10000;
   real rail_v = 1.70;
+  real clear_v = 1.80;
   real amplitude_v = 0.0;
   real frequency_mhz = 20.3;
   real phase_deg = 0.0;
@@ -23,6 +24,7 @@ module kazmon_model_tb;
   localparam real ResetEnd = 100.5;
   localparam real Clear = 900.0;
   localparam real RampStart = 1100.0;
+  localparam real RippleStart = 1000.0;
   localparam real Slope = 1e-5;
   localparam real Pi = 3.14159265358979;
 
@@ -53,6 +55,7 @@ module kazmon_model_tb;
   // Rail at a time
   function automatic real rail_at(real t);
     real start, stop;
+    if (!ramp && t < RippleStart) return clear_v;
     if (!ramp) return rail_v + amplitude_v * $sin(2.0 * Pi * frequency_mhz * 1e-3 * (t - ClockStart) + phase_deg * Pi / 180.0);
     start = threshold() + 0.022;
     stop = threshold() - 0.025;
@@ -69,6 +72,7 @@ module kazmon_model_tb;
     void'($value$plusargs("code=%d", code_value));
     void'($value$plusargs("decisions=%d", decisions));
     void'($value$plusargs("rail_v=%f", rail_v));
+    void'($value$plusargs("clear_v=%f", clear_v));
     void'($value$plusargs("amplitude_v=%f", amplitude_v));
     void'($value$plusargs("frequency_mhz=%f", frequency_mhz));
     void'($value$plusargs("phase_deg=%f", phase_deg));
@@ -121,10 +125,10 @@ module kazmon_model_tb;
       $display("decision %.3f %.6f %0d %0d", latch_time, latch_rail, dut.u_seq.decision, brownout_n);
   end
 
-  // Count flag assertions after the first clear
+  // Count flag assertions from the end of the clear
+  // A flag that is still asserted when the count starts counts as one assertion.
   int counted = 0;
   int assertions = 0;
-  logic cleared = 1'b0;
 
   initial begin
     #1;
@@ -133,12 +137,14 @@ module kazmon_model_tb;
                rail_v, 2e3 * amplitude_v, frequency_mhz, phase_deg, code_value, decisions);
   end
 
-  always @(posedge brownout_n) if (!ramp && rst_n) cleared <= 1'b1;
-
-  always @(negedge brownout_n) if (!ramp && cleared) assertions++;
+  always @(negedge brownout_n) if (!ramp && counted > 0) assertions++;
 
   always @(posedge clk) begin
-    if (!ramp && cleared) begin
+    if (!ramp && $realtime > RippleStart) begin
+      if (counted == 0 && !brownout_n) begin
+        $display("model: the flag is asserted where the count starts");
+        assertions++;
+      end
       counted++;
       if (counted % 2000 == 0) $display("model: %0d decisions, %0d assertions", counted, assertions);
       if (counted >= decisions) begin
@@ -146,13 +152,6 @@ module kazmon_model_tb;
         $finish;
       end
     end
-  end
-
-  // Give up on a flag that never clears
-  initial begin
-    #(200.0 * (decisions + 50));
-    if (!cleared) $display("model: the flag never cleared");
-    $finish;
   end
 
 endmodule

@@ -8,6 +8,11 @@ from pathlib import Path
 
 MEASURE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)", re.MULTILINE)
 FAILED = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*failed", re.MULTILINE | re.IGNORECASE)
+TROUBLE = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|error:|Timestep too small|simulation\(s\) aborted|"
+                     r"Transient op started|Unable to open", re.MULTILINE)
+
+# Start-up settings of signoff's own runs, so the kit's models are read the same way
+SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
 EDGE = 1e-9
 
 
@@ -64,7 +69,7 @@ class Corner:
         deck.write_text("\n".join(text) + "\n.end\n")
 
         # Run with one thread and count the child's CPU time
-        (self.folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
+        (self.folder / ".spiceinit").write_text(SPICEINIT)
         before = resource.getrusage(resource.RUSAGE_CHILDREN)
         with open(log, "w") as handle:
             result = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, stdout=handle,
@@ -95,10 +100,10 @@ def check(name, output, returncode):
     """Measures of a run, or an error for a run that failed."""
     if returncode != 0:
         raise SpiceError(f"{name}: ngspice exited with status {returncode}")
-    for pattern in ("Error", "error:", "Transient op started", "Timestep too small"):
-        if pattern in output:
-            line = next(text for text in output.splitlines() if pattern in text)
-            raise SpiceError(f"{name}: {line.strip()}")
+    trouble = TROUBLE.search(output)
+    if trouble:
+        line = output[trouble.start():].splitlines()[0]
+        raise SpiceError(f"{name}: {line.strip()}")
     failed = FAILED.findall(output)
     if failed:
         raise SpiceError(f"{name}: measure {failed[0]} failed")
