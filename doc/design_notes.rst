@@ -718,3 +718,50 @@ Trip after the dummy
    not traced here. Every trip row is met, and at tt the dummy's run read
    -2.82 mV at code 0 and -2.96 mV at code 15. The current bench at tt and code 8
    read 68.01 uA with the dummy and without it (switch block 13.49 uA).
+
+Real-number model
+-----------------
+
+Figures in this section come from ``signoff sim signoff/kazmon.toml model``
+and ``model_ripple`` runs at the corner named (block runs of the extracted
+core with the other blocks as schematics, and the trip bench's deck on the
+same netlist), unless a note names another run.
+
+Block runs stopped at ss by the kit's parameter check
+   The first front-end run at ss, -40 C stopped with a fatal BSIM4 check
+   (Pclm not positive) in the l = 20 um start-up stack of ``kazmon_bias``.
+   signoff's own runs start ngspice with ``ng_nomodcheck`` and the model's
+   block runs did not. The block runs now write the same start-up settings.
+
+Latch decisions not monotonic near the threshold
+   The first latch run stepped B - A by 0.5 mV, then 0.73 mV, and at tt read
+   high at -0.03 mV, low at +0.70 mV and high above. Such inputs decide either
+   way in a transient. The threshold is the middle of the band between the
+   highest low decision and the lowest high one, which is within 0.4 mV of
+   either end at the rail, and a band wider than 2 mV fails the run.
+
+Block runs' CPU time
+   The front-end run took 26 s of CPU with a 0.5 ns print step and 22 s with
+   2 ns. Leaving the StrongARM idle in it (the latch run measures it) and
+   dropping two cycles that the others imply brought it to 13 to 18 s, still
+   above the few seconds aimed at. The latch run took 6.5 s for 17 steps of
+   100 ns and 5 to 6 s for 13 steps of 80 ns, and the delay run 7.4 s with a
+   0.1 ns step and 2 s with 1 ns.
+
+Model trip points above the transistors' at the same decision
+   At every corner and code where the model and the transistors pick the same
+   decision of the ramp, the model's trip point is 0.17 to 0.49 mV higher. The
+   trip bench reads the rail at the pin, after its 1 Ohm source resistor,
+   which carries a few hundred microamperes at the latch instant (1.61713 V at
+   the pin against 1.61746 V at the source at tt, code 8). The model has no
+   supply current.
+
+Negative offset of the trip traced
+   The front-end run at balance shows B - A of +5.8 mV at tt, +2.6 mV at ss
+   and +10.1 mV at ff with no gate difference, which the model refers to the
+   rail as a threshold 2.3, 1.4 and 2.9 mV low at code 8. The kickback bench,
+   whose plates stay still, flipped within 0.2 mV of zero at the rail, which
+   points to the plates' moves in compare reaching the output between samples
+   A and B. Together with the 2 mV steps of the ramp and the ramp's fall
+   during the compare window, the model's threshold gives the same decisions
+   as the trip bench, which reads -2.8 to -3.0 mV.

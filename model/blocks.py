@@ -8,6 +8,7 @@ PERIOD = 200e-9
 HALF = 100e-9
 UNIT = 1e-9
 RAIL_STEP = 0.02
+BALANCE_WINDOW = 0.005
 BITS = 4
 
 # Phases that the sequencer drives into the front end, with their top-level wire loads
@@ -63,9 +64,9 @@ def cycles(code):
     return table
 
 
-def front_end(corner, code, step_ns):
-    """Gate moves, preamplifier output and samples over one compare cycle for each plate group."""
-    rail = threshold(code)
+def front_end(corner, code, step_ns, rail):
+    """Gate moves, preamplifier output and samples over one compare cycle for each plate group,
+    with the rail near the balance."""
     vio = rail
     t = step_ns * UNIT
     start = HALF
@@ -164,7 +165,13 @@ def front_end(corner, code, step_ns):
         raise SpiceError(f"front_end: ready is {figures['ready_v']:.3f} V on a {rail:.3f} V rail, so the bias did not start")
     if not 0.05 < figures["vaz_v"] < 0.9:
         raise SpiceError(f"front_end: vaz is {figures['vaz_v']:.3f} V, so the bias did not start")
-    return rail, table, figures
+    return table, figures
+
+
+def balance_rail(fitted, vref, code):
+    """Rail at which the plate coefficients and the release offset balance the gates."""
+    k2 = fitted["k_reference"] + sum(fitted[f"k_code{bit}"] for bit in range(BITS) if code >> bit & 1)
+    return (k2 * vref - fitted["release"]) / (fitted["k_rail"] - fitted["k_bias"])
 
 
 def coefficients(rail, vref, code, table, figures):
@@ -319,10 +326,10 @@ def ready_level(corner):
     """Rail at which the bias replica drops ready on a slow fall."""
     body = """
 * Let the bias start at 1.8 V, then lower the rail by 0.1 V/us
-vrail rail 0 pwl(0 1.8 2u 1.8 9u 1.1)
+vrail rail 0 pwl(0 1.8 2u 1.8 11u 0.9)
 xbias rail 0 pbias nbias vaz ready kazmon_bias
 bhalf half 0 v=v(rail)/2
-.tran 5n 9u
+.tran 5n 11u
 .meas tran start_v find v(ready) at=1.9u
 .meas tran v_ready find v(rail) when v(ready)=v(half) fall=1
 """
@@ -334,14 +341,27 @@ bhalf half 0 v=v(rail)/2
 
 def parameters(corner, code, rail=None):
     """Every model parameter from the block runs at this corner, with the details that led to them.
-    The delay line runs on the rail that the model will see, and the front end at the code's threshold."""
+    The delay line runs on the rail that the model will see, and the front end near the gates' balance."""
     print(f"model: block runs at {corner.name}, code {code}", flush=True)
     steps = delay_step(corner, rail if rail else threshold(code))
-    balance_rail, table, figures = front_end(corner, code, steps["t_no"])
+    centre = threshold(code)
+    table, figures = front_end(corner, code, steps["t_no"], centre)
     print(f"model: ready {figures['ready_v']:.3f} V, vaz {figures['vaz_v']:.3f} V at the first compare", flush=True)
-    fitted = coefficients(balance_rail, corner.vref, code, table, figures)
+    fitted = coefficients(centre, corner.vref, code, table, figures)
+
+    # Run the front end again at its own balance when that lies far from the threshold
+    # The preamplifier's output and samples are fitted between two rails 20 mV either side of the
+    # centre, and far from the balance the output leaves its linear range.
+    balance = balance_rail(fitted, corner.vref, code)
+    if abs(balance - centre) > BALANCE_WINDOW:
+        print(f"model: the gates balance at {balance:.4f} V, {1e3 * (balance - centre):+.1f} mV from the threshold, "
+              f"so the front end runs again there", flush=True)
+        centre = balance
+        table, figures = front_end(corner, code, steps["t_no"], centre)
+        fitted = coefficients(centre, corner.vref, code, table, figures)
+
     level = 0.5 * (figures["above_a"] + figures["below_a"])
-    latch = latch_threshold(corner, level, steps["t_no"], balance_rail)
+    latch = latch_threshold(corner, level, steps["t_no"], centre)
     window = 100 - 4 * steps["t_no"]
     gain, tau = preamplifier(fitted["ratio"], fitted["gain_window"], window)
     offset = fitted["release"] - (latch - fitted["out_offset"]) / fitted["gain_window"]
@@ -350,6 +370,6 @@ def parameters(corner, code, rail=None):
     values = {name: fitted[name] for name in
               ("k_rail", "k_reference", "k_code0", "k_code1", "k_code2", "k_code3", "k_hysteresis", "k_bias")}
     values.update({"offset": offset, "gain": gain, "tau": tau, "v_ready": v_ready, "t_no": steps["t_no"]})
-    details = {"t_no_fall": steps["t_no_fall"], "gain_window": fitted["gain_window"], "latch_v": latch,
+    details = {"balance_v": centre, "t_no_fall": steps["t_no_fall"], "gain_window": fitted["gain_window"], "latch_v": latch,
                "out_offset_v": fitted["out_offset"], "release_v": fitted["release"], "a_level_v": level}
     return values, details

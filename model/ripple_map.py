@@ -4,39 +4,40 @@ doc/ripple_map.png"""
 import argparse
 import sys
 import tempfile
+import textwrap
 from pathlib import Path
 
 from model.decisions import false_trips
 from model.simulate import ROOT, compile_model, run_model
 
 CLOCK_MHZ = 5.0
-RAIL = 1.70
+RAILS = [1.70, 1.62]
 CODE = 7
 THRESHOLD = 1.500 + 0.015 * CODE
 LARGEST = 0.200
 RESOLUTION = 0.5e-3
 MULTIPLES = [5.0, 10.0, 15.0, 20.0, 25.0, 30.0, 35.0, 40.0]
-BETWEEN = [1.0, 2.0, 3.0, 7.5, 12.5, 17.5, 20.3, 22.5, 27.5, 32.5, 37.5, 45.0]
+BETWEEN = [1.1, 2.3, 3.3, 7.3, 12.7, 17.7, 20.3, 22.7, 27.3, 32.7, 37.3, 45.3]
 PHASES = list(range(0, 360, 30))
 LOCKED_DECISIONS = 20
 DRIFTING_DECISIONS = 400
 
 
-def trips(binary, frequency, phase, amplitude, decisions):
+def trips(binary, rail, frequency, phase, amplitude, decisions):
     """True when the flag asserts once the ripple has started."""
-    settings = {"code": CODE, "rail_v": RAIL, "amplitude_v": f"{amplitude:.6f}", "frequency_mhz": frequency,
+    settings = {"code": CODE, "rail_v": rail, "amplitude_v": f"{amplitude:.6f}", "frequency_mhz": frequency,
                 "phase_deg": phase, "decisions": decisions, "step_ns": 0.25}
     return false_trips(run_model(binary, {}, settings)) > 0
 
 
-def boundary(binary, frequency, phase, decisions):
+def boundary(binary, rail, frequency, phase, decisions):
     """Smallest ripple amplitude (peak, V) that trips the flag, or None below the largest swept."""
-    if not trips(binary, frequency, phase, LARGEST, decisions):
+    if not trips(binary, rail, frequency, phase, LARGEST, decisions):
         return None
     low, high = 0.0, LARGEST
     while high - low > RESOLUTION:
         middle = 0.5 * (low + high)
-        if trips(binary, frequency, phase, middle, decisions):
+        if trips(binary, rail, frequency, phase, middle, decisions):
             high = middle
         else:
             low = middle
@@ -48,17 +49,17 @@ def locked(frequency):
     return abs(ratio - round(ratio)) < 1e-9
 
 
-def sweep(binary):
+def sweep(binary, rail):
     rows = []
     for frequency in sorted(MULTIPLES + BETWEEN):
         if locked(frequency):
-            bounds = {phase: boundary(binary, frequency, phase, LOCKED_DECISIONS) for phase in PHASES}
+            bounds = {phase: boundary(binary, rail, frequency, phase, LOCKED_DECISIONS) for phase in PHASES}
         else:
-            bounds = {None: boundary(binary, frequency, 0, DRIFTING_DECISIONS)}
+            bounds = {None: boundary(binary, rail, frequency, 0, DRIFTING_DECISIONS)}
         found = [value for value in bounds.values() if value is not None]
         worst = min(found) if found else None
-        text = "none" if worst is None else f"{2e3 * worst:.0f} mVpp"
-        print(f"ripple_map: {frequency:g} MHz, lowest tripping ripple {text}", flush=True)
+        text = "none up to 400 mVpp" if worst is None else f"{2e3 * worst:.0f} mVpp"
+        print(f"ripple_map: {rail:.2f} V, {frequency:g} MHz, lowest tripping ripple {text}", flush=True)
         rows.append((frequency, bounds))
     return rows
 
@@ -97,42 +98,44 @@ def rst_table(header, body):
     return lines
 
 
-def plot(rows, path):
+def plot(sweeps, path):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    figure, axes = plt.subplots(figsize=(6.4, 3.6), dpi=100)
-    drifting = [(f, b[None]) for f, b in rows if not locked(f) and b[None] is not None]
-    axes.plot([f for f, _ in drifting], [2e3 * v for _, v in drifting], "o", color="tab:blue",
-              label="between multiples of the clock")
-    for frequency, bounds in rows:
-        if locked(frequency):
-            values = [2e3 * v for v in bounds.values() if v is not None]
-            axes.plot([frequency] * len(values), values, "_", color="tab:red", markersize=10)
-    axes.plot([], [], "_", color="tab:red", markersize=10, label="multiples of the clock, each phase")
+    figure, axes = plt.subplots(figsize=(6.4, 3.8), dpi=100)
+    colours = ["tab:blue", "tab:orange"]
+    for (rail, rows), colour in zip(sweeps, colours):
+        drifting = [(f, b[None]) for f, b in rows if not locked(f) and b[None] is not None]
+        axes.plot([f for f, _ in drifting], [2e3 * v for _, v in drifting], "o", color=colour,
+                  label=f"{rail:.2f} V, between multiples")
+        for frequency, bounds in rows:
+            if locked(frequency):
+                values = [2e3 * v for v in bounds.values() if v is not None]
+                axes.plot([frequency] * len(values), values, "_", color=colour, markersize=12)
+        axes.plot([], [], "_", color=colour, markersize=12, label=f"{rail:.2f} V, multiples, each phase")
     axes.axhline(60, color="gray", linestyle="--", linewidth=1, label="60 mVpp")
     axes.set_xlabel("Ripple frequency (MHz)")
     axes.set_ylabel("Lowest tripping ripple (mVpp)")
     axes.set_ylim(0, 2e3 * LARGEST * 1.05)
-    axes.set_title(f"False-trip boundary of the model, code {CODE} on a {RAIL:.2f} V rail, tt", fontsize=10)
-    axes.legend(fontsize=8, loc="upper right")
+    axes.set_title(f"False-trip boundary of the model at code {CODE}, tt", fontsize=10)
+    axes.legend(fontsize=7, loc="lower right")
     axes.grid(True, linewidth=0.3)
     figure.tight_layout()
     figure.savefig(path)
     plt.close(figure)
 
 
-def document(rows, path, image):
-    summary, phases = table(rows)
-    worst_locked = {}
-    for frequency, bounds in rows:
-        if locked(frequency):
-            found = [v for v in bounds.values() if v is not None]
-            worst_locked[frequency] = min(found) if found else None
-    margin_mv = (RAIL - THRESHOLD) * 1e3
-    twenty = worst_locked.get(20.0)
-    shift = margin_mv / (twenty * 1e3) * 30 if twenty else None
+def worst_of(bounds):
+    found = [value for value in bounds.values() if value is not None]
+    return min(found) if found else None
+
+
+def paragraph(text):
+    return textwrap.wrap(text, 100) + [""]
+
+
+def document(sweeps, path, image):
     lines = [
         ".. Generated by model/ripple_map.py (make ripple-map), which writes this table and",
         f".. {image.name}. Do not edit by hand.",
@@ -140,10 +143,12 @@ def document(rows, path, image):
         "Ripple map of the model",
         "=======================",
         "",
-        f"The model was run at code {CODE} ({THRESHOLD:.3f} V) on a {RAIL:.2f} V rail with a sine of ripple",
-        "added to the rail, using its tt parameters. Each entry is the smallest ripple, in mV peak to peak,",
-        "at which the flag asserts after it first clears, found by bisection to 1 mVpp. A ripple of 400 mVpp",
-        "was the largest swept.",
+        f"The model was run at code {CODE} ({THRESHOLD:.3f} V) with a sine of ripple on the rail, using its tt",
+        "parameters. The rail first clears the flag at 1.80 V for 1 us and then carries the ripple about its",
+        "level. Each entry is the smallest ripple, in mV peak to peak, at which the flag asserts once the",
+        "ripple has started, found by bisection to 1 mVpp. A ripple of 400 mVpp was the largest swept. The",
+        "1.70 V rail is the condition of the ripple immunity row, and the 1.62 V rail is the bottom of the",
+        "rail's normal range, 15 mV above the threshold.",
         "",
         "Ripple between multiples of the 5 MHz clock is sampled at a phase that walks from cycle to cycle,",
         f"so the model ran {DRIFTING_DECISIONS} decisions at each amplitude and every phase was met. Ripple at an",
@@ -153,40 +158,61 @@ def document(rows, path, image):
         "",
         f".. image:: {image.name}",
         "",
-        "Boundary by frequency",
-        "---------------------",
-        "",
-        *summary,
-        "",
-        "Boundary by phase at multiples of the clock",
-        "-------------------------------------------",
-        "",
-        "The columns give the ripple's phase in degrees at the rising clock edge.",
-        "",
-        *phases,
-        "",
-        "Ripple locked to the clock",
-        "--------------------------",
-        "",
-        f"The rail sits {margin_mv:.0f} mV above the threshold. The preamplifier integrates the gate difference",
-        "from the end of the output hold to the taking of sample B, so the decision sees the ripple averaged",
-        "over that window rather than its value at one instant.",
     ]
-    if shift is not None:
-        lines += [
-            f"At 20 MHz the worst phase needs {2e3 * twenty:.0f} mVpp to trip the flag, so a 60 mVpp ripple at",
-            f"that phase moves the sampled rail by about {shift:.1f} mV, well inside the {margin_mv:.0f} mV margin.",
-        ]
-    else:
-        lines.append("At 20 MHz no phase tripped the flag up to 400 mVpp.")
-    lowest = min((v for v in worst_locked.values() if v is not None), default=None)
-    if lowest is not None:
-        frequency = min(f for f, v in worst_locked.items() if v == lowest)
-        lines += [
-            f"The lowest boundary at a multiple of the clock is {2e3 * lowest:.0f} mVpp at {frequency:g} MHz.",
-            "Any locked ripple larger than the boundary of its phase asserts the flag on every cycle, as a",
-            "rail that low would.",
-        ]
+    for rail, rows in sweeps:
+        summary, phases = table(rows)
+        title = f"Boundary on a {rail:.2f} V rail"
+        lines += [title, "-" * len(title), "", *summary, "",
+                  "At the multiples of the clock each column gives the ripple's phase in degrees at the rising",
+                  "clock edge.", "", *phases, ""]
+
+    lines += ["Ripple locked to the clock", "--------------------------", ""]
+    lines += paragraph(
+        "The preamplifier integrates the gate difference from the end of the output hold to the taking of "
+        "sample B, the compare phase less four delay steps, so a decision sees the ripple averaged over "
+        "that window rather than its value at one instant. Ripple at an exact multiple of the clock shifts "
+        "every decision by the same amount, the window's average of the ripple at that phase, and a shift "
+        "below the margin to the threshold never trips the flag however long it lasts. Once the shift at "
+        "the worst phase exceeds the margin, every decision is low and the flag asserts after three cycles, "
+        "as it would for a rail that low.")
+    shares = {}
+    for rail, rows in sweeps:
+        margin_mv = (rail - THRESHOLD) * 1e3
+        bounds = dict(rows)
+        parts, clear = [], []
+        for frequency in MULTIPLES:
+            worst = worst_of(bounds[frequency])
+            if worst is None:
+                clear.append(f"{frequency:g}")
+            else:
+                share = margin_mv / (1e3 * worst)
+                shares.setdefault(frequency, share)
+                parts.append(f"{2e3 * worst:.0f} mVpp at {frequency:g} MHz ({100 * share:.0f} %)")
+        text = f"On the {rail:.2f} V rail the margin is {margin_mv:.0f} mV."
+        if parts:
+            text += " The worst of the 12 phases trips the flag from " + ", ".join(parts) + "."
+        if clear:
+            text += f" At {', '.join(clear)} MHz no phase trips it up to 400 mVpp."
+        lines += paragraph(text)
+    lines += paragraph(
+        "The share in brackets is the margin over the ripple's peak at the boundary, which is about the "
+        "part of the peak that the window's average keeps at the worst phase.")
+
+    first_rail, first_rows = sweeps[0]
+    bounds = dict(first_rows)
+    if 20.0 in shares:
+        lines += paragraph(
+            f"A ripple of 60 mVpp at 20 MHz therefore moves the sampled rail by about {30 * shares[20.0]:.1f} mV "
+            f"at its worst phase, not by its full 30 mV peak.")
+    for frequency in (20.0, 20.3):
+        worst = worst_of(bounds[frequency])
+        if worst is None:
+            lines += paragraph(f"A ripple of 60 mVpp at {frequency:g} MHz leaves the flag clear on the "
+                               f"{first_rail:.2f} V rail, since no phase trips it up to 400 mVpp.")
+        else:
+            verdict = "asserts" if 2e3 * worst <= 60 else "stays clear"
+            lines += paragraph(f"At {frequency:g} MHz on the {first_rail:.2f} V rail the flag trips from "
+                               f"{2e3 * worst:.0f} mVpp at the worst phase, so with 60 mVpp it {verdict}.")
     path.write_text("\n".join(lines) + "\n")
 
 
@@ -197,10 +223,10 @@ def main(argv=None):
     args = parser.parse_args(argv)
     with tempfile.TemporaryDirectory() as folder:
         binary = compile_model(folder)
-        print(f"ripple_map: code {CODE} on a {RAIL:.2f} V rail, tt parameters", flush=True)
-        rows = sweep(binary)
-    plot(rows, Path(args.image))
-    document(rows, Path(args.doc), Path(args.image))
+        print(f"ripple_map: code {CODE}, tt parameters", flush=True)
+        sweeps = [(rail, sweep(binary, rail)) for rail in RAILS]
+    plot(sweeps, Path(args.image))
+    document(sweeps, Path(args.doc), Path(args.image))
     print(f"ripple_map: wrote {args.doc} and {args.image}")
     return 0
 

@@ -5,7 +5,7 @@ import shutil
 
 import pytest
 
-from model.blocks import RAIL_STEP, coefficients, cycles, decision_threshold, preamplifier
+from model.blocks import RAIL_STEP, balance_rail, coefficients, cycles, decision_threshold, preamplifier
 from model.decisions import DecisionError, falling_trip, false_trips, parse_decisions
 from model.simulate import compile_model, run_model
 from model.spice import SpiceError, check
@@ -164,3 +164,11 @@ def test_model_ripple_against_the_threshold(binary):
     assert false_trips(run_model(binary, IDEAL, settings)) == 1
     settings["clear_v"] = 1.50
     assert false_trips(run_model(binary, IDEAL, settings)) == 1
+
+
+def test_balance_rail_known_answer():
+    fitted = dict(KNOWN, release=0.0)
+    k2 = KNOWN["k_reference"] + KNOWN["k_code0"] + KNOWN["k_code1"] + KNOWN["k_code2"]
+    assert balance_rail(fitted, 1.2, 7) == pytest.approx(k2 * 1.2 / (KNOWN["k_rail"] - KNOWN["k_bias"]))
+    fitted["release"] = 0.34e-3
+    assert balance_rail(fitted, 1.2, 7) < balance_rail(dict(fitted, release=0.0), 1.2, 7)

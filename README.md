@@ -245,6 +245,21 @@ lowest gate levels "after" come from the sign-off run on 06739b6, whose trip
 deck ran its whole ramp; the present deck stops at the trip. Every interval
 grew, so no plate ordering lost time.
 
+## Real-number model
+
+`model/kazmon_model.sv` models the monitor in real numbers around the real
+sequencer, for records too long for the transistors. Each cycle's gate
+difference is k1 x VDD - k2 x Vref plus a residual offset, built from one
+coefficient for each plate group, and a one-pole preamplifier integrates it
+over the compare window before the latch decides. Its parameters come from
+short block runs of the extracted core, the OTA, the switches, the latch, the
+bias and the delay line at the bench's own corner. The model, its parameter
+table and its benches are described in `doc/model.rst`, and the model's
+false-trip boundary over ripple frequency, phase and amplitude in
+`doc/ripple_map.rst` (`make ripple-map`).
+
+MODEL_RESULTS
+
 ## Getting started
 
 You need ngspice, Yosys, Python 3 with pytest and gdstk, Magic, KLayout, the
@@ -259,6 +274,7 @@ sky130A PDK under `$PDK_ROOT`, and `signoff`.
 | `make crossings` | Runs each block's shortest bench at the crossing corners (outside CI) |
 | `make review` | Runs the kickback bench and the noise estimate at the three corners (outside CI) |
 | `make latch-edge`, `make deep-step-mismatch` | The latch-edge and deep-step review runs (outside CI) |
+| `make ripple-map` | Sweeps the model over rail ripple at tt and writes `doc/ripple_map.rst` and its plot (outside CI) |
 
 While you work on one block, `signoff sim signoff/kazmon.toml BENCH --corner
 tt_27C_1v80` runs one testbench at one corner.
