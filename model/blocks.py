@@ -67,7 +67,6 @@ def cycles(code):
 def front_end(corner, code, step_ns, rail):
     """Gate moves, preamplifier output and samples over one compare cycle for each plate group,
     with the rail near the balance."""
-    vio = rail
     t = step_ns * UNIT
     start = HALF
     table = cycles(code)
@@ -99,7 +98,7 @@ def front_end(corner, code, step_ns, rail):
         if step:
             rail_points.append((begin + HALF / 2, rail + RAIL_STEP))
 
-        # Read the gates, the samples and the decision
+        # Read the gates, the output and the samples
         window = begin + 4 * t
         measures += [
             f".meas tran {name}_r0 find v(fgr) at={begin - 1e-9:.6g}",
@@ -119,7 +118,7 @@ def front_end(corner, code, step_ns, rail):
     sources = []
     for name, load in PHASES.items():
         level = 1 if name in ("phi_r", "phi_a") else 0
-        sources.append(f"v{name} {name}_src 0 pwl({pwl(edges[name], vio, level)})")
+        sources.append(f"v{name} {name}_src 0 pwl({pwl(edges[name], rail, level)})")
         sources.append(f"r{name} {name}_src {name}_in 50")
         sources.append(f"x{name} {name}_in 0 0 rail rail {name} sky130_fd_sc_hd__buf_2")
         sources.append(f"cw_{name} {name} 0 {load}f")
@@ -175,7 +174,8 @@ def balance_rail(fitted, vref, code):
 
 
 def coefficients(rail, vref, code, table, figures):
-    """Plate coefficients, preamplifier gain and time constant, and the gate offset at release."""
+    """Plate coefficients, the preamplifier's gain over the window and the ratio of its output's rise at
+    the end of the window to its rise halfway, and the offsets of the output and of the gates' release."""
     def moved(name, early=False):
         if early:
             return (figures[f"{name}_rm"] - figures[f"{name}_fm"]) - (figures[f"{name}_r0"] - figures[f"{name}_f0"])
@@ -236,7 +236,7 @@ def preamplifier(ratio, gain_window, window_ns):
     return gain, tau
 
 
-def latch_threshold(corner, level, step_ns, rail):
+def latch_threshold(corner, level, step_ns, rail, vref):
     """Difference of B less A at which the StrongARM's decision turns high, through the sample switches."""
     t = step_ns * UNIT
     differences = [-9e-3 + x * 1e-3 for x in range(13)]
@@ -286,7 +286,7 @@ def latch_threshold(corner, level, step_ns, rail):
         "ven_c3 en_c3 0 0",
         "ven_hys en_hys 0 0",
         f"vvaz vaz 0 {level}",
-        "vvref vref 0 1.2",
+        f"vvref vref 0 {vref}",
         "",
         "* Samples, their switches and the latch",
         "xswitch rail 0 vref vaz out fgr fgf a b prail pref pc0 pc1 pc2 pc3 phys pbp",
@@ -361,7 +361,7 @@ def parameters(corner, code, rail=None):
         fitted = coefficients(centre, corner.vref, code, table, figures)
 
     level = 0.5 * (figures["above_a"] + figures["below_a"])
-    latch = latch_threshold(corner, level, steps["t_no"], centre)
+    latch = latch_threshold(corner, level, steps["t_no"], centre, corner.vref)
     window = 100 - 4 * steps["t_no"]
     gain, tau = preamplifier(fitted["ratio"], fitted["gain_window"], window)
     offset = fitted["release"] - (latch - fitted["out_offset"]) / fitted["gain_window"]

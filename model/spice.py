@@ -36,7 +36,6 @@ class Corner:
                 raise SpiceError(f"{path} is missing")
         self.name = environ.get("SIGNOFF_CORNER", "")
         self.vref = float(environ.get("SIGNOFF_VREF", "1.2"))
-        self.vio = float(environ.get("SIGNOFF_VIO", environ.get("SIGNOFF_VDD", "1.8")))
         code = environ.get("SIGNOFF_CODE")
         self.code = None if code in (None, "") else int(round(float(code)))
         self.cpu_seconds = {}
