@@ -198,10 +198,27 @@ outside CI.
 Planted fault
 -------------
 
-The fault ``code3_switch_on_code2_enable`` drives the gates of the code-3
-plate driver from code bit 2's enable. The front-end run then sees the eight
-code-3 units move with bit 2, so the model's ``k_code2`` takes the weight of
-twelve units and ``k_code3`` none, and at code 7 the model trips near
-1.725 V.
+The fault ``code3_switch_on_code2_enable`` (``tests/faults/``, a [[fault]]
+entry aimed at the row model_ripple) drives the gates of the code-3 plate
+driver from code bit 2's enable. The front-end run then sees the eight code-3
+units move with bit 2, so the model's ``k_code2`` takes the weight of twelve
+units and ``k_code3`` none. At code 7 the gates balance about 120 mV above the
+threshold, so the front end runs a second time there, and the flag asserts as
+soon as the rail falls from 1.80 V to 1.70 V and stays asserted.
 
-FAULT
+==================  ===============  ===============
+Figure at code 7    Design           With the fault
+==================  ===============  ===============
+``k_code2`` at tt   0.01706          0.05123
+``k_code3`` at tt   0.03407          -0.00016
+Balance at tt (V)   1.605            1.7256
+Balance at ss (V)   1.605            1.7251
+Balance at ff (V)   1.605            1.7267
+``false_trips``     0, 0, 0          1, 1, 1
+==================  ===============  ===============
+
+The last row gives tt, ss and ff. The figures with the fault come from
+``signoff run signoff/kazmon.toml --only =spec --items=model_ripple`` in a
+copy of the project with the patch applied, which is the run that signoff's
+fault check makes in its own copy. The balance of the design is the
+threshold, where the front end runs when the gates balance within 5 mV of it.

@@ -370,6 +370,6 @@ def parameters(corner, code, rail=None):
     values = {name: fitted[name] for name in
               ("k_rail", "k_reference", "k_code0", "k_code1", "k_code2", "k_code3", "k_hysteresis", "k_bias")}
     values.update({"offset": offset, "gain": gain, "tau": tau, "v_ready": v_ready, "t_no": steps["t_no"]})
-    details = {"balance_v": centre, "t_no_fall": steps["t_no_fall"], "gain_window": fitted["gain_window"], "latch_v": latch,
+    details = {"balance_v": balance_rail(fitted, corner.vref, code), "centre_v": centre, "t_no_fall": steps["t_no_fall"], "gain_window": fitted["gain_window"], "latch_v": latch,
                "out_offset_v": fitted["out_offset"], "release_v": fitted["release"], "a_level_v": level}
     return values, details
