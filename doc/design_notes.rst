@@ -765,3 +765,14 @@ Negative offset of the trip traced
    A and B. Together with the 2 mV steps of the ramp and the ramp's fall
    during the compare window, the model's threshold gives the same decisions
    as the trip bench, which reads -2.8 to -3.0 mV.
+
+Front end fitted far from its balance
+   With the planted code-3 fault the gates balance about 120 mV above the
+   threshold at code 7, and the first version of the front-end run fitted the
+   preamplifier's gain and output offset between rails 20 mV either side of the
+   threshold, where the output had left its linear range. The gate offset came
+   out at -14.5 mV at tt and -31 mV at ss, and at ss the flag did not even
+   clear at 1.80 V. The front end now runs a second time at its own balance
+   when that lies more than 5 mV from the threshold, which gave 0.8 to 1.2 mV
+   with the fault, near the design's own figures. The design never needs the
+   second run.

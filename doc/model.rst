@@ -13,16 +13,16 @@ none from the whole-circuit trip bench that the model is compared with.
 Ports
 -----
 
-=============  =========  ==========================================================
-Port           Direction  Description
-=============  =========  ==========================================================
-``clk``        input      5 MHz clock
-``rst_n``      input      Low resets the sequencer and asserts the flag
-``code``       input      4-bit threshold select, 1.500 V + 15 mV x code
-``vdd``        input      Rail in volts (``real``), also the model's supply
-``vref``       input      Reference in volts (``real``)
-``brownout_n`` output     Low while the flag is asserted
-=============  =========  ==========================================================
+==============  =========  =================================================
+Port            Direction  Description
+==============  =========  =================================================
+``clk``         input      5 MHz clock
+``rst_n``       input      Low resets the sequencer and asserts the flag
+``code``        input      4-bit threshold select, 1.500 V + 15 mV x code
+``vdd``         input      Rail in volts (``real``), also the model's supply
+``vref``        input      Reference in volts (``real``)
+``brownout_n``  output     Low while the flag is asserted
+==============  =========  =================================================
 
 Compile the model with the sequencer and its cells in this order, with Icarus 13:
 
@@ -46,7 +46,7 @@ is zero. When ``phi_r`` falls the model notes the rail, because the bias plates
 were charged to it. From then on the difference of the two gates,
 ``fgr - fgf``, is
 
-.. code-block:: none
+.. code-block:: text
 
    difference = k_rail x V(prail) - k_reference x V(pref) - sum(k_code_i x V(pc_i))
                 - k_hysteresis x V(phys) + k_bias x (V(pbp) - rail at release) + offset
@@ -87,18 +87,18 @@ as the offset over ``k_rail``.
 Parameter         Unit   Block run        tt, 27 C          ss, -40 C         ff, 125 C
 ================  =====  ===============  ================  ================  ================
 ``k_rail``        V/V    front end        0.34038           0.34895           0.32791
-``k_reference``   V/V    front end        0.42531           0.43329           0.40935
-``k_code0``       V/V    front end        0.0042812         0.0043676         0.0041317
-``k_code1``       V/V    front end        0.0085246         0.0087562         0.0082095
-``k_code2``       V/V    front end        0.017044          0.017508          0.016420
-``k_code3``       V/V    front end        0.034104          0.034940          0.032851
-``k_hysteresis``  V/V    front end        0.0085118         0.0085391         0.0082620
-``k_bias``        V/V    front end        0.00023           0.00223           0.00061
-``offset``        mV     front end,       0.77              0.50              0.94
+``k_reference``   V/V    front end        0.42531           0.43343           0.40935
+``k_code0``       V/V    front end        0.0042812         0.0043546         0.0041317
+``k_code1``       V/V    front end        0.0085246         0.0087505         0.0082095
+``k_code2``       V/V    front end        0.017044          0.017496          0.016420
+``k_code3``       V/V    front end        0.034104          0.034942          0.032851
+``k_hysteresis``  V/V    front end        0.0085118         0.0085333         0.0082620
+``k_bias``        V/V    front end        0.00023           0.00212           0.00061
+``offset``        mV     front end,       0.75              0.46              0.94
                          latch
-Offset at rail    mV                      2.26              1.44              2.86
-``gain``          V/V    front end        34.6              37.6              56.5
-``tau``           ns     front end        344               501               401
+Offset at rail    mV                      2.21              1.31              2.86
+``gain``          V/V    front end        34.6              37.8              56.5
+``tau``           ns     front end        344               504               401
 ``v_ready``       V      ready            1.238             1.413             1.115
 ``t_no``          ns     delay            4.20              5.88              3.08
 ================  =====  ===============  ================  ================  ================
@@ -107,20 +107,20 @@ The block runs are these. Each starts in transient from its operating point,
 and every phase comes from a PWL source through 50 Ohm and a kit ``buf_2`` on
 the rail, so it has real edges.
 
-=========  ==========================================  ====================================================
-Run        Blocks                                      What it gives
-=========  ==========================================  ====================================================
-delay      ``kazmon_seq`` with ``kazmon_delay``        ``t_no``, a quarter of the time from the clock pin
-                                                       to ``k4`` rising (and the falling step, for the
-                                                       record)
-front end  ``kazmon_bias``, the extracted              The plate coefficients, the preamplifier's gain and
-           ``kazmon_core``, ``kazmon_ota``,            time constant, and the offsets of the gates and of
-           ``kazmon_switches``, ``kazmon_latch``        the output
-latch      ``kazmon_switches``, ``kazmon_latch``        The difference of B and A at which the StrongARM
-                                                       turns high
-ready      ``kazmon_bias``                             The rail at which ``ready`` falls below half the
-                                                       rail on a 0.1 V/us fall
-=========  ==========================================  ====================================================
+=========  =====================================  ===================================================
+Run        Blocks                                 What it gives
+=========  =====================================  ===================================================
+delay      ``kazmon_seq`` with ``kazmon_delay``   ``t_no``, a quarter of the time from the clock pin
+                                                  to ``k4`` rising (and the falling step, for the
+                                                  record)
+front end  ``kazmon_bias``, the extracted         The plate coefficients, the preamplifier's gain and
+           ``kazmon_core``, ``kazmon_ota``,       time constant, and the offsets of the gates and of
+           ``kazmon_switches``, ``kazmon_latch``  the output
+latch      ``kazmon_switches``, ``kazmon_latch``  The difference of B and A at which the StrongARM
+                                                  turns high
+ready      ``kazmon_bias``                        The rail at which ``ready`` falls below half the
+                                                  rail on a 0.1 V/us fall
+=========  =====================================  ===================================================
 
 The front-end run holds the rail at the threshold of the bench's code and runs
 nine compare cycles with the phases of the sequencer:
@@ -185,7 +185,50 @@ To run one yourself:
 Results
 -------
 
-RESULTS
+Every figure below comes from ``signoff sim signoff/kazmon.toml model --corner
+CORNER --out DIR -j 3`` and ``signoff sim signoff/kazmon.toml model_ripple
+-j 3`` on the design as committed, with up to three runs sharing the machine.
+The block runs simulate the extracted core, and the transistor run is the trip
+bench's deck on the same netlist (the extracted core with the other blocks as
+schematics). The CPU times are ngspice's and Icarus's own, summed over the
+four block runs.
+
+======  ====  ===============  ===============  ==========  ===========  ===========
+Corner  Code  Model trip (V)   Transistor       Model less  Block runs   Transistor
+                               trip (V)         transistor  CPU (s)      run CPU (s)
+                                                (mV)
+======  ====  ===============  ===============  ==========  ===========  ===========
+tt      0     1.49744          1.49720          +0.25       21.6         88.6
+tt      8     1.61745          1.61713          +0.33       24.1         87.7
+tt      15    1.72046          1.72205          -1.59       22.9         86.4
+ss      0     1.49742          1.49925          -1.83       23.3         88.4
+ss      8     1.61744          1.61721          +0.22       24.9         95.6
+ss      15    1.72245          1.72216          +0.29       23.2         97.0
+ff      0     1.49746          1.49712          +0.34       19.9         83.1
+ff      8     1.61746          1.61705          +0.42       20.3         82.7
+ff      15    1.72247          1.72198          +0.49       20.8         83.0
+======  ====  ===============  ===============  ==========  ===========  ===========
+
+Every figure meets the row model_agreement (within 5 mV). The model's run
+took 0.1 s of CPU in Icarus each time. Both trip points are read at the
+decisions of the ramp, which are 2 mV apart. Where the model and the
+transistors pick the same decision, the model reads 0.2 to 0.5 mV higher,
+because the trip bench reads the rail at the pin after its 1 Ohm source
+resistor and the model has no supply current. At tt, code 15 and at ss,
+code 0 the model's threshold lies within about 0.5 mV of a decision's rail,
+and its first low decision is the next one, 2 mV lower.
+
+======  ===============  ===========  ===========
+Corner  ``false_trips``  Block runs   Model run
+                         CPU (s)      CPU (s)
+======  ===============  ===========  ===========
+tt      0                22.2         12.4
+ss      0                22.2         12.3
+ff      0                21.6         11.9
+======  ===============  ===========  ===========
+
+The row model_ripple is met at every corner. The model runs 10,000 decisions
+in about 12 s of CPU in Icarus.
 
 Ripple map
 ----------

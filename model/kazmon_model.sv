@@ -25,7 +25,7 @@ module kazmon_model (
   real k_bias = 0.00023;
 
   // Residual offset at the gates after auto-zero, samples and latch (V)
-  real offset = 0.00077;
+  real offset = 0.00075;
 
   // Preamplifier in compare, one pole: DC gain and time constant (ns)
   real gain = 34.6;

@@ -258,7 +258,19 @@ table and its benches are described in `doc/model.rst`, and the model's
 false-trip boundary over ripple frequency, phase and amplitude in
 `doc/ripple_map.rst` (`make ripple-map`).
 
-MODEL_RESULTS
+The model's trip point lies within 2 mV of the transistors' at codes 0, 8 and
+15 at every corner (`signoff sim signoff/kazmon.toml model`, the row
+model_agreement, limit 5 mV), and it counts no false trip in 10,000 decisions
+at the ripple condition at any corner (`model_ripple`):
+
+| Row | Limit | tt, 27 C, 1.80 V | ss, -40 C, 1.45 V | ff, 125 C, 1.98 V |
+|---|---|---|---|---|
+| Model trip point less the transistors' (mV) | -5 to 5 | -1.59 to +0.33 | -1.83 to +0.29 | +0.34 to +0.49 |
+| Model false trips, 1.70 V with 60 mVpp at 20.3 MHz, code 7 | 0 | 0 | 0 | 0 |
+
+Each model run costs about 22 s of CPU in block runs and 83 to 97 s in the
+trip bench's deck on the transistors, and each ripple run about 22 s in block
+runs and 12 s in Icarus.
 
 ## Getting started
 
