@@ -81,7 +81,7 @@ this with the values of their own block runs.
 The table gives the values of the block runs at code 8 of each corner
 (``signoff sim signoff/kazmon.toml model --corner CORNER``, the extracted core
 with the other blocks as schematics). The offset is also given at the rail,
-as the offset over ``k_rail``.
+as the offset over ``k_rail``. Give ``offset`` in volts as a plusarg.
 
 ================  =====  ===============  ================  ================  ================
 Parameter         Unit   Block run        tt, 27 C          ss, -40 C         ff, 125 C
