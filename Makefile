@@ -111,9 +111,10 @@ deep-step-mismatch: build
 	$(SIGNOFF) sim crossings/deep_step.toml deep_step -D reltol=$(RELTOL) -j 3 --out $(DEEP_STEP)/runs | tee $(DEEP_STEP)/runs.txt
 	$(PYTHON) benches/deep_step_decisions.py $(DEEP_STEP)/runs/spec/deep_step | tee $(DEEP_STEP)/decisions.txt
 
-# False-trip boundary of the model over ripple frequency, phase and amplitude, at tt (outside CI)
-ripple-map:
-	$(PYTHON) -m model.ripple_map
+# False-trip boundary of the model over ripple frequency, phase and amplitude at each corner (outside CI)
+ripple-map: build
+	$(SIGNOFF) sim signoff/kazmon.toml model_ripple -j 3 --out build/ripple_map
+	$(PYTHON) -m model.ripple_map --runs build/ripple_map/spec/model_ripple
 
 clean:
 	rm -rf build

@@ -233,10 +233,13 @@ in about 12 s of CPU in Icarus.
 Ripple map
 ----------
 
-``make ripple-map`` sweeps the model with its tt defaults over ripple
-frequency, phase and amplitude, and writes the false-trip boundary to the
-ripple map document, ``doc/ripple_map.rst``, with its plot. The sweep runs
-outside CI.
+``make ripple-map`` runs the model_ripple bench at the three corners, takes
+each corner's parameters from its block runs, and sweeps the model over ripple
+frequency, phase and amplitude on a 1.70 V and a 1.62 V rail at code 7. It
+writes the false-trip boundary to the ripple map document,
+``doc/ripple_map.rst``, with a plot of the tt boundary. The sweep runs outside
+CI and takes a few minutes of CPU. ``python3 -m model.ripple_map`` with no
+argument sweeps the model's own tt defaults instead.
 
 Planted fault
 -------------

@@ -109,6 +109,9 @@ def main(argv=None):
     except (SpiceError, ModelError, DecisionError, WaveError, NotMeasured) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
+    except KeyError as error:
+        print(f"model: a block run printed no figure {error}", file=sys.stderr)
+        return 1
     return 0
 
 

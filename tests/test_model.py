@@ -7,7 +7,8 @@ import pytest
 
 from model.blocks import RAIL_STEP, balance_rail, coefficients, cycles, decision_threshold, preamplifier
 from model.decisions import DecisionError, falling_trip, false_trips, parse_decisions
-from model.simulate import compile_model, run_model
+from model.ripple_map import read_parameters
+from model.simulate import PLUSARGS, ModelError, compile_model, run_model
 from model.spice import SpiceError, check
 
 KNOWN = {"k_rail": 0.34, "k_reference": 0.425, "k_code0": 0.00425, "k_code1": 0.0085, "k_code2": 0.017,
@@ -172,3 +173,17 @@ def test_balance_rail_known_answer():
     assert balance_rail(fitted, 1.2, 7) == pytest.approx(k2 * 1.2 / (KNOWN["k_rail"] - KNOWN["k_bias"]))
     fitted["release"] = 0.34e-3
     assert balance_rail(fitted, 1.2, 7) < balance_rail(dict(fitted, release=0.0), 1.2, 7)
+
+
+def test_read_parameters(tmp_path):
+    log = tmp_path / "command.log"
+    text = "model: block runs at tt_27C_1v80, code 7\n" + "".join(
+        f"model: {name} = {0.5 + index}\n" for index, name in enumerate(PLUSARGS))
+    log.write_text(text + "model: gain_window = 7.4\nfalse_trips = 0\n")
+    values = read_parameters(log)
+    assert values["k_rail"] == pytest.approx(0.5)
+    assert values["t_no"] == pytest.approx(0.5 + PLUSARGS.index("t_no"))
+    assert "gain_window" not in values
+    log.write_text(text.replace("model: tau", "model: tau_ns"))
+    with pytest.raises(ModelError):
+        read_parameters(log)

@@ -286,7 +286,7 @@ sky130A PDK under `$PDK_ROOT`, and `signoff`.
 | `make crossings` | Runs each block's shortest bench at the crossing corners (outside CI) |
 | `make review` | Runs the kickback bench and the noise estimate at the three corners (outside CI) |
 | `make latch-edge`, `make deep-step-mismatch` | The latch-edge and deep-step review runs (outside CI) |
-| `make ripple-map` | Sweeps the model over rail ripple at tt and writes `doc/ripple_map.rst` and its plot (outside CI) |
+| `make ripple-map` | Sweeps the model over rail ripple at each corner and writes `doc/ripple_map.rst` and its plot (outside CI) |
 
 While you work on one block, `signoff sim signoff/kazmon.toml BENCH --corner
 tt_27C_1v80` runs one testbench at one corner.
