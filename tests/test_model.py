@@ -187,3 +187,10 @@ def test_read_parameters(tmp_path):
     log.write_text(text.replace("model: tau", "model: tau_ns"))
     with pytest.raises(ModelError):
         read_parameters(log)
+
+
+def test_worst_phase_in_both_orders():
+    from model.ripple_map import worst_of
+    assert worst_of({0: 0.10, 30: 0.05, 60: None}) == pytest.approx(0.05)
+    assert worst_of({0: None, 30: 0.05, 60: 0.10}) == pytest.approx(0.05)
+    assert worst_of({0: None, 30: None}) is None
