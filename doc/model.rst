@@ -123,7 +123,10 @@ ready      ``kazmon_bias``                        The rail at which ``ready`` fa
 =========  =====================================  ===================================================
 
 The front-end run holds the rail at the threshold of the bench's code and runs
-nine compare cycles with the phases of the sequencer:
+nine compare cycles with the phases of the sequencer. Where the gates turn out
+to balance more than 5 mV from the threshold (a code fault, never the design),
+it runs a second time with the rail at that balance, so that the preamplifier
+is fitted in its linear range. The cycles are these:
 
 #. The gates are released with no plate moving, which gives the offset of the
    reset switches' release.
@@ -140,9 +143,10 @@ nine compare cycles with the phases of the sequencer:
 code bits are taken off. The preamplifier's time constant comes from the
 ratio of its output's rise at the end of the window to its rise halfway
 through. A ratio of 2 or more is taken as an integrator (a pole 100 windows
-long). The gate offset is the release offset less the output offset and the
-latch threshold referred back through the gain over the window, so the model
-decides exactly where the block runs' front end and latch would.
+long). The gate offset is the release offset plus the output's offset at
+balance less the latch threshold, both referred back to the gates through the
+gain over the window, so the model decides where the block runs' front end
+and latch would.
 
 The latch run holds sample A at the output level of the front-end run and
 steps the output by -9 mV to +3 mV before B is taken, in 1 mV steps. Inputs
@@ -187,7 +191,8 @@ Results
 
 Every figure below comes from ``signoff sim signoff/kazmon.toml model --corner
 CORNER --out DIR -j 3`` and ``signoff sim signoff/kazmon.toml model_ripple
--j 3`` on the design as committed, with up to three runs sharing the machine.
+-j 3`` with up to three runs sharing the machine. The circuit's netlists are
+those of commit e69286a.
 The block runs simulate the extracted core, and the transistor run is the trip
 bench's deck on the same netlist (the extracted core with the other blocks as
 schematics). The CPU times are ngspice's and Icarus's own, summed over the
