@@ -18,7 +18,7 @@ The floating-gate core (the MIM array and the input pair) is drawn, passes DRC
 and LVS, and every whole-circuit bench simulates its extracted netlist. The
 other blocks are transistors and kit cells with estimated wire loads. Every
 transistor row of the specification is met at every corner. The rows whose
-benches are not built yet (the model, the logic bench and the flow), their
+benches are not built yet (the logic bench and the flow), their
 faults, the datasheet, and the figures that are not met yet are listed in
 `signoff/pending`.
 
