@@ -745,12 +745,12 @@ Block runs' CPU time
    2 ns. Leaving the StrongARM idle in it (the latch run measures it) and
    dropping two cycles that the others imply brought it to 13 to 18 s, still
    above the few seconds aimed at. The latch run took 6.5 s for 17 steps of
-   100 ns and 5 to 6 s for 13 steps of 80 ns, and the delay run 7.4 s with a
+   100 ns and 4 to 6 s for 13 steps of 80 ns, and the delay run 7.4 s with a
    0.1 ns step and 2 s with 1 ns.
 
 Model trip points above the transistors' at the same decision
    At every corner and code where the model and the transistors pick the same
-   decision of the ramp, the model's trip point is 0.17 to 0.49 mV higher. The
+   decision of the ramp, the model's trip point is 0.2 to 0.5 mV higher. The
    trip bench reads the rail at the pin, after its 1 Ohm source resistor,
    which carries a few hundred microamperes at the latch instant (1.61713 V at
    the pin against 1.61746 V at the source at tt, code 8). The model has no
@@ -776,3 +776,11 @@ Front end fitted far from its balance
    when that lies more than 5 mV from the threshold, which gave 0.8 to 1.2 mV
    with the fault, near the design's own figures. The design never needs the
    second run.
+
+One decision apart at ss, code 0
+   With the latch run's steps of 0.75 mV the model read +0.17 mV against the
+   transistors at ss, code 0, and with steps of 1 mV -1.83 mV, one decision of
+   the ramp lower. The latch threshold moved from +0.09 to -0.49 mV, which is
+   0.36 mV at the rail, and the model's threshold lies within that of a
+   decision's rail there. tt, code 15 reads -1.59 mV for the same reason. Both
+   stay within the 5 mV of the row.
