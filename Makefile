@@ -112,3 +112,13 @@ deep-step-mismatch: build
 
 clean:
 	rm -rf build
+
+# Sequencer logic in Icarus and through the stock flow
+NUM_CORES ?= 2
+
+.PHONY: logic flow
+logic:
+	$(PYTHON) tb/run_logic.py bench reset
+
+flow:
+	$(PYTHON) flow/run_flow.py --cores $(NUM_CORES)

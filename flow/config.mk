@@ -1,0 +1,42 @@
+# Kazmon sequencer through the stock flow
+
+export DESIGN_NAME     = kazmon_seq
+export DESIGN_NICKNAME = kazmon_seq
+export PLATFORM        = sky130hd
+
+export FLOW_DIR := $(dir $(abspath $(lastword $(MAKEFILE_LIST))))
+export PROJECT_ROOT := $(abspath $(FLOW_DIR)/..)
+
+export VERILOG_FILES      = $(PROJECT_ROOT)/rtl/kazmon_seq.sv
+export SYNTH_HDL_FRONTEND = slang
+export SDC_FILE           = $(FLOW_DIR)/kazmon_seq.sdc
+export KAZMON_SDC         = $(FLOW_DIR)/kazmon_seq.sdc
+
+# Floorplan
+# The die spans two met4 and met5 strap pitches, so the grid reaches every row.
+export DIE_AREA  = 0 0 70 70
+export CORE_AREA = 5 5 65 65
+export PLACE_DENSITY = 0.40
+
+# Timing corners
+LIBERTY_DIR = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+export CORNERS        = slow fast
+export SLOW_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ss_n40C_1v44.lib
+export FAST_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ff_100C_1v95.lib
+export HOLD_SLACK_MARGIN  = 0.2
+export SETUP_SLACK_MARGIN = 0.2
+
+# Keep the delay line and every kept cell
+# A port buffer would split a delay pin from its squaring inverter, so no port is buffered.
+export DONT_BUFFER_PORTS = 1
+export POST_SYNTH_TCL    = $(FLOW_DIR)/keep.tcl
+
+# Clock tree
+# The three flip-flops share clk_buf with kept phase gates, which a tree would move behind its
+# buffers. The kept buf_2 drives them directly, so the tree builder is given the port net, whose
+# one sink is that buffer, and adds nothing.
+export CTS_ARGS = -clk_nets clk
+
+# Repair after the tree with propagated clocks
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL           = $(FLOW_DIR)/post_cts.tcl

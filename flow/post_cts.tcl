@@ -1,0 +1,6 @@
+# Kazmon sequencer repair after the clock tree
+
+set ::clock_tree_built 1
+source $::env(KAZMON_SDC)
+repair_timing_helper
+detailed_placement
