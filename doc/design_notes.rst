@@ -718,3 +718,44 @@ Trip after the dummy
    not traced here. Every trip row is met, and at tt the dummy's run read
    -2.82 mV at code 0 and -2.96 mV at code 15. The current bench at tt and code 8
    read 68.01 uA with the dummy and without it (switch block 13.49 uA).
+
+Sequencer logic and flow
+------------------------
+
+Kept cells lost their supplies
+   The first run of ``flow/run_flow.py`` marked the kept cells dont_touch after
+   synthesis, and the floorplan's global connection then skipped all 26 of
+   them (ODB-0383), which would have left their VPWR and VGND pins open.
+   ``flow/keep.tcl`` now connects the supplies before it marks the cells.
+
+The clock tree builder stopped on a kept gate
+   Because the clock reaches the delay taps through kept gates, the tree
+   builder took clk_buf and k1 to k5 as clock nets and stopped with ODB-0370
+   when it tried to move an input of u_phi_r behind a buffer. With the nets
+   marked dont_touch as well, it stopped with ODB-0372 on a flip-flop's clock
+   pin. The builder is now given the port net clk alone (``CTS_ARGS``), whose
+   one sink is the kept buf_2, so it builds nothing. The three flip-flops
+   hang on clk_buf, with a setup skew of 0.00 ns at both corners in
+   ``report_clock_skew`` on the final database of ``signoff sim
+   signoff/kazmon.toml flow``.
+
+Every output looked unknown in the reset test
+   ``$isunknown`` of a net's bit picked by a loop index returned 1 for known
+   bits in Icarus 13, so the first reset test counted all 20 outputs as
+   unknown. The test now compares each bit with 0 and 1, and a separate
+   run with the same RTL gave 0.
+
+The flag stays x with reset held from time zero
+   In Icarus, with rst_n low from time zero and the clock stopped, the flag
+   stayed x, because the flip-flops' block waits for an edge of rst_n or of
+   the clock. In silicon the reset is a level. Both tests run the clock
+   while rst_n is low, so the first rising edge loads the reset values.
+
+Mutations of the RTL that the testbench catches
+   Each of eleven single-line changes to a copy of ``rtl/kazmon_seq.sv`` was
+   run through ``tb/kazmon_seq_tb.sv`` with the model, and each failed it
+   (2 to 603 failed checks): the filter clearing or setting the flag after
+   two decisions, ready or valid left out of the decision, a synchronous
+   reset, latch decoded from k4, phi_cb from k3 alone, phi_a from k1, phi_g
+   from k3, en_hys tied low, and clr decoded from k2. The first is kept as
+   the planted fault ``filter_clears_on_two``.
