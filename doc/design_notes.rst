@@ -742,8 +742,8 @@ The clock tree builder stopped on a kept gate
 Every output looked unknown in the reset test
    ``$isunknown`` of a net's bit picked by a loop index returned 1 for known
    bits in Icarus 13, so the first reset test counted all 20 outputs as
-   unknown. The test now compares each bit with 0 and 1, and a separate
-   run with the same RTL gave 0.
+   unknown. The test now compares each bit with 0 and 1, and reports 0
+   unknown outputs for the RTL.
 
 The flag stays x with reset held from time zero
    In Icarus, with rst_n low from time zero and the clock stopped, the flag

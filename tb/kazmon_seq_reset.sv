@@ -32,8 +32,8 @@ module kazmon_seq_reset;
   int samples = 0;
 
   // Note every output bit that is x or z
-  // The bit is compared with 0 and 1, because $isunknown of a bit picked by a loop index returns
-  // 1 for every bit in Icarus 13.
+  // Compare the bit with 0 and 1, because in Icarus 13 $isunknown of a net's bit picked by a loop
+  // index returns 1 even for a known bit.
   task automatic sample(string when);
     logic level;
     samples++;
@@ -48,7 +48,7 @@ module kazmon_seq_reset;
 
   initial begin
     // Hold reset with the clock running
-    $display("reset: rst_n low, code %b, ready dec valid high, clock at %0.0f ns", code, Period);
+    $display("reset: rst_n low, code %b, ready, dec and valid high, clock period %0.0f ns", code, Period);
     repeat (3) @(posedge clk);
 
     // Sample each phase of two cycles in reset

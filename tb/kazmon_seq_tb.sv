@@ -6,7 +6,8 @@ module kazmon_seq_tb;
 
   localparam real Period = 200.0;
   localparam real Half = Period / 2.0;
-  // Least separation of two edges that the plan orders, well under one delay step
+
+  // Least time between edges that a delay step separates, well under the step
   localparam real Gap = 1.0;
 
   logic       clk = 1'b0;
@@ -91,7 +92,7 @@ module kazmon_seq_tb;
     end
 
     // Compare half
-    order(t0, fall_time[PhiR], 0.0, "phi_r falls at the rising clock edge");
+    order(t0, fall_time[PhiR], 0.0, "phi_r falls after the rising clock edge");
     order(fall_time[PhiR], rise_time[PhiH], Gap, "phi_h rises after the gates are released");
     order(rise_time[PhiH], rise_time[PhiC], Gap, "the output is held before the input plates rise");
     order(fall_time[PhiR], rise_time[PhiC], Gap, "phi_c rises after phi_r falls");
@@ -103,8 +104,8 @@ module kazmon_seq_tb;
     order(fall_time[PhiH], t1, Gap, "phi_h falls before the falling clock edge");
 
     // Reset half
-    order(t1, fall_time[PhiB], 0.0, "sample B is taken at the falling clock edge");
-    order(t1, rise_time[Clr], 0.0, "clr rises at the falling clock edge");
+    order(t1, fall_time[PhiB], 0.0, "sample B is taken after the falling clock edge");
+    order(t1, rise_time[Clr], 0.0, "clr rises after the falling clock edge");
     order(fall_time[PhiB], rise_time[Latch], Gap, "the StrongARM evaluates after sample B is taken");
     order(fall_time[Clr], rise_time[Latch], 0.0, "clr falls no later than latch rises");
     order(rise_time[Latch], fall_time[PhiCb], Gap, "the bias plates rise a step after latch");
@@ -218,6 +219,12 @@ module kazmon_seq_tb;
   real threshold;
   real trip_rail;
   int  count;
+
+  // Stop a bench that runs on past its last check
+  initial begin
+    #(1ms);
+    $fatal(1, "logic: the bench ran past 1 ms without finishing");
+  end
 
   initial begin
     threshold = 1.500 + 0.015 * code;
