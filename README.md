@@ -327,6 +327,10 @@ timed. The nand3_1 of each delay step drives twice its Liberty load limit with
 an edge of about 11 ns at the slow corner, which is the slow edge that the
 step is made of. The final timing log lists these ten pins.
 
+The bench does not run the flow's DRC. One run of the flow's own KLayout
+deck on its GDS (`make -f $FLOW_HOME/Makefile DESIGN_CONFIG=flow/config.mk
+WORK_HOME=build/flow drc`) found no violation.
+
 ## Getting started
 
 You need ngspice, Yosys, Python 3 with pytest and gdstk, Magic, KLayout, the
