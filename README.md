@@ -328,8 +328,9 @@ an edge of about 11 ns at the slow corner, which is the slow edge that the
 step is made of. The final timing log lists these ten pins.
 
 The bench does not run the flow's DRC. One run of the flow's own KLayout
-deck on its GDS (`make -f $FLOW_HOME/Makefile DESIGN_CONFIG=flow/config.mk
-WORK_HOME=build/flow drc`) found no violation.
+deck on its GDS (`make -f $FLOW_HOME/Makefile
+DESIGN_CONFIG=$PWD/flow/config.mk WORK_HOME=$PWD/build/flow drc` after
+`make flow`) found no violation.
 
 ## Getting started
 
