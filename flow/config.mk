@@ -13,18 +13,16 @@ export SDC_FILE           = $(FLOW_DIR)/kazmon_seq.sdc
 export KAZMON_SDC         = $(FLOW_DIR)/kazmon_seq.sdc
 
 # Floorplan
-# The die spans two met4 and met5 strap pitches, so the grid reaches every row.
+# The 70 um die holds two met4 and two met5 straps of each supply in the platform's grid.
 export DIE_AREA  = 0 0 70 70
 export CORE_AREA = 5 5 65 65
-export PLACE_DENSITY = 0.40
 
 # Timing corners
 LIBERTY_DIR = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 export CORNERS        = slow fast
 export SLOW_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ss_n40C_1v44.lib
 export FAST_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ff_100C_1v95.lib
-export HOLD_SLACK_MARGIN  = 0.2
-export SETUP_SLACK_MARGIN = 0.2
+export HOLD_SLACK_MARGIN = 0.2
 
 # Keep the delay line and every kept cell
 # A port buffer would split a delay pin from its squaring inverter, so no port is buffered.

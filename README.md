@@ -256,7 +256,7 @@ goes through the kit's stock OpenROAD flow. Both run as command benches of
 | Failed checks of the self-checking bench | 0 | logic | 0 of 31,025 |
 | Sequencer outputs unknown after reset | 0 | logic | 0 of 20 |
 | Detailed-route and antenna violations | 0 | flow | 0 |
-| Worst setup or hold slack, slow and fast corners, 5 % derate (ns) | at least 0 | flow | 0.280 (hold, fast) |
+| Worst setup or hold slack, slow and fast corners, 5 % derate (ns) | at least 0 | flow | 0.276 (hold, fast) |
 
 The figures come from `signoff sim signoff/kazmon.toml logic --out build/l1`
 and `signoff sim signoff/kazmon.toml flow --out build/f1`. `make logic` and
@@ -316,7 +316,7 @@ slow corner is the nearest one below 1.45 V and the fast corner the nearest
 one to 125 C. Every cell that the RTL names, and the five delay nets, are
 marked dont_touch after synthesis, no port is buffered, and no clock tree is
 built, because the three flip-flops hang on the kept clock buffer with a skew
-of under 10 ps. The run took 62 s of wall time and 72 s of CPU at
+of under 10 ps. The run took 67 s of wall time and 77 s of CPU at
 `NUM_CORES=2`.
 
 Only the three flip-flops are timed. The phases have no capture register, so
