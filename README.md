@@ -253,7 +253,7 @@ goes through the kit's stock OpenROAD flow. Both run as command benches of
 
 | Row | Limit | Bench | Figure |
 |---|---|---|---|
-| Failed checks of the self-checking bench | 0 | logic | 0 of 31,025 |
+| Failed checks of the self-checking bench | 0 | logic | 0 of 31,179 |
 | Sequencer outputs unknown after reset | 0 | logic | 0 of 20 |
 | Detailed-route and antenna violations | 0 | flow | 0 |
 | Worst setup or hold slack, slow and fast corners, 5 % derate (ns) | at least 0 | flow | 0.276 (hold, fast) |
@@ -265,7 +265,7 @@ and `signoff sim signoff/kazmon.toml flow --out build/f1`. `make logic` and
 ### Testbench
 
 `tb/kazmon_seq_tb.sv` instantiates the model, whose sequencer is
-`rtl/kazmon_seq.sv` on the model's own cells, with a delay step of 3.9 ns.
+`rtl/kazmon_seq.sv` on the model's own cells and its default delay step.
 In every clock cycle it checks that each phase rises and falls exactly once,
 that the edges come in the order of the Timing table above with at least
 1 ns between edges that the table separates by a step, and that no two
