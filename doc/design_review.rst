@@ -43,7 +43,9 @@ c6ec48e on 2026-12-26, with the drawn core extracted and every other block schem
      - ``collapse`` prints ``deasserts`` (a row), ``high_below_1v45`` and
        ``ready_fall_v`` at every corner and code. Met: no deassertion and no high decision
        below 1.45 V at any corner and code, and ``ready`` falls at 1.33 V
-       (ss), 1.24 V (tt) and 1.13 V (ff).
+       (ss), 1.24 V (tt) and 1.13 V (ff). The sequencer testbench forces
+       ``ready`` and then ``valid`` low with high decisions, and the flag
+       asserts on the third decision and stays asserted (row logic_bench).
    * - R3
      - high
      - Switching all plates on one edge drives fgf below ground, where the

@@ -269,8 +269,8 @@ and `signoff sim signoff/kazmon.toml flow --out build/f1`. `make logic` and
 In every clock cycle it checks that each phase rises and falls exactly once,
 that the edges come in the order of the Timing table above with at least
 1 ns between edges that the table separates by a step, and that no two
-phases overlap where the switches would short a node (phi_r with phi_c,
-phi_a with phi_b, latch with a sample phase or with clr, phi_h with phi_r).
+phases overlap that must not (phi_r with phi_c, phi_a with phi_b, latch
+with a sample phase or with clr, phi_h with phi_r).
 It also checks that phi_cb and the code and hysteresis enables stay inside
 phi_c, that phi_g stays inside phi_r, and that clr and phi_b follow the clock
 level.
@@ -319,18 +319,18 @@ built, because the three flip-flops hang on the kept clock buffer with a skew
 of under 10 ps. The run took 67 s of wall time and 77 s of CPU at
 `NUM_CORES=2`.
 
-Only the three flip-flops are timed. The phases have no capture register, so
-their order is checked by the testbench and by the transistor benches, and
-their 20 output pins are reported as unconstrained. code and rst_n are
-static and carry no budget, so the flip-flops' recovery and removal are not
-timed. The nand3_1 of each delay step drives twice its Liberty load limit with
+Only the three flip-flops are timed. The outputs have no capture register,
+so the order of the phases is checked by the testbench and by the
+transistor benches, and the 20 output pins are reported as unconstrained.
+code is static and rst_n is released once at start-up, so neither carries a
+budget and the flip-flops' recovery and removal are not timed. The nand3_1 of each delay step drives twice its Liberty load limit with
 an edge of about 11 ns at the slow corner, which is the slow edge that the
 step is made of. The final timing log lists these ten pins.
 
-The bench does not run the flow's DRC. One run of the flow's own KLayout
-deck on its GDS (`make -f $FLOW_HOME/Makefile
-DESIGN_CONFIG=$PWD/flow/config.mk WORK_HOME=$PWD/build/flow drc` after
-`make flow`) found no violation.
+The bench does not run the flow's DRC. The flow's own KLayout deck found no
+violation in the GDS of the run above (`make -f $FLOW_HOME/Makefile
+DESIGN_CONFIG=$PWD/flow/config.mk WORK_HOME=$PWD/build/f1/spec/flow/tt_27C_1v80/flow
+drc`). It is not the kit's full rule deck.
 
 ## Getting started
 
