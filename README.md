@@ -330,7 +330,7 @@ step is made of. The final timing log lists these ten pins.
 The bench does not run the flow's DRC. The flow's own KLayout deck found no
 violation in the GDS of the run above (`make -f $FLOW_HOME/Makefile
 DESIGN_CONFIG=$PWD/flow/config.mk WORK_HOME=$PWD/build/f1/spec/flow/tt_27C_1v80/flow
-drc`). It is not the kit's full rule deck.
+drc`).
 
 ## Getting started
 
