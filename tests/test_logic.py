@@ -33,3 +33,10 @@ def test_figure_garbled():
     print("a figure that is not a count must fail")
     with pytest.raises(run_logic.TestError):
         run_logic.read_figure("unknown_outputs = x\n", "unknown_outputs")
+
+
+def test_missing_kit_models_fail(tmp_path, monkeypatch):
+    print("a PDK_ROOT without the kit's Verilog models must fail")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(run_logic.TestError):
+        run_logic.sources(run_logic.TESTS["reset"])
