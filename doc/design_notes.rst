@@ -752,10 +752,11 @@ The flag stays x with reset held from time zero
    while rst_n is low, so the first rising edge loads the reset values.
 
 Mutations of the RTL that the testbench catches
-   Each of eleven single-line changes to a copy of ``rtl/kazmon_seq.sv`` was
-   run through ``tb/kazmon_seq_tb.sv`` with the model, and each failed it
-   (2 to 603 failed checks): the filter clearing or setting the flag after
-   two decisions, ready or valid left out of the decision, a synchronous
-   reset, latch decoded from k4, phi_cb from k3 alone, phi_a from k1, phi_g
-   from k3, en_hys tied low, and clr decoded from k2. The first is kept as
-   the planted fault ``filter_clears_on_two``.
+   Each of fourteen single-line changes to a copy of ``rtl/kazmon_seq.sv`` was
+   compiled with the model and ``tb/kazmon_seq_tb.sv`` in Icarus, and each
+   failed the bench (2 to 606 failed checks): the filter clearing or setting
+   the flag after two decisions, ready or valid left out of the decision, a
+   synchronous reset, latch decoded from k4, phi_cb from k3 alone, phi_a from
+   k1, phi_g from k3, phi_h from k3, phi_b from k1, phi_r from k3, en_hys tied
+   low, and clr decoded from k2. The first is kept as the planted fault
+   ``filter_clears_on_two``.
