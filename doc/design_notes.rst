@@ -759,4 +759,5 @@ Mutations of the RTL that the testbench catches
    synchronous reset, latch decoded from k4, phi_cb from k3 alone, phi_a from
    k1, phi_g from k3, phi_h from k3, phi_b from k1, phi_r from k3, en_hys tied
    low, and clr decoded from k2. The first is kept as the planted fault
-   ``filter_clears_on_two``.
+   ``filter_clears_on_two``. With the flag's reset value removed, the reset
+   test counted 2 unknown outputs (en_hys and brownout_n).
