@@ -46,6 +46,19 @@ foreach corner {slow fast} {
 # List the slew and load limits that the delay capacitors exceed
 report_check_types -max_slew -max_capacitance -violators
 
+# Count the supply pins left open
+set open_pins 0
+foreach inst [[ord::get_db_block] getInsts] {
+  foreach iterm [$inst getITerms] {
+    if {[lsearch {VPWR VGND VPB VNB} [[$iterm getMTerm] getName]] >= 0} {
+      if {[$iterm getNet] == "NULL"} {
+        incr open_pins
+      }
+    }
+  }
+}
+puts "sta.open_supply_pins = $open_pins"
+
 # Count the antenna violations
 set antennas [check_antennas]
 puts "sta.antenna_nets = $antennas"

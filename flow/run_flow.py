@@ -82,10 +82,11 @@ def worst_slack(figures):
     return min(slacks)
 
 
-def antenna_nets(figures):
-    if "antenna_nets" not in figures:
-        raise ReportError("no antenna count")
-    return int(figures["antenna_nets"])
+def count(figures, name):
+    """A count from the final timing run."""
+    if name not in figures:
+        raise ReportError(f"no count of {name.replace('_', ' ')}")
+    return int(figures[name])
 
 
 def run_logged(command, log_path, env, label):
@@ -168,12 +169,15 @@ def main():
             print(f"flow: {name.replace('.', ' ').replace('_', ' ')} {figures[name]:g}")
         drc_text = (reports / "5_route_drc.rpt").read_text()
         route = count_route_violations(drc_text, (logs / "5_2_route.log").read_text())
-        antennas = antenna_nets(figures)
+        antennas = count(figures, "antenna_nets")
+        open_pins = count(figures, "open_supply_pins")
         slack = worst_slack(figures)
         synthesised = kept_cells((results / "1_2_yosys.v").read_text())
         changes = compare_kept(synthesised, kept_cells((results / "6_final.v").read_text()))
     except (ReportError, OSError) as error:
         sys.exit(f"flow: {error}")
+    if open_pins:
+        sys.exit(f"flow: {open_pins} supply pins are open in the final database")
     if changes:
         print("\n".join(f"flow: kept cell changed, {change}" for change in changes))
         sys.exit("flow: the flow changed kept cells")

@@ -43,7 +43,8 @@ def test_worst_slack_known():
     print("reading flow_sta.log")
     figures = run_flow.read_figures(read("flow_sta.log"), "sta")
     assert run_flow.worst_slack(figures) == pytest.approx(0.2802)
-    assert run_flow.antenna_nets(figures) == 0
+    assert run_flow.count(figures, "antenna_nets") == 0
+    assert run_flow.count(figures, "open_supply_pins") == 0
 
 
 def test_worst_slack_in_both_orders():
@@ -79,7 +80,7 @@ def test_garbled_figure_fails():
 def test_missing_antenna_count_fails():
     print("a timing log with no antenna count must fail")
     with pytest.raises(run_flow.ReportError):
-        run_flow.antenna_nets({"slow.setup_ns": 1.0})
+        run_flow.count({"slow.setup_ns": 1.0}, "antenna_nets")
 
 
 def test_kept_cells_compared():
