@@ -726,7 +726,9 @@ Kept cells lost their supplies
    The first run of ``flow/run_flow.py`` marked the kept cells dont_touch after
    synthesis, and the floorplan's global connection then skipped all 26 of
    them (ODB-0383), which would have left their VPWR and VGND pins open.
-   ``flow/keep.tcl`` now connects the supplies before it marks the cells.
+   ``flow/keep.tcl`` now connects the supplies before it marks the cells,
+   and ``flow/final_sta.tcl`` counts the supply pins left open in the final
+   database (0).
 
 The clock tree builder stopped on a kept gate
    Because the clock reaches the delay taps through kept gates, the tree

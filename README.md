@@ -298,7 +298,8 @@ or z at any of eight samples.
 own folder under `signoff`, and then times `6_final.odb` with its extracted
 SPEF in OpenROAD at both corners (`flow/final_sta.tcl`). It fails on any
 failed step, a missing report, a count that the route report and its log
-disagree on, or a kept cell that the flow removed or resized.
+disagree on, a kept cell that the flow removed or resized, or a supply pin
+left open.
 
 | Setting | Value |
 |---|---|
