@@ -317,7 +317,7 @@ slow corner is the nearest one below 1.45 V and the fast corner the nearest
 one to 125 C. Every cell that the RTL names, and the five delay nets, are
 marked dont_touch after synthesis, no port is buffered, and no clock tree is
 built, because the three flip-flops hang on the kept clock buffer with a skew
-of under 10 ps. The run took 67 s of wall time and 77 s of CPU at
+of under 10 ps. The run took 75 s of wall time and 85 s of CPU at
 `NUM_CORES=2`.
 
 Only the three flip-flops are timed. The outputs have no capture register,
