@@ -80,16 +80,22 @@ def run(name, work):
 
     # Simulate and pass its progress on
     print(f"logic: running {test['top']}", flush=True)
-    result = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True, cwd=work)
-    (work / f"{name}.log").write_text(result.stdout + result.stderr)
-    for line in result.stdout.splitlines():
-        if not line.startswith(test["figure"]):
-            print(line, flush=True)
-    if result.returncode != 0:
-        raise TestError(f"vvp exited with {result.returncode}")
-    if "$finish called" not in result.stdout:
+    output = []
+    with open(work / f"{name}.log", "w") as log:
+        process = subprocess.Popen(["vvp", "-n", str(binary)], cwd=work, stdout=subprocess.PIPE,
+                                   stderr=subprocess.STDOUT, text=True)
+        for line in process.stdout:
+            log.write(line)
+            output.append(line)
+            if not line.startswith(test["figure"]):
+                print(line, end="", flush=True)
+        status = process.wait()
+    text = "".join(output)
+    if status != 0:
+        raise TestError(f"vvp exited with {status}")
+    if "$finish called" not in text:
         raise TestError("the simulation did not reach $finish")
-    return test["figure"], read_figure(result.stdout, test["figure"])
+    return test["figure"], read_figure(text, test["figure"])
 
 
 def main():
