@@ -784,3 +784,48 @@ One decision apart at ss, code 0
    0.36 mV at the rail, and the model's threshold lies within that of a
    decision's rail there. tt, code 15 reads -1.59 mV for the same reason. Both
    stay within the 5 mV of the row.
+
+Sequencer logic and flow
+------------------------
+
+Kept cells lost their supplies
+   The first run of ``flow/run_flow.py`` marked the kept cells dont_touch after
+   synthesis, and the floorplan's global connection then skipped all 26 of
+   them (ODB-0383), which would have left their VPWR and VGND pins open.
+   ``flow/keep.tcl`` now connects the supplies before it marks the cells,
+   and ``flow/final_sta.tcl`` counts the supply pins left open in the final
+   database (0).
+
+The clock tree builder stopped on a kept gate
+   Because the clock reaches the delay taps through kept gates, the tree
+   builder took clk_buf and k1 to k5 as clock nets and stopped with ODB-0370
+   when it tried to move an input of u_phi_r behind a buffer. With the nets
+   marked dont_touch as well, it stopped with ODB-0372 on a flip-flop's clock
+   pin. The builder is now given the port net clk alone (``CTS_ARGS``), whose
+   one sink is the kept buf_2, so it builds nothing. The three flip-flops
+   hang on clk_buf, with a setup skew of 0.00 ns at both corners in
+   ``report_clock_skew`` on the final database of ``signoff sim
+   signoff/kazmon.toml flow``.
+
+Every output looked unknown in the reset test
+   ``$isunknown`` of a net's bit picked by a loop index returned 1 for known
+   bits in Icarus 13, so the first reset test counted all 20 outputs as
+   unknown. The test now compares each bit with 0 and 1, and reports 0
+   unknown outputs for the RTL.
+
+The flag stays x with reset held from time zero
+   In Icarus, with rst_n low from time zero and the clock stopped, the flag
+   stayed x, because the flip-flops' block waits for an edge of rst_n or of
+   the clock. In silicon the reset is a level. Both tests run the clock
+   while rst_n is low, so the first rising edge loads the reset values.
+
+Mutations of the RTL that the testbench catches
+   Each of fourteen single-line changes to a copy of ``rtl/kazmon_seq.sv`` was
+   compiled with the model and ``tb/kazmon_seq_tb.sv`` in Icarus, and each
+   failed the bench (2 to 606 failed checks): the filter clearing or setting
+   the flag after two decisions, ready or valid left out of the decision, a
+   synchronous reset, latch decoded from k4, phi_cb from k3 alone, phi_a from
+   k1, phi_g from k3, phi_h from k3, phi_b from k1, phi_r from k3, en_hys tied
+   low, and clr decoded from k2. The first is kept as the planted fault
+   ``filter_clears_on_two``. With the flag's reset value removed, the reset
+   test counted 2 unknown outputs (en_hys and brownout_n).
