@@ -112,3 +112,33 @@ deep-step-mismatch: build
 
 clean:
 	rm -rf build
+
+# Datasheet from a sign-off run, with the trip run over every code and the noise estimate where they exist
+.PHONY: datasheet trip-codes noise-estimate
+RUN ?= build/signoff/kazmon
+CORE_RUN ?= $(dir $(RUN))kazmon_core
+RUN_NAME ?= $(shell git -C $(RUN)/../../.. rev-parse --short HEAD), signoff run
+TRIP_CODES ?= build/trip_codes
+NOISE_RUN ?= build/noise
+JOBS ?= 2
+
+datasheet:
+	$(PYTHON) scripts/datasheet.py $(RUN) --core $(CORE_RUN) --name "$(RUN_NAME)" --doc doc \
+		$(if $(wildcard $(TRIP_CODES)/run_name),--trip-codes $(TRIP_CODES) --trip-codes-name "$$(cat $(TRIP_CODES)/run_name)") \
+		$(if $(wildcard $(NOISE_RUN)/run_name),--noise $(NOISE_RUN) --noise-name "$$(cat $(NOISE_RUN)/run_name)")
+
+# Trip point at all sixteen codes and the three corners, once outside CI
+trip-codes noise-estimate: SHELL := /bin/bash
+trip-codes noise-estimate: .SHELLFLAGS := -o pipefail -c
+
+trip-codes: build
+	mkdir -p $(TRIP_CODES)
+	$(SIGNOFF) sim signoff/kazmon.toml trip --samples 0 --at code=0,1,2,3,4,5,6,7,8,9,10,11,12,13,14,15 -j $(JOBS) \
+		--out $(TRIP_CODES) | tee $(TRIP_CODES).txt
+	echo "$$(git describe --always --dirty), make trip-codes" > $(TRIP_CODES)/run_name
+
+# Noise estimate of the trip point at the three corners
+noise-estimate: build
+	mkdir -p $(NOISE_RUN)
+	$(SIGNOFF) sim crossings/review.toml noise -j $(JOBS) --out $(NOISE_RUN) | tee $(NOISE_RUN).txt
+	echo "$$(git describe --always --dirty), make noise-estimate" > $(NOISE_RUN)/run_name

@@ -1,0 +1,284 @@
+Kazmon datasheet
+================
+
+Kazmon is a brown-out monitor for the 1.8 V analog rail of an optical-link
+transceiver on SKY130. It runs from the rail that it watches and pulls
+``brownout_n`` low when the rail falls below one of sixteen thresholds,
+1.500 V + 15 mV x code, which you select with four static pins. While the
+flag is asserted the threshold is 30 mV higher, so the flag clears only once
+the rail has recovered past the hysteresis. The threshold needs no trim.
+
+The rail and a 1.2 V reference are compared by charge on the two floating
+gates of a PMOS pair, through a ratio of MIM capacitors. Each 5 MHz clock
+cycle has a reset phase, in which the preamplifier is auto-zeroed in unity
+feedback, and a compare phase, in which the plates move to the rail and the
+reference. A StrongARM latch decides at the end of every compare phase, and
+the sequencer asserts the flag after three low decisions in a row and clears
+it after three high ones, so a single decision never moves the flag.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 18 58
+
+   * - Pin
+     - Direction
+     - Domain
+     - Description
+   * - ``vdd``
+     - supply
+     - monitored rail
+     - The rail that is monitored. It also supplies every block, the
+       sequencer and the output driver.
+   * - ``vss``
+     - ground
+     - ground
+     - Ground of every block.
+   * - ``vref``
+     - input
+     - analog, 1.2 V
+     - Reference. It charges the reference plates of the array once every
+       clock cycle.
+   * - ``clk``
+     - input
+     - vio
+     - 5 MHz clock. The rising edge starts the compare phase and registers
+       the previous decision.
+   * - ``rst_n``
+     - input
+     - vio
+     - Asynchronous reset, active low. Low asserts the flag and clears the
+       decision filter.
+   * - ``code0`` to ``code3``
+     - input
+     - vdd
+     - Static threshold select, ``code0`` the least significant bit. Tie each
+       pin to ``vdd`` or ``vss``.
+   * - ``brownout_n``
+     - output
+     - vdd
+     - Flag, low while a brown-out is flagged. Its high level is the rail.
+
+``vio`` is the digital domain that drives the clock and the reset. It is not
+a pin of the monitor. The flag is active low because a low level stays valid
+as the rail collapses, where a high level at the rail could no longer be read
+by a 1.8 V domain.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - Rail (``vdd``), normal range
+     - 1.62
+     - 1.8
+     - 1.98
+     - V
+   * - Rail on which the flag is held asserted
+     - 1.1
+     -
+     -
+     - V
+   * - Temperature
+     - -40
+     - 27
+     - 125
+     - C
+   * - Reference (``vref``)
+     -
+     - 1.2
+     -
+     - V
+   * - Source impedance of the reference
+     -
+     -
+     - 1
+     - kOhm
+   * - Clock frequency
+     -
+     - 5
+     -
+     - MHz
+   * - Clock duty cycle
+     -
+     - 50
+     -
+     - %
+   * - High level of ``clk`` and ``rst_n`` (vio)
+     - 1.62
+     - 1.8
+     - 1.98
+     - V
+
+The code pins are static while the monitor runs. The benches feed the rail
+through 1 Ohm, the reference through 1 kOhm, the clock and the reset from vio
+through 50 Ohm with 1 ns edges, and each code pin through 10 kOhm to ``vdd``
+or ``vss``. ``brownout_n`` drives one sky130_fd_sc_hd__buf_1 on vio. The
+figures below hold for those conditions, and the benches ran at these corners:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - Rail for the fixed-supply benches (V)
+     - Temperature (C)
+     - vio (V)
+     - Resistors and capacitors
+   * - tt_27C_1v80
+     - tt
+     - 1.80
+     - 27
+     - 1.80
+     - typical
+   * - ss_m40C_1v45
+     - ss
+     - 1.45
+     - -40
+     - 1.62
+     - high
+   * - ff_125C_1v98
+     - ff
+     - 1.98
+     - 125
+     - 1.98
+     - low
+
+Most benches set the rail themselves, because the rail is the monitored
+input. The slow corner's 1.45 V lies below the normal range on purpose, so
+that the bias and the comparator are shown to work down to the rail of the
+step response.
+
+Electrical characteristics
+--------------------------
+
+The tables below are written by ``make datasheet RUN=build/signoff/kazmon``
+from the figures of a sign-off run, so every figure names the run that made
+it. Run it again after each sign-off run.
+
+.. include:: datasheet_characteristics.rst
+
+Curves
+------
+
+The figures below are written by the same command from the waveforms of the
+same run. The trip point at every code comes from ``make trip-codes``, which
+runs the trip bench at all sixteen codes and the three corners outside CI,
+and the noise estimate from ``make noise-estimate``. Where one of them has not
+been run, the datasheet shows the sign-off run's codes 0, 8 and 15, or says
+that the figure is not in this run.
+
+.. include:: datasheet_curves.rst
+
+Application notes
+-----------------
+
+Reference input
+~~~~~~~~~~~~~~~
+
+The reference plates (100 units for the base, one to eight more for the
+code, two for the hysteresis) switch from ``vss`` to ``vref`` at the start of
+every compare phase and back at its end. ``vref`` must deliver that charge
+packet, which is at most 117 units of 5.45 fF at 1.2 V, about 0.77 pC a cycle
+or 3.8 uA on average at 5 MHz (an estimate from the drawn unit at tt, not a
+run). Between the packets the pin draws only leakage.
+
+Every figure in this datasheet was simulated with 1 kOhm in series with an
+ideal 1.2 V source and no capacitor at the pin. The pin then settles within a
+few nanoseconds of each plate edge. Keep your source impedance at or below
+1 kOhm. Higher impedances were not run, and they act in two ways:
+
+* Without a capacitor at the pin, the reference plates rise more slowly. The
+  bias plates fall one delay step after the input plates rise, so a slow
+  reference lets ``fgf`` dip below ground, where the reset switch's junction
+  takes charge off the gate and shifts the trip point. If the pin has not
+  settled by the time sample B is taken, the trip point moves in proportion,
+  by 1.25 to 1.44 mV at the rail for each millivolt that the reference lacks.
+* With a decoupling capacitor at the pin, the packets come from the capacitor
+  and the average current flows through your source impedance. That current
+  drops a DC voltage across it, about 3.8 mV per kOhm at code 15, which moves
+  every threshold by the same fraction.
+
+Code pins
+~~~~~~~~~
+
+Tie each code pin to ``vdd`` or ``vss`` of the monitored rail. The code gates
+are kit cells supplied by the rail, so a pin held high from another supply
+would sit above their supply once the rail sags.
+
+Change the code only while ``rst_n`` is low. Each code bit enables its plate
+group only during the compare phase, so a pin that changes during a compare
+phase moves a code plate under a floating gate, and that decision is taken
+against neither threshold. A new code also moves the threshold by up to
+225 mV at once, while the filter still holds decisions and the hysteresis
+state of the old threshold. With ``rst_n`` low the flag is asserted and the
+filter starts again from reset, so the flag clears only after three high
+decisions at the new threshold. No bench changes the code while the monitor
+runs.
+
+Clock
+~~~~~
+
+Drive ``clk`` at 5 MHz with a 50 % duty cycle from vio. The rising edge
+releases the gates and starts the compare phase, and the falling edge ends it
+and starts the reset phase. The sequencer times the plate phases from each
+edge with five delay steps, whose intervals the phase timing table gives,
+and the steps must end well within each half period: the compare phase holds the integration
+window that the latch decides on, and the reset phase must leave the
+preamplifier settled in unity feedback. A duty cycle far from 50 % shortens
+one of the two. Only 5 MHz and 50 % were run.
+
+If the clock stops, no decision is taken and the flag keeps its last state,
+so the monitor no longer reports a brown-out. Pull ``rst_n`` low to assert the
+flag while the clock is stopped. A clock stopped high leaves the gates
+floating in the compare phase, and the first decisions after a restart may
+be wrong, which the three-in-a-row filter keeps from the flag. A stopped clock
+was not run.
+
+Power-up and collapse
+~~~~~~~~~~~~~~~~~~~~~
+
+``rst_n`` low asserts the flag. While the bias is starting, ``ready`` is low
+and the sequencer counts every decision as low, so the flag stays asserted
+after ``rst_n`` rises until ``ready`` has risen and three high decisions have
+followed. The function bench's table gives the times at each corner.
+
+As the rail collapses, ``ready`` falls where the input pair can no longer
+conduct, and every later decision counts as low again. The flag therefore
+stays asserted down to 1.1 V, as the collapse bench's table shows with the
+rail at which ``ready`` fell. The flag's low level needs no supply headroom,
+so ``brownout_n`` reads low in the vio domain throughout. Rails below 1.1 V
+were not run.
+
+Peak rail current
+~~~~~~~~~~~~~~~~~
+
+The mean supply current is given in the characteristics, and its share for
+each block in the supply current table. Most of the plate switching happens
+within a few nanoseconds after each clock edge, where the rail current peaks
+at some milliamperes, as the peak table gives. The peaks come from the plate
+drivers in ``kazmon_switches``, which charge the rail and bias plates of the
+array.
+
+The benches feed the rail from an ideal source through 1 Ohm, so these peaks
+are the monitor's own draw. The trip point is the rail as the rail plates
+hold it at the end of the compare phase, long after the edges' current has
+settled in the benches. A supply path with more impedance or inductance than
+1 Ohm was not run. Place the monitor's ``vdd`` close to the rail's
+decoupling so that the edges do not disturb the rail that you monitor.
+
+Ripple
+~~~~~~
+
+The ripple immunity row is met on a 1.70 V rail with 60 mV peak to peak at
+20.3 MHz and code 7. Ripple at other frequencies and amplitudes, including
+exact multiples of the clock, is swept on the real-number model, whose map
+is given under Curves.

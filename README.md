@@ -280,6 +280,10 @@ when the rail is at 1.1 V.
 
 ## Documents
 
+The datasheet, `doc/datasheet.rst`, gives the pins, the operating conditions,
+the characteristics and the curves, and `make datasheet` writes its tables and
+figures from a sign-off run.
+
 The documents in `doc/` are the design review (each finding of the reviews of
 the plan with its fix, its test and its status), the design notes (each failure
 met while the blocks were designed, with its cause and fix), the drawn core,
