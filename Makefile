@@ -113,7 +113,7 @@ deep-step-mismatch: build
 clean:
 	rm -rf build
 
-# Datasheet from a sign-off run, with the trip run over every code and the noise estimate where they exist
+# Datasheet from a sign-off run, with the recorded trip run over every code and noise estimate where they exist
 .PHONY: datasheet trip-codes noise-estimate
 RUN ?= build/signoff/kazmon
 CORE_RUN ?= $(dir $(RUN))kazmon_core
@@ -124,8 +124,8 @@ JOBS ?= 2
 
 datasheet:
 	$(PYTHON) scripts/datasheet.py $(RUN) --core $(CORE_RUN) --name "$(RUN_NAME)" --doc doc \
-		$(if $(wildcard $(TRIP_CODES)/run_name),--trip-codes $(TRIP_CODES) --trip-codes-name "$$(cat $(TRIP_CODES)/run_name)") \
-		$(if $(wildcard $(NOISE_RUN)/run_name),--noise $(NOISE_RUN) --noise-name "$$(cat $(NOISE_RUN)/run_name)")
+		$(if $(wildcard doc/datasheet_trip_codes.csv),--trip-codes doc/datasheet_trip_codes.csv) \
+		$(if $(wildcard doc/datasheet_noise.csv),--noise doc/datasheet_noise.csv)
 
 # Trip point at all sixteen codes and the three corners, once outside CI
 trip-codes noise-estimate: SHELL := /bin/bash
@@ -135,10 +135,10 @@ trip-codes: build
 	mkdir -p $(TRIP_CODES)
 	$(SIGNOFF) sim signoff/kazmon.toml trip --samples 0 --at code=0,1,2,3,4,5,6,7,8,9,10,11,12,13,14,15 -j $(JOBS) \
 		--out $(TRIP_CODES) | tee $(TRIP_CODES).txt
-	echo "$$(git describe --always --dirty), make trip-codes" > $(TRIP_CODES)/run_name
+	$(PYTHON) scripts/datasheet.py --record-trip-codes $(TRIP_CODES) --name "$$(git describe --always --dirty), make trip-codes"
 
 # Noise estimate of the trip point at the three corners
 noise-estimate: build
 	mkdir -p $(NOISE_RUN)
 	$(SIGNOFF) sim crossings/review.toml noise -j $(JOBS) --out $(NOISE_RUN) | tee $(NOISE_RUN).txt
-	echo "$$(git describe --always --dirty), make noise-estimate" > $(NOISE_RUN)/run_name
+	$(PYTHON) scripts/datasheet.py --record-noise $(NOISE_RUN) --name "$$(git describe --always --dirty), make noise-estimate"

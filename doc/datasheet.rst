@@ -170,11 +170,17 @@ Curves
 ------
 
 The figures below are written by the same command from the waveforms of the
-same run. The trip point at every code comes from ``make trip-codes``, which
-runs the trip bench at all sixteen codes and the three corners outside CI,
-and the noise estimate from ``make noise-estimate``. Where one of them has not
-been run, the datasheet shows the sign-off run's codes 0, 8 and 15, or says
-that the figure is not in this run.
+same run. Two records come from runs made outside CI and are kept beside the
+datasheet: ``make trip-codes`` runs the trip bench at all sixteen codes and
+the three corners and records the trip points in ``datasheet_trip_codes.csv``,
+and ``make noise-estimate`` records the noise estimate in
+``datasheet_noise.csv``. Run them again when the design changes. Without the
+first record the curve shows the sign-off run's codes 0, 8 and 15, and
+without the second the noise row reads "not in this run".
+
+The trip bench ramps the rail down at 10 mV/us and the monitor decides once
+per 200 ns clock period, so its decisions lie 2 mV apart and a trip point is
+resolved to 2 mV.
 
 .. include:: datasheet_curves.rst
 

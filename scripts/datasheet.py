@@ -110,19 +110,19 @@ def read_values(path, corners):
         header = next(reader, None)
         if header != VALUES_HEADER:
             raise DatasheetError(f"{path}:1: header is {header}, expected {VALUES_HEADER}")
-        for number, fields in enumerate(reader, 2):
+        for line, fields in enumerate(reader, 2):
             if len(fields) != len(VALUES_HEADER):
-                raise DatasheetError(f"{path}:{number}: expected {len(VALUES_HEADER)} fields, found {len(fields)}")
+                raise DatasheetError(f"{path}:{line}: expected {len(VALUES_HEADER)} fields, found {len(fields)}")
             row, where, text, unit, netlist = fields
             corner, _, condition = where.partition(" ")
             if corner not in corners:
-                raise DatasheetError(f"{path}:{number}: unknown corner '{corner}'")
+                raise DatasheetError(f"{path}:{line}: unknown corner '{corner}'")
             try:
                 value = float(text)
             except ValueError:
-                raise DatasheetError(f"{path}:{number}: '{text}' is not a number") from None
+                raise DatasheetError(f"{path}:{line}: '{text}' is not a number") from None
             if value != value:
-                raise DatasheetError(f"{path}:{number}: the figure is not a number (nan)")
+                raise DatasheetError(f"{path}:{line}: the figure is not a number (nan)")
             found.setdefault(row, []).append(Value(corner, condition.strip(), value, unit, netlist))
     if not found:
         raise DatasheetError(f"{path}: no figures in the file")
@@ -352,18 +352,24 @@ def list_table(header, lines, widths=None):
 
 
 def characteristics(runs, noise):
-    """Lines of the characteristics table, with the number of rows that the runs hold."""
+    """Lines of the characteristics table, the number of rows that the runs hold, and the rows that signoff
+    labels schematic although their runs hold an extracted cell."""
     header = ["Row", "Description", "Conditions", "Min", "Typ", "Max", "Mean", "3 sigma", "Limit", "Status",
               "Run and netlist"]
-    lines, present = [], 0
+    lines, present, mislabelled = [], 0, []
     for run in runs:
         extracted = extracted_cells(run)
-        for row in run.rows:
-            unit = row.get("unit", "")
+
+        # Keep a row that the run holds and the configuration does not
+        known = {row["name"] for row in run.rows}
+        extra = [{"name": name, "figure": name, "about": f"{name}, a row that the configuration does not name"}
+                 for name in run.values if name not in known]
+        for row in run.rows + extra:
+            values = run.values.get(row["name"])
+            unit = row.get("unit") or (values[0].unit if values else "")
             about = row.get("about", row["name"])
             description = about[0].upper() + about[1:] + (f" ({unit})" if unit else "")
             label = f"``{row['name']}``" + ("" if run is runs[0] else f" ({run.report.get('name', run.key)})")
-            values = run.values.get(row["name"])
             if not values:
                 say(f"row {row['name']}: {NOT_IN_RUN}")
                 lines.append([label, description, "", NOT_IN_RUN, "", "", "", "", limit_text(row),
@@ -371,12 +377,15 @@ def characteristics(runs, noise):
                 continue
             present += 1
             figures = summarize(row, values)
-            source = f"{run.key}, {figure_source(run, row, values, extracted)}"
+            source = figure_source(run, row, values, extracted)
+            if source.startswith("extracted ") and {value.netlist for value in values} == {"schematic"}:
+                mislabelled.append(row["name"])
+            source = f"{run.key}, {source}"
             lines.append([label, description, conditions(values, run.corners), figures["min"],
                           figures["typ"], figures["max"], figures["mean"], figures["sigma"], limit_text(row),
                           status(run, row), source])
     lines.append(noise)
-    return list_table(header, lines, widths=[10, 20, 12, 6, 6, 6, 7, 6, 9, 6, 12]), present
+    return list_table(header, lines, widths=[10, 20, 12, 6, 6, 6, 7, 6, 9, 6, 12]), present, mislabelled
 
 
 def mismatch_table(run):
@@ -398,33 +407,30 @@ def mismatch_table(run):
     return list_table(["Row", "Condition", "Mean", "Sigma", "Mean - 3 sigma", "Mean + 3 sigma"], lines)
 
 
-def noise_row(noise_folder, noise_name, corners):
-    """The noise estimate as a table line, read from a run of the noise bench."""
+def noise_row(record, corners):
+    """The noise estimate as a table line, from its record."""
     description = "Trip point noise at the rail, estimate from .noise (mV rms)"
     limit = "none (error budget 0.3)"
-    if noise_folder is None:
+    if record is None:
         say(f"noise estimate: {NOT_IN_RUN}")
         return ["noise estimate", description, "", NOT_IN_RUN, "", "", "", "", limit, "estimate", ""], None
-    runs = bench_runs(noise_folder, "noise", corners)
-    if not runs:
-        raise DatasheetError(f"{noise_folder}: no run of the noise bench")
+    rows, name = read_record(Path(record), NOISE_RECORD)
     estimates = {}
-    for (corner, _), folder in runs.items():
-        figures = read_figures(folder / "run.log")
-        if "estimate_rail_uv" not in figures:
-            raise DatasheetError(f"{folder / 'run.log'}: no estimate_rail_uv")
-        estimates[corner] = figures["estimate_rail_uv"] / 1e3
+    for row in rows:
+        if row["corner"] not in corners:
+            raise DatasheetError(f"{record}: unknown corner '{row['corner']}'")
+        estimates[row["corner"]] = row["estimate_rail_uv"] / 1e3
     say("noise estimate: " + ", ".join(f"{c} {v:.3f} mV" for c, v in estimates.items()))
     used = sorted(estimates, key=corners.index)
     line = ["noise estimate", description, ", ".join(used) if len(used) < len(corners) else "every corner, code 8",
             number(min(estimates.values())), number(estimates.get(TYPICAL)), number(max(estimates.values())),
-            "", "", limit, "estimate", f"noise, {noise_name}"]
-    return line, estimates
+            "", "", limit, "estimate", f"noise, {name}"]
+    return line, name
 
 
-def write_characteristics(path, runs, noise_folder, noise_name):
-    noise, estimates = noise_row(noise_folder, noise_name, runs[0].corners)
-    table, present = characteristics(runs, noise)
+def write_characteristics(path, runs, noise_record):
+    noise, noise_name = noise_row(noise_record, runs[0].corners)
+    table, present, mislabelled = characteristics(runs, noise)
     total = sum(len(run.rows) for run in runs)
     lines = [
         f".. Generated by scripts/datasheet.py from the run '{runs[0].name}'. Edit the script, not this file.",
@@ -439,16 +445,19 @@ def write_characteristics(path, runs, noise_folder, noise_name):
     ]
     for run in runs:
         lines.append(f"* {run.key}: {run.name}, configuration ``{run.config}``")
-    lines.append(f"* noise: {noise_name if estimates else NOT_IN_RUN}, configuration ``crossings/review.toml``, "
-                 "bench noise")
+    lines.append(f"* noise: {noise_name or NOT_IN_RUN}, configuration ``crossings/review.toml``, bench noise")
+    lines.append("")
+    if mislabelled:
+        say(f"{len(mislabelled)} rows labelled schematic by signoff hold an extracted cell")
+        lines += [
+            f"signoff's own table and values.csv call the figures of {len(mislabelled)} rows \"schematic\", "
+            "although their runs simulate an extracted cell with the other blocks as schematics. The netlist in "
+            "the last column is therefore read from the runs: a drawn cell counts as extracted where its copy in "
+            "a run's cells is the same text as its extracted netlist in the run. The tool's fault is listed in "
+            "signoff/pending as signoff_netlist_label.",
+            "",
+        ]
     lines += [
-        "",
-        "signoff's own table and values.csv call every figure of the monitor \"schematic\", although each "
-        "whole-circuit run simulates the extracted kazmon_core with the other blocks as schematics. The netlist "
-        "in the last column is therefore read from the runs: a drawn cell counts as extracted where its copy in "
-        "a run's cells is the same text as its extracted netlist in the run. The tool's fault is listed in "
-        "signoff/pending as signoff_netlist_label.",
-        "",
         "Devices are silent in an ngspice transient, so the noise row is an estimate. It adds the spectrum that "
         "the auto-zero freezes on the gates (the OTA in unity feedback and the reset switches' kT/C), the "
         "preamplifier's open-loop noise weighted by the compare window, and the kT/C of samples A and B, with "
@@ -490,6 +499,68 @@ def trip_points(folder, corners):
     if not points:
         raise DatasheetError(f"{folder}: no trip point in the trip bench's runs")
     return points, missing
+
+
+def read_record(path, header):
+    """Rows of a recorded CSV as dictionaries, with the run that made them. Lines starting with # are notes."""
+    if not path.is_file():
+        raise DatasheetError(f"{path} is missing")
+    lines = [line for line in path.read_text().splitlines() if line.strip() and not line.startswith("#")]
+    reader = csv.reader(lines)
+    if next(reader, None) != header:
+        raise DatasheetError(f"{path}: header is not {','.join(header)}")
+    rows = []
+    for fields in reader:
+        if len(fields) != len(header):
+            raise DatasheetError(f"{path}: expected {len(header)} fields in '{','.join(fields)}'")
+        row = dict(zip(header, fields))
+        for name in header[2:]:
+            try:
+                row[name] = float(row[name])
+            except ValueError:
+                raise DatasheetError(f"{path}: '{row[name]}' is not a number") from None
+        rows.append(row)
+    if not rows:
+        raise DatasheetError(f"{path}: no figures in the record")
+    names = {row["run"] for row in rows}
+    if len(names) != 1:
+        raise DatasheetError(f"{path}: figures from {len(names)} runs")
+    return rows, names.pop()
+
+
+def write_record(path, header, rows, name):
+    lines = [f"# Recorded by scripts/datasheet.py from the run '{name}'.", ",".join(header)]
+    lines += [",".join([name] + [str(cell) for cell in row]) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+    say(f"wrote {path} ({len(rows)} figures of '{name}')")
+
+
+TRIP_RECORD = ["run", "corner", "code", "trip_v", "error_mv"]
+NOISE_RECORD = ["run", "corner", "estimate_rail_uv"]
+
+
+def recorded_trip_points(path, corners):
+    rows, name = read_record(path, TRIP_RECORD)
+    points = {}
+    for row in rows:
+        if row["corner"] not in corners:
+            raise DatasheetError(f"{path}: unknown corner '{row['corner']}'")
+        points[(row["corner"], int(row["code"]))] = (row["trip_v"], row["error_mv"])
+    return points, name
+
+
+def noise_estimates(folder, corners):
+    """Noise estimate at the rail of each corner, in mV, from a run of the noise bench."""
+    runs = bench_runs(folder, "noise", corners)
+    if not runs:
+        raise DatasheetError(f"{folder}: no run of the noise bench")
+    estimates = {}
+    for (corner, _), path in runs.items():
+        figures = read_figures(path / "run.log")
+        if "estimate_rail_uv" not in figures:
+            raise DatasheetError(f"{path / 'run.log'}: no estimate_rail_uv")
+        estimates[corner] = figures["estimate_rail_uv"]
+    return estimates
 
 
 def plot_trip(points, corners, run_name, path, limit_mv, stretch_mv):
@@ -727,14 +798,17 @@ def one_run(runs, corner, code, bench):
     return folder
 
 
-def write_curves(path, doc, run, trip_folder, trip_name, limit_mv, stretch_mv):
+def write_curves(path, doc, run, trip_record, limit_mv, stretch_mv):
     lines = [f".. Generated by scripts/datasheet.py from the run '{run.name}'. Edit the script, not this file.", ""]
     corners = run.corners
 
     # Trip point against code
-    source_folder, source_name = (trip_folder, trip_name) if trip_folder else (run.folder, run.name)
+    if trip_record:
+        (points, source_name), missing = recorded_trip_points(Path(trip_record), corners), []
+    else:
+        source_name = run.name
+        points, missing = trip_points(run.folder, corners)
     say(f"trip points from '{source_name}'")
-    points, missing = trip_points(source_folder, corners)
     plot_trip(points, corners, source_name, doc / "datasheet_trip.png", limit_mv, stretch_mv)
     codes = sorted({code for _, code in points})
     lines += ["Trip point against code", "~~~~~~~~~~~~~~~~~~~~~~~", "",
@@ -887,20 +961,41 @@ def row_limit(run, name):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("run", help="folder of the sign-off run of the monitor, e.g. build/signoff/kazmon")
+    parser.add_argument("run", nargs="?", help="folder of the sign-off run of the monitor, e.g. build/signoff/kazmon")
     parser.add_argument("--core", help="folder of the core's own run, e.g. build/signoff/kazmon_core")
-    parser.add_argument("--name", required=True, help="name of the run, e.g. its commit and command")
+    parser.add_argument("--name", help="name of the run, e.g. its commit and command")
     parser.add_argument("--config", default=str(ROOT / "signoff" / "kazmon.toml"))
     parser.add_argument("--core-config", default=str(ROOT / "signoff" / "kazmon_core.toml"))
-    parser.add_argument("--trip-codes", help="folder of a trip run over every code")
-    parser.add_argument("--trip-codes-name", help="name of that run")
-    parser.add_argument("--noise", help="folder of a run of the noise bench")
-    parser.add_argument("--noise-name", help="name of that run")
-    parser.add_argument("--doc", default=str(ROOT / "doc"), help="folder for the tables and figures")
+    parser.add_argument("--trip-codes", help="record of a trip run over every code")
+    parser.add_argument("--noise", help="record of a run of the noise bench")
+    parser.add_argument("--record-trip-codes", metavar="FOLDER", help="record a trip run over every code and stop")
+    parser.add_argument("--record-noise", metavar="FOLDER", help="record a run of the noise bench and stop")
+    parser.add_argument("--doc", default=str(ROOT / "doc"), help="folder for the tables, figures and records")
     args = parser.parse_args(argv)
     doc = Path(args.doc)
 
     try:
+        corners = read_config(args.config)[2]
+
+        # Record a run made outside CI
+        if args.record_trip_codes or args.record_noise:
+            if not args.name:
+                raise DatasheetError("a record needs the run's --name")
+            if args.record_trip_codes:
+                points, missing = trip_points(args.record_trip_codes, corners)
+                if missing:
+                    raise DatasheetError(f"no trip point at {', '.join(missing)}")
+                rows = [[corner, code, *points[(corner, code)]] for corner, code in sorted(
+                    points, key=lambda key: (corners.index(key[0]), key[1]))]
+                write_record(doc / "datasheet_trip_codes.csv", TRIP_RECORD, rows, args.name)
+            if args.record_noise:
+                estimates = noise_estimates(args.record_noise, corners)
+                rows = [[corner, estimates[corner]] for corner in corners if corner in estimates]
+                write_record(doc / "datasheet_noise.csv", NOISE_RECORD, rows, args.name)
+            return 0
+        if not args.run or not args.name:
+            raise DatasheetError("give the run's folder and its --name")
+
         # Read the runs
         runs = [open_run("sign-off", args.name, args.run, args.config)]
         if args.core:
@@ -908,11 +1003,9 @@ def main(argv=None):
 
         # Write the tables and curves
         doc.mkdir(parents=True, exist_ok=True)
-        write_characteristics(doc / "datasheet_characteristics.rst", runs, args.noise,
-                              args.noise_name or "run of the noise bench")
+        write_characteristics(doc / "datasheet_characteristics.rst", runs, args.noise)
         write_curves(doc / "datasheet_curves.rst", doc, runs[0], args.trip_codes,
-                     args.trip_codes_name or "trip run over every code", row_limit(runs[0], "trip_error") or 20,
-                     row_limit(runs[0], "trip_error_stretch"))
+                     row_limit(runs[0], "trip_error") or 20, row_limit(runs[0], "trip_error_stretch"))
     except (DatasheetError, WaveError) as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1

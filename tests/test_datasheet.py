@@ -45,7 +45,7 @@ def table_rows(text):
 def characteristics(tmp_path, reverse):
     run = datasheet.open_run("sign-off", "case run", copy_run(tmp_path, reverse), CONFIG)
     output = tmp_path / "characteristics.rst"
-    datasheet.write_characteristics(output, [run], None, None)
+    datasheet.write_characteristics(output, [run], None)
     rows = table_rows(output.read_text())
     print("read", len(rows) - 1, "table lines from", output.name)
     return {row[0]: row for row in rows[1:]}, output.read_text()
@@ -140,3 +140,21 @@ def test_edge_peaks(order):
     assert peaks["rising"][1] == pytest.approx(7e-9, abs=0.6e-9)
     assert peaks["falling"][1] == pytest.approx(5e-9, abs=0.6e-9)
     assert peaks["rising"][2] == peaks["falling"][2] == "switch"
+
+
+def test_trip_record_known_answer(tmp_path):
+    path = tmp_path / "trip.csv"
+    rows = [["ss_m40C_1v45", 3, 1.5441, -0.9], ["tt_27C_1v80", 3, 1.5422, -2.8]]
+    datasheet.write_record(path, datasheet.TRIP_RECORD, rows, "case run")
+    points, name = datasheet.recorded_trip_points(path, ["tt_27C_1v80", "ss_m40C_1v45"])
+    assert name == "case run"
+    assert points == {("ss_m40C_1v45", 3): (1.5441, -0.9), ("tt_27C_1v80", 3): (1.5422, -2.8)}
+
+
+def test_garbled_record_fails(tmp_path):
+    path = tmp_path / "noise.csv"
+    path.write_text("run,corner,estimate_rail_uv\ncase run,tt_27C_1v80,loud\n")
+    with pytest.raises(datasheet.DatasheetError, match="'loud' is not a number"):
+        datasheet.read_record(path, datasheet.NOISE_RECORD)
+    with pytest.raises(datasheet.DatasheetError, match="missing"):
+        datasheet.read_record(tmp_path / "absent.csv", datasheet.NOISE_RECORD)
