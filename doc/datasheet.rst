@@ -171,7 +171,7 @@ Curves
 
 The figures below are written by the same command from the waveforms of the
 same run. Two records come from runs made outside CI and are kept beside the
-datasheet: ``make trip-codes`` runs the trip bench at all sixteen codes and
+datasheet. ``make trip-codes`` runs the trip bench at all sixteen codes and
 the three corners and records the trip points in ``datasheet_trip_codes.csv``,
 and ``make noise-estimate`` records the noise estimate in
 ``datasheet_noise.csv``. Run them again when the design changes. Without the
@@ -236,11 +236,15 @@ Clock
 Drive ``clk`` at 5 MHz with a 50 % duty cycle from vio. The rising edge
 releases the gates and starts the compare phase, and the falling edge ends it
 and starts the reset phase. The sequencer times the plate phases from each
-edge with five delay steps, whose intervals the phase timing table gives,
-and the steps must end well within each half period: the compare phase holds the integration
-window that the latch decides on, and the reset phase must leave the
-preamplifier settled in unity feedback. A duty cycle far from 50 % shortens
-one of the two. Only 5 MHz and 50 % were run.
+edge with five delay steps, whose intervals the phase timing table gives.
+The steps must end well within each half period, because the compare phase
+holds the integration window that the latch decides on and the reset phase
+must leave the preamplifier settled in unity feedback. A duty cycle far from
+50 % shortens one of the two. Only 5 MHz and 50 % were run.
+
+The clock enters a kit buffer supplied by the rail, which squares its edges
+for the delay line and the decision register. The benches drive 1 ns edges
+through 50 Ohm, and slower edges were not run.
 
 If the clock stops, no decision is taken and the flag keeps its last state,
 so the monitor no longer reports a brown-out. Pull ``rst_n`` low to assert the

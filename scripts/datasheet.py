@@ -246,6 +246,10 @@ def number(value, digits=3):
     return text.rstrip(".")
 
 
+def measured(figures, name, digits=3):
+    return number(figures[name], digits) if name in figures else "not measured"
+
+
 def span(values, digits=3):
     low, high = min(values), max(values)
     if number(low, digits) == number(high, digits):
@@ -814,8 +818,9 @@ def write_curves(path, doc, run, trip_record, limit_mv, stretch_mv):
     lines += ["Trip point against code", "~~~~~~~~~~~~~~~~~~~~~~~", "",
               ".. figure:: datasheet_trip.png", "",
               f"   Falling trip point at codes {codes[0]} to {codes[-1]} at every corner (run: {source_name}), "
-              f"against 1.500 V + 15 mV x code. The grey band is the specification's +/-{number(limit_mv)} mV and "
-              f"the dashed lines the stretch target of +/-{number(stretch_mv)} mV.", ""]
+              f"against 1.500 V + 15 mV x code. The grey band is the specification's +/-{number(limit_mv)} mV"
+              + (f" and the dashed lines the stretch target of +/-{number(stretch_mv)} mV." if stretch_mv else "."),
+              ""]
     if missing:
         lines += [f"The trip bench gave no figure at {', '.join(missing)}.", ""]
     table = []
@@ -855,9 +860,9 @@ def write_curves(path, doc, run, trip_record, limit_mv, stretch_mv):
     for (corner, code), folder in sorted(bench_runs(run.folder, "collapse", corners).items(),
                                          key=lambda item: (corners.index(item[0][0]), item[0][1] or 0)):
         figures = read_figures(folder / "post.log")
-        table.append([corner, str(code), number(figures.get("assert_rail_v"), 4),
-                      number(figures.get("ready_fall_v"), 3) if "ready_fall_v" in figures else "stays high",
-                      number(figures.get("deasserts")), number(figures.get("high_below_1v45"))])
+        table.append([corner, str(code), measured(figures, "assert_rail_v", 4),
+                      number(figures["ready_fall_v"]) if "ready_fall_v" in figures else "stays high",
+                      measured(figures, "deasserts"), measured(figures, "high_below_1v45")])
     if table:
         lines += [f"The collapse bench ramps the rail from 1.8 V to 1.1 V in 20 us and holds 1.1 V for 2 us "
                   f"(run: {run.name}):", ""]
