@@ -198,8 +198,8 @@ or 3.8 uA on average at 5 MHz (an estimate from the drawn unit at tt, not a
 run). Between the packets the pin draws only leakage.
 
 Every figure in this datasheet was simulated with 1 kOhm in series with an
-ideal 1.2 V source and no capacitor at the pin. The pin then settles within a
-few nanoseconds of each plate edge. Keep your source impedance at or below
+ideal 1.2 V source and no capacitor at the pin, where 1 kOhm and the
+reference plates give a time constant of about 0.6 ns. Keep your source impedance at or below
 1 kOhm. Higher impedances were not run, and they act in two ways:
 
 * Without a capacitor at the pin, the reference plates rise more slowly. The
@@ -273,22 +273,22 @@ Peak rail current
 
 The mean supply current is given in the characteristics, and its share for
 each block in the supply current table. Most of the plate switching happens
-within a few nanoseconds after each clock edge, where the rail current peaks
-at some milliamperes, as the peak table gives. The peaks come from the plate
-drivers in ``kazmon_switches``, which charge the rail and bias plates of the
-array.
+within a few nanoseconds after each clock edge, when the plate drivers charge
+the rail plates (rising edge) and the bias plates (falling edge) of the array.
+The peak table gives the rail current there and the block that draws most of
+it.
 
 The benches feed the rail from an ideal source through 1 Ohm, so these peaks
-are the monitor's own draw. The trip point is the rail as the rail plates
-hold it at the end of the compare phase, long after the edges' current has
-settled in the benches. A supply path with more impedance or inductance than
+are the monitor's own draw. The preamplifier's output is held while the
+plates switch, and it integrates the gate difference only after the hold,
+when the edges' current has settled in the benches. A supply path with more impedance or inductance than
 1 Ohm was not run. Place the monitor's ``vdd`` close to the rail's
 decoupling so that the edges do not disturb the rail that you monitor.
 
 Ripple
 ~~~~~~
 
-The ripple immunity row is met on a 1.70 V rail with 60 mV peak to peak at
-20.3 MHz and code 7. Ripple at other frequencies and amplitudes, including
+The ripple immunity row counts false trips on a 1.70 V rail with 60 mV peak
+to peak at 20.3 MHz and code 7. Ripple at other frequencies and amplitudes, including
 exact multiples of the clock, is swept on the real-number model, whose map
 is given under Curves.
