@@ -533,9 +533,11 @@ def read_record(path, header):
 
 
 def write_record(path, header, rows, name):
-    lines = [f"# Recorded by scripts/datasheet.py from the run '{name}'.", ",".join(header)]
-    lines += [",".join([name] + [str(cell) for cell in row]) for row in rows]
-    path.write_text("\n".join(lines) + "\n")
+    with open(path, "w", newline="") as handle:
+        handle.write(f"# Recorded by scripts/datasheet.py from the run '{name}'.\n")
+        writer = csv.writer(handle, lineterminator="\n")
+        writer.writerow(header)
+        writer.writerows([name] + list(row) for row in rows)
     say(f"wrote {path} ({len(rows)} figures of '{name}')")
 
 
@@ -584,14 +586,16 @@ def plot_trip(points, corners, run_name, path, limit_mv, stretch_mv):
     bottom.axhline(0, color="black", linewidth=0.8)
 
     # Mark the measured points
-    for corner in corners:
-        measured = sorted((code, trip, error) for (c, code), (trip, error) in points.items() if c == corner)
-        if not measured:
+    # Shift each corner a little along the code axis, because the corners' points would hide each other.
+    for index, corner in enumerate(corners):
+        found = sorted((code, trip, error) for (c, code), (trip, error) in points.items() if c == corner)
+        if not found:
             continue
-        code_list, trips, errors = zip(*measured)
-        colour = corner_colour(corner)
-        top.plot(code_list, trips, "o", color=colour, markersize=4, label=corner)
-        bottom.plot(code_list, errors, "o-", color=colour, markersize=4, linewidth=0.8)
+        code_list, trips, errors = zip(*found)
+        shifted = [code + 0.2 * (index - (len(corners) - 1) / 2) for code in code_list]
+        colour, marker = corner_colour(corner), "os^Dv"[index % 5]
+        top.plot(shifted, trips, marker, color=colour, markersize=4, label=corner)
+        bottom.plot(shifted, errors, marker + "-", color=colour, markersize=4, linewidth=0.8)
 
     top.set_ylabel("Falling trip point (V)")
     top.legend(fontsize=7, loc="upper left")

@@ -145,9 +145,9 @@ def test_edge_peaks(order):
 def test_trip_record_known_answer(tmp_path):
     path = tmp_path / "trip.csv"
     rows = [["ss_m40C_1v45", 3, 1.5441, -0.9], ["tt_27C_1v80", 3, 1.5422, -2.8]]
-    datasheet.write_record(path, datasheet.TRIP_RECORD, rows, "case run")
+    datasheet.write_record(path, datasheet.TRIP_RECORD, rows, "abc1234, make trip-codes")
     points, name = datasheet.recorded_trip_points(path, ["tt_27C_1v80", "ss_m40C_1v45"])
-    assert name == "case run"
+    assert name == "abc1234, make trip-codes"
     assert points == {("ss_m40C_1v45", 3): (1.5441, -0.9), ("tt_27C_1v80", 3): (1.5422, -2.8)}
 
 
