@@ -190,7 +190,7 @@ Application notes
 Reference input
 ~~~~~~~~~~~~~~~
 
-The reference plates (100 units for the base, one to eight more for the
+The reference plates (100 units for the base, up to 15 more for the
 code, two for the hysteresis) switch from ``vss`` to ``vref`` at the start of
 every compare phase and back at its end. ``vref`` must deliver that charge
 packet, which is at most 117 units of 5.45 fF at 1.2 V, about 0.77 pC a cycle
@@ -198,20 +198,61 @@ or 3.8 uA on average at 5 MHz (an estimate from the drawn unit at tt, not a
 run). Between the packets the pin draws only leakage.
 
 Every figure in this datasheet was simulated with 1 kOhm in series with an
-ideal 1.2 V source and no capacitor at the pin, where 1 kOhm and the
-reference plates give a time constant of about 0.6 ns. Keep your source impedance at or below
-1 kOhm. Higher impedances were not run, and they act in two ways:
+ideal 1.2 V source and no capacitor at the pin. Keep your source impedance at
+or below 1 kOhm. When the reference plates rise, their charge first comes
+from the capacitance on the pin, so the pin dips by several hundred
+millivolts and then recovers through the source impedance. The preamplifier
+integrates the gate difference over the compare window, so any part of that
+recovery that falls inside the window shifts the trip point down, and a pin
+that dips long enough lets the bias plates pull ``fgf`` below ground, where
+the reset switch's junction takes charge off the gate.
 
-* Without a capacitor at the pin, the reference plates rise more slowly. The
-  bias plates fall one delay step after the input plates rise, so a slow
-  reference lets ``fgf`` dip below ground, where the reset switch's junction
-  takes charge off the gate and shifts the trip point. If the pin has not
-  settled by the time sample B is taken, the trip point moves in proportion,
-  by 1.25 to 1.44 mV at the rail for each millivolt that the reference lacks.
-* With a decoupling capacitor at the pin, the packets come from the capacitor
-  and the average current flows through your source impedance. That current
-  drops a DC voltage across it, about 3.8 mV per kOhm at code 15, which moves
-  every threshold by the same fraction.
+Scratch copies of the trip bench with the reference's series resistor as a
+parameter show the effect (``signoff sim`` of the trip bench at tt_27C_1v80
+and code 8, ``--samples 0``, the extracted core, on e69286a, 585 s of CPU for
+the five runs):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Series resistor (kOhm)
+     - Lowest ``vref`` pin (V)
+     - ``vref`` pin as sample B is taken (V)
+     - Lowest ``fgf`` (V)
+     - Trip error (mV)
+   * - 1
+     - 0.865
+     - 1.200
+     - 0.418
+     - -2.87
+   * - 3
+     - 0.651
+     - 1.200
+     - 0.410
+     - -16.87
+   * - 10
+     - 0.495
+     - 1.200
+     - -0.183
+     - below -25
+   * - 30
+     - 0.402
+     - 1.162 to 1.166
+     - -0.397
+     - below -25
+   * - 100
+     - 0.355
+     - 0.642 to 0.645
+     - -0.382
+     - below -25
+
+The 1 kOhm run gives the sign-off run's figure. At 10 kOhm and above, no
+decision was low on the ramp down to the threshold minus 25 mV, so the trip
+point lies lower still. A decoupling capacitor at the pin would take the
+packets, but then the average current flows through your source impedance
+and drops a DC voltage across it, about 3.8 mV per kOhm at code 15, which
+lowers every threshold by the same fraction. A capacitor at the pin was not
+run.
 
 Code pins
 ~~~~~~~~~

@@ -718,3 +718,21 @@ Trip after the dummy
    not traced here. Every trip row is met, and at tt the dummy's run read
    -2.82 mV at code 0 and -2.96 mV at code 15. The current bench at tt and code 8
    read 68.01 uA with the dummy and without it (switch block 13.49 uA).
+
+Datasheet runs
+--------------
+
+Figures in this section come from scratch copies of the trip bench whose
+reference series resistor is a parameter (``signoff sim`` of the trip bench at
+tt_27C_1v80 and code 8, ``--samples 0``, the extracted core, on e69286a).
+
+Trip point moved by a reference above 1 kOhm
+   The benches drive ``vref`` through 1 kOhm. When the reference plates rise,
+   the pin dips to 0.865 V and recovers within the compare window, and the trip
+   error reads -2.87 mV as in the sign-off run. At 3 kOhm the pin dips to
+   0.651 V and the recovery reaches into the window that the preamplifier
+   integrates, so the trip error reads -16.87 mV. At 10 kOhm ``fgf`` falls to
+   -0.183 V and no decision is low down to the threshold minus 25 mV. Not
+   changed in the design, because the specification's reference comes from the
+   bench through up to 1 kOhm. The datasheet asks for 1 kOhm or less and gives
+   the figures.
