@@ -732,7 +732,6 @@ Trip point moved by a reference above 1 kOhm
    error reads -2.87 mV as in the sign-off run. At 3 kOhm the pin dips to
    0.651 V and the recovery reaches into the window that the preamplifier
    integrates, so the trip error reads -16.87 mV. At 10 kOhm ``fgf`` falls to
-   -0.183 V and no decision is low down to the threshold minus 25 mV. Not
-   changed in the design, because the specification's reference comes from the
-   bench through up to 1 kOhm. The datasheet asks for 1 kOhm or less and gives
-   the figures.
+   -0.183 V and no decision is low down to the threshold minus 25 mV. The
+   design is not changed, because the architecture feeds the reference through
+   up to 1 kOhm. The datasheet asks for 1 kOhm or less and gives the figures.
