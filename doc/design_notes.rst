@@ -530,6 +530,25 @@ Simulation cost after a fourth attempt
    and code 8), and the hysteresis deck when the flag clears on the up-ramp.
    Neither stimulus changes up to that point.
 
+Where the time points go
+   The current bench's waves at tt and code 8 in the ``.ci/run`` on e69286a
+   hold every accepted time point. Over the last 10.5 clock cycles they give
+   about 700 points a cycle: about 240 in the 15 ns after each rising clock
+   edge and 375 in the 15 ns after each falling edge, where the delay steps,
+   the phase gates, the plate switches and the StrongARM switch, and about 80
+   in the remaining 170 ns. Most steps in the quiet part sit at the 2 ns that
+   the decks' print step sets as the longest step. A trip run at tt and code 8
+   with a 10 ns print step (``signoff sim signoff/kazmon.toml trip --corner
+   tt_27C_1v80 --samples 0 --at code=8`` on da16f88, two runs on the machine)
+   took 19,377 time points and 77.9 s against 20,251 points and 80.4 s with
+   2 ns, with the trip error the same to 0.4 uV. The quiet part is therefore
+   not where the cost is, and the decks keep 2 ns. Each point costs about
+   4 ms for the transistors of the analog blocks and of the sequencer's kit
+   cells, so 12 s per simulated us needs about 40 % fewer points at the clock edges
+   or cheaper device evaluations, and neither the timestep options of the
+   fourth attempt nor the delay line of the third reached that without a
+   wrong decision.
+
 A flip-flop set while the clock was high
    The ``.ci/run`` on 3da18fb failed the mismatch row: the trip run at
    tt_27C_1v80, code 0, sample 10 stopped when ``brownout_n`` fell 10.4 ns

@@ -147,7 +147,12 @@ c6ec48e on 2026-12-26, with the drawn core extracted and every other block schem
        the same phase, which the fixed 20.3 MHz case never examines.
      - The model sweeps ripple frequency, including multiples of the clock at
        several phases, and amplitude, and records the false-trip boundary.
-     - Not built yet: the model and its sweep are on the pending list.
+     - ``make ripple-map`` and the row model_ripple. Met. At code 7 on the
+       1.70 V rail the model trips only on ripple at 5 MHz, from 273 mVpp at
+       its worst phase, and nothing at 20 MHz or 20.3 MHz trips it up to the
+       400 mVpp swept, because each decision integrates the rail over the
+       compare window (Ripple map of the model). These are model figures.
+       The transistors were run at 20.3 MHz alone (the row ripple).
    * - V1
      - high
      - Unmatched coupling from a gate to a moving plate net shifts the trip
