@@ -16,11 +16,13 @@ While the flag is asserted a hysteresis unit raises the threshold by 30 mV.
 
 The floating-gate core (the MIM array and the input pair) is drawn, passes DRC
 and LVS, and every whole-circuit bench simulates its extracted netlist. The
-other blocks are transistors and kit cells with estimated wire loads. Every
-transistor row of the specification is met at every corner. The rows whose
-benches are not built yet (the logic bench and the flow), their
-faults, the datasheet, and the figures that are not met yet are listed in
-`signoff/pending`.
+other blocks are transistors and kit cells with estimated wire loads. A
+real-number SystemVerilog model, fed by block runs at each corner, is held to
+the transistors' trip point, and the sequencer's RTL has its own testbench, a
+reset test and a route through the kit's stock OpenROAD flow. Every row of the
+specification is met. Two targets are not: the simulation cost of the sign-off
+run, and the noise budget of the trip point, which is out of reach. Both stay
+in `signoff/pending` with their best figures.
 
 You need `signoff`, the sign-off command that this project is judged by. Only a
 run whose last line is `SIGNOFF PASS` is signed off. A last line of
@@ -81,31 +83,45 @@ resistor in about 3 ns at ss with the drawn plates' load.
 ## Results
 
 Every figure below comes from one run, `signoff run signoff/kazmon.toml` as
-`make check` calls it from `.ci/run` on a clean clone of c6ec48e on
-2026-12-26. Every bench in it simulates the extracted core
-(`build/signoff/kazmon/netlists/kazmon_core.spice`, capacitance only) with the
-other blocks as schematics and estimated wire loads, with gear steps at
-reltol 1e-4. signoff's own table calls these figures "met on the schematic",
-which is wrong for the core (see `signoff/pending`). Each cell gives the range
-over codes 0, 8 and 15, or over the code that the row names. The run ended in
-`SIGNOFF OPEN`, because the rows of the model, the logic bench and the flow are
-not built yet.
+`make check` calls it from `.ci/run` on a clean clone of da16f88 on
+2026-12-26. The run ended in `SIGNOFF PASS`. Every transistor bench in it
+simulates the extracted core (`build/signoff/kazmon/netlists/kazmon_core.spice`,
+capacitance only) with the other blocks as schematics and estimated wire loads,
+with gear steps at reltol 1e-4. signoff's own table calls these figures "met on
+the schematic", which is wrong for the core (see `signoff/pending`). The model
+rows come from the real-number model fed by block runs of the same netlists,
+the logic rows from the RTL in Icarus, and the flow rows from the routed
+sequencer. Each cell gives the range over codes 0, 8 and 15, or over the code
+that the row names.
 
-| Row | Limit | Bench | tt, 27 C, 1.80 V | ss, -40 C, 1.45 V | ff, 125 C, 1.98 V |
-|---|---|---|---|---|---|
-| Trip error (mV) | -20 to 20 | trip | -2.95 to -2.81 | -2.84 to -0.75 | -3.02 to -2.88 |
-| Trip error, mean +/- 3 sigma of 20 mismatch samples (mV) | -25 to 25 | trip | -7.88 to 3.15 | not run | not run |
-| Trip error, stretch (mV) | -10 to 10 | trip | -2.95 to -2.81 | -2.84 to -0.75 | -3.02 to -2.88 |
-| Hysteresis (mV) | 20 to 40 | hysteresis | 30.95 to 32.98 | 29.02 to 31.07 | 30.94 to 32.96 |
-| Response to a 1.65 V to 1.45 V step, code 8 (ns) | at most 1000 | step | 696.5 | 697.2 | 696.1 |
-| False trips, 1.70 V with 60 mVpp at 20.3 MHz, code 7 | 0 | ripple | 0 | 0 | 0 |
-| Deassertions as the rail collapses to 1.1 V | 0 | collapse | 0 | 0 | 0 |
-| Supply current (uA) | at most 80 | current | 67.8 to 68.6 | not run | not run |
-| Function errors through power-up and a dip | 0 | function | 0 | 0 | 0 |
-| OTA phase margin in unity feedback (deg) | at least 60 | ota_loop | 71.8 | 69.8 | 66.5 |
-| Reference current after a 1 us or 100 us ramp (uA) | at least 0.5 | startup | 1.03 | 0.73 | 1.39 |
-| Response to a step to 1.45 V, code 15 (ns) | at most 1000 | deep_step | 696.5 | 697.2 | 696.1 |
-| Deassertions in 5 us at 1.45 V, code 15 | 0 | deep_step | 0 | 0 | 0 |
+| Row | Limit | Bench | Netlist | tt, 27 C, 1.80 V | ss, -40 C, 1.45 V | ff, 125 C, 1.98 V |
+|---|---|---|---|---|---|---|
+| Trip error (mV) | -20 to 20 | trip | extracted core | -2.95 to -2.81 | -2.84 to -0.75 | -3.02 to -2.88 |
+| Trip error, mean +/- 3 sigma of 20 mismatch samples (mV) | -25 to 25 | trip | extracted core | -7.88 to 3.15 | not run | not run |
+| Trip error, stretch (mV) | -10 to 10 | trip | extracted core | -2.95 to -2.81 | -2.84 to -0.75 | -3.02 to -2.88 |
+| Hysteresis (mV) | 20 to 40 | hysteresis | extracted core | 30.95 to 32.98 | 29.02 to 31.07 | 30.94 to 32.96 |
+| Response to a 1.65 V to 1.45 V step, code 8 (ns) | at most 1000 | step | extracted core | 696.5 | 697.2 | 696.1 |
+| False trips, 1.70 V with 60 mVpp at 20.3 MHz, code 7 | 0 | ripple | extracted core | 0 | 0 | 0 |
+| Deassertions as the rail collapses to 1.1 V | 0 | collapse | extracted core | 0 | 0 | 0 |
+| Supply current (uA) | at most 80 | current | extracted core | 67.8 to 68.6 | not run | not run |
+| Function errors through power-up and a dip | 0 | function | extracted core | 0 | 0 | 0 |
+| OTA phase margin in unity feedback (deg) | at least 60 | ota_loop | schematic | 71.8 | 69.8 | 66.5 |
+| Reference current after a 1 us or 100 us ramp (uA) | at least 0.5 | startup | schematic | 1.03 | 0.73 | 1.39 |
+| Model trip point less the transistors' (mV) | -5 to 5 | model | model, extracted core | -1.59 to +0.33 | -1.83 to +0.29 | +0.34 to +0.49 |
+| Model false trips, 1.70 V with 60 mVpp at 20.3 MHz, code 7, 10,000 decisions | 0 | model_ripple | model | 0 | 0 | 0 |
+| Failed checks of the sequencer's testbench | 0 | logic | RTL | 0 of 31,179 | not run | not run |
+| Sequencer outputs unknown after reset | 0 | logic | RTL, kit models | 0 of 20 | not run | not run |
+| Detailed-route and antenna violations | 0 | flow | routed | 0 | not run | not run |
+| Worst setup or hold slack, slow and fast Liberty, 5 % derate (ns) | at least 0 | flow | routed | 0.276 (hold, fast) | not run | not run |
+| Response to a step to 1.45 V, code 15 (ns) | at most 1000 | deep_step | extracted core | 696.5 | 697.2 | 696.1 |
+| Deassertions in 5 us at 1.45 V, code 15 | 0 | deep_step | extracted core | 0 | 0 | 0 |
+
+The logic and flow rows run once, at the tt column, because no process corner
+changes an RTL simulation, and the flow closes the kit's slow
+(ss_n40C_1v44) and fast (ff_100C_1v95) Liberty corners inside its own run.
+The four planted faults (a Miller capacitor to ground, the code-3 plate
+switch on code bit 2's enable, the filter clearing on two high decisions, and
+a pair of code-3 units drawn on code 2) each failed their row in the same run.
 
 The mismatch row runs at tt alone, as the specification's row sets it. Its
 samples' mean and standard deviation are -1.81 and 1.65 mV at code 0, -2.58
@@ -187,36 +203,40 @@ a cycle).
 
 ## Simulation time
 
-The sign-off run of `signoff/kazmon.toml` above took 15,443 s (4.3 hours) of
-CPU in ngspice, and the whole of `.ci/run` took 34.0 minutes of wall time on
-8 cores (15,564 s of user time in all). That is over the 2.5 hours of CPU that
-keep CI within 120 minutes on a machine of 2 cores, and over the 30 minutes on
-8 cores. On 2 cores the same CPU time would take about 2.2 hours, so such a
-machine could not land CI within its 120 minutes. Both stay open in
-`signoff/pending`. Each bench's share, from ngspice's total time in
-each run's log:
+The whole of `.ci/run` above took 39.4 minutes of wall time on 8 cores and
+17,327 s (4.8 hours) of CPU in all, almost all of it in ngspice for
+`signoff/kazmon.toml`. That is over the 30 minutes on 8 cores, and over the
+2.5 hours of CPU that keep CI within 120 minutes on a machine of 2 cores: on
+2 cores the same CPU time would take about 2.4 hours, so such a machine could
+not land CI within its 120 minutes. Both stay open in `signoff/pending`. Each
+bench's share, from ngspice's total time in each run's log (the flow's from
+its own log):
 
 | Bench | Runs | Simulated time each (us) | CPU (s) |
 |---|---|---|---|
-| trip | 69 | 3.65 to 4.25 | 6,387 |
-| collapse | 9 | 22.9 | 3,872 |
-| function | 9 | 8.9 | 2,269 |
-| hysteresis | 9 | 9.65 to 9.85 | 1,835 |
-| deep_step | 3 | 6.0 | 360 |
-| ripple | 3 | 5.0 | 310 |
-| current | 3 | 3.2 | 207 |
-| step | 3 | 3.1 | 190 |
-| startup | 6 | block | 12 |
-| ota_loop, faults | 6 | block | a few |
-| Sum | | 702 in all | 15,443 |
+| trip | 69 | 3.65 to 4.25 | 6,227 |
+| collapse | 9 | 22.9 | 4,321 |
+| function | 9 | 8.9 | 2,391 |
+| hysteresis | 9 | 9.65 to 9.85 | 1,839 |
+| model (block runs and the trip deck on the transistors) | 9 | about 6 | 998 |
+| deep_step | 3 | 6.0 | 362 |
+| ripple | 3 | 5.0 | 348 |
+| current | 3 | 3.2 | 225 |
+| step | 3 | 3.1 | 199 |
+| model_ripple (block runs) | 3 | about 2 | 65 |
+| flow (stock flow and timing) | 1 | | 60 |
+| startup | 6 | block | 14 |
+| faults, ota_loop, logic | | block and Icarus | about 70 |
+| Sum | | about 750 in all | about 17,130 |
 
 The trip deck stops once the flag asserts on its ramp, and the hysteresis
 deck once the flag clears on its up-ramp, because no later decision can change
 their figures. A whole-circuit transient at tt costs about 23 s of CPU per
 simulated microsecond with the 8 cores loaded by the other runs (the trip
-bench at code 8 took 94.4 s for 4.05 us and 20,251 time points), and 16.7 s on
-a lightly loaded machine (the design notes, Simulation cost after a fourth
-attempt), against 12 s. The first cut's sequencer cost 26 to 32 s. Looser
+bench at code 8 took 98.6 s for 4.05 us and 20,251 time points in the run
+above), and 16.7 to 20 s on a lightly loaded machine (the design notes,
+Simulation cost after a fourth attempt, and Where the time points go), against
+12 s. The first cut's sequencer cost 26 to 32 s. Looser
 simulator settings reach 9.5 s, but with them a StrongARM or a kit flip-flop
 settled in its other state across one time step, so the configuration keeps
 gear steps at reltol 1e-4 with the default step control. The design notes give
@@ -259,18 +279,10 @@ false-trip boundary over ripple frequency, phase and amplitude in
 `doc/ripple_map.rst` (`make ripple-map`).
 
 The model's trip point lies within 2 mV of the transistors' at codes 0, 8 and
-15 at every corner (`signoff sim signoff/kazmon.toml model`, the row
-model_agreement, limit 5 mV), and it counts no false trip in 10,000 decisions
-at the ripple condition at any corner (`model_ripple`):
-
-| Row | Limit | tt, 27 C, 1.80 V | ss, -40 C, 1.45 V | ff, 125 C, 1.98 V |
-|---|---|---|---|---|
-| Model trip point less the transistors' (mV) | -5 to 5 | -1.59 to +0.33 | -1.83 to +0.29 | +0.34 to +0.49 |
-| Model false trips, 1.70 V with 60 mVpp at 20.3 MHz, code 7 | 0 | 0 | 0 | 0 |
-
-Each model run costs about 22 s of CPU in block runs and 83 to 97 s in the
-trip bench's deck on the transistors, and each ripple run about 22 s in block
-runs and 12 s in Icarus.
+15 at every corner, and the model counts no false trip in 10,000 decisions at
+the ripple condition at any corner (Results). A model run costs about 24 s of
+CPU in block runs and 83 to 97 s in the trip bench's deck on the transistors,
+and a ripple run about 22 s in block runs and 12 s in Icarus.
 
 ## Sequencer logic
 
