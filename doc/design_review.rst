@@ -181,8 +181,8 @@ c6ec48e on 2026-12-26, with the drawn core extracted and every other block schem
        intervals and lowest gate levels at ss and ff before and after.
        Not met. ``make profile`` fell from 48 to 109 s and 10,997 time points
        to 12.6 s and 4,607 points, and every interval grew. The whole circuit
-       costs about 24 s per simulated us at tt with 8 cores loaded and 16.7 to
-       20 s on a lightly loaded machine, against 12 s. Looser simulator settings
+       costs 21 to 24 s per simulated us at tt, with 8 or with 2 runs on the
+       machine, against 12 s. Looser simulator settings
        reached 9.5 s, but a StrongARM or a kit flip-flop then settled in its
        other state across one time step. The four attempts are in the design
        notes, and the item is in ``signoff/pending``.
@@ -211,8 +211,9 @@ c6ec48e on 2026-12-26, with the drawn core extracted and every other block schem
      - The README gives the run's wall time and CPU sum. Not met. The trip
        and hysteresis decks now stop once their figure is fixed. With the
        model, the flow and every fault added, the whole of ``.ci/run`` on
-       da16f88 took 39.4 minutes on 8 cores and 17,327 s (4.8 hours) of CPU,
-       so a machine of 2 cores could not land it within 120 minutes. It is in
+       da16f88 took 39.4 minutes on 8 cores and 17,327 s (4.8 hours) of CPU.
+       The same ``.ci/run`` on fb4f74c held to two cores had not finished
+       after 120 minutes (about 150 minutes in all at its rate). It is in
        ``signoff/pending``.
 
 Noise estimate

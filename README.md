@@ -229,14 +229,20 @@ its own log):
 | faults, ota_loop, logic | | block and Icarus | about 70 |
 | Sum | | about 750 in all | about 17,130 |
 
+`.ci/run` on a clean clone of fb4f74c, which changed only these documents and
+`signoff/pending` after the run above, gave the same figures in 40.0 minutes
+with 17,623 s of CPU. The same `.ci/run` held to two cores (`taskset -c 0,1`,
+so signoff ran two simulations at a time) had not finished after 120 minutes,
+when it was stopped: its ngspice runs had used 13,939 s of the 17,261 s that
+the 8-core run's runs took, so the whole would take about 150 minutes on 2 cores.
+
 The trip deck stops once the flag asserts on its ramp, and the hysteresis
 deck once the flag clears on its up-ramp, because no later decision can change
-their figures. A whole-circuit transient at tt costs about 23 s of CPU per
-simulated microsecond with the 8 cores loaded by the other runs (the trip
-bench at code 8 took 98.6 s for 4.05 us and 20,251 time points in the run
-above), and 16.7 to 20 s on a lightly loaded machine (the design notes,
-Simulation cost after a fourth attempt, and Where the time points go), against
-12 s. The first cut's sequencer cost 26 to 32 s. Looser
+their figures. A whole-circuit transient at tt costs 21 to 24 s of CPU per
+simulated microsecond, against 12 s: the trip bench at code 8 took 98.6 s for
+4.05 us and 20,251 time points in the run above, 86.9 s in the run on
+fb4f74c, and 89.0 s in that run held to two cores (the design notes,
+Simulation cost after a fourth attempt, and Where the time points go). The first cut's sequencer cost 26 to 32 s. Looser
 simulator settings reach 9.5 s, but with them a StrongARM or a kit flip-flop
 settled in its other state across one time step, so the configuration keeps
 gear steps at reltol 1e-4 with the default step control. The design notes give
