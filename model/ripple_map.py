@@ -3,12 +3,11 @@ doc/ripple_map.png"""
 
 import argparse
 import math
+import re
 import sys
 import tempfile
 import textwrap
 from pathlib import Path
-
-import re
 
 from model.decisions import false_trips
 from model.simulate import PLUSARGS, ROOT, ModelError, compile_model, run_model
