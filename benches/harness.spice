@@ -11,9 +11,10 @@ vthr thr 0 {vth}
 * Rail through 1 Ohm
 rrail rail_src vdd_pin 1
 
-* Reference through 1 kOhm
+* Reference through 1 kOhm unless a run sets its source
+.param source_ohms=1k
 vref vref_src 0 {vref}
-rref vref_src vref_pin 1k
+rref vref_src vref_pin {source_ohms}
 
 * Clock and reset from the digital domain through 50 Ohm
 vio vio 0 {vio}
