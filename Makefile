@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: all build tables sizing seq test signoff check demo profile clean
 .PHONY: crossings crossings-blocks crossings-circuit review latch-edge deep-step-mismatch
-.PHONY: ripple-map
+.PHONY: ripple-map time-points
 
 all: build
 
@@ -115,6 +115,12 @@ deep-step-mismatch: build
 ripple-map: build
 	$(SIGNOFF) sim signoff/kazmon.toml model_ripple -j 3 --out build/ripple_map
 	$(PYTHON) -m model.ripple_map --runs build/ripple_map/spec/model_ripple
+
+# Time points of the whole circuit with blocks held still, at tt and code 8 (outside CI)
+time-points: SHELL := /bin/bash
+time-points: .SHELLFLAGS := -o pipefail -c
+time-points: build
+	$(PYTHON) scripts/profile_copies.py --jobs 2 | tee build/time_points.txt
 
 clean:
 	rm -rf build
