@@ -53,6 +53,21 @@ EDGE_WINDOW = 30e-9
 SETTLED_FROM = 1.0e-6
 MOVING_VOLTS = 1e-3
 
+# Node groups, by the block whose edge moves them
+GROUPS = {
+    "clock and delay line": ["clk", "xseq.clk_buf", "delay0", "delay1", "delay2", "delay3", "delay4",
+                             "xseq.k1", "xseq.k2", "xseq.k3", "xseq.k4", "xseq.k5"],
+    "phase decode": ["phi_r", "phi_c", "phi_cb", "phi_a", "phi_b", "phi_h", "phi_g", "latch", "clr",
+                     "en_c3", "en_hys"],
+    "switch block and plates": ["xswitch.phi_cn", "xswitch.phi_cbn", "xswitch.pbp_up", "xswitch.phi_an",
+                                "xswitch.phi_bn", "prail", "pref", "pc3", "pbp", "phys", "fgr", "fgf", "a", "b"],
+    "preamplifier": ["out", "d1", "d2", "tail", "xota.gate", "xota.phi_hb"],
+    "latch": ["xlatch.latchb", "xlatch.outa", "xlatch.outb", "xlatch.q", "xlatch.qb", "xlatch.resolved",
+              "dec", "valid"],
+    "decision filter": ["xseq.decision", "xseq.last_0", "xseq.flag", "brownout_n"],
+    "none moving": ["none moving"],
+}
+
 
 def held(netlist, name, levels):
     """Tie the named ports of a subcircuit to a supply inside it, leaving the port itself open"""
@@ -217,6 +232,11 @@ def report(out, names, results):
             listed = ", ".join(f"{short_name(node)} {count / cycles:.0f} ({short[(edge, node)] / cycles:.0f} short)"
                                for count, node in top[:10] if count / cycles >= 1)
             print(f"  {edge}: {listed}")
+        group_of = {node: group for group, nodes in GROUPS.items() for node in nodes}
+        by_group = collections.Counter()
+        for (edge, node), count in by_node.items():
+            by_group[group_of[short_name(node)]] += count
+        print("  by block: " + ", ".join(f"{group} {by_group[group] / cycles:.0f}" for group in GROUPS))
 
 
 def main():
