@@ -35,6 +35,8 @@ COPIES = {
     "ota_still": ("Preamplifier's hold and restore held still", {"kazmon_ota": OTA_STILL}),
     "switches_still": ("Switch block held still", {"kazmon_switches": SWITCHES_STILL}),
     "no_delay_caps": ("Delay capacitors removed", {"kazmon_delay": "no_caps"}),
+    "ramp_delay_steps": ("Delay steps as ideal 5.8 uA ramps into 25 fF",
+                         {"kazmon_seq": "ramp_steps", "kazmon_delay": "small_caps"}),
     "analog_still": ("Switch block, preamplifier and latch held still, sequencer clocking",
                      {"kazmon_switches": SWITCHES_STILL, "kazmon_latch": LATCH_STILL, "kazmon_ota": OTA_STILL}),
     "analog_still_no_delay_caps": ("The same without the delay capacitors",
@@ -106,6 +108,33 @@ def without_caps(netlist):
     return "\n".join(kept) + "\n"
 
 
+# A constant-current step, for the count only: 25 fF swung 0.9 V in about 3.9 ns
+RAMP_AMPS = 5.8e-6
+RAMP_CAP_SIDE_UM = 3.39
+
+
+def ramp_steps(netlist):
+    """Replace each delay step's nand3_1 by an ideal current that charges or discharges its pin"""
+    pattern = re.compile(r"^(X\S*u_drive) (\S+) \S+ \S+ vss vss vdd vdd (delay\d) sky130_fd_sc_hd__nand3_1$", re.M)
+    if len(pattern.findall(netlist)) != 5:
+        raise ValueError("the sequencer does not have five nand3_1 delay steps")
+    swing = "tanh((0.5*v(vdd) - v({tap}))/0.03)"
+    return pattern.sub(
+        lambda match: (f"B{match.group(1)[1:]} vss {match.group(3)} I={RAMP_AMPS}*("
+                       f"max({swing.format(tap=match.group(2))}, 0)*(1 - exp(-(v(vdd) - v({match.group(3)}))/0.05))"
+                       f" + min({swing.format(tap=match.group(2))}, 0)*(1 - exp(-v({match.group(3)})/0.05)))"),
+        netlist)
+
+
+def small_caps(netlist):
+    """Shrink every delay capacitor to about 25 fF"""
+    changed, count = re.subn(r"(cap_mim_m3_1) w=[\d.]+ l=[\d.]+", rf"\1 w={RAMP_CAP_SIDE_UM} l={RAMP_CAP_SIDE_UM}",
+                             netlist)
+    if count != 5:
+        raise ValueError("the delay block does not have five capacitors")
+    return changed
+
+
 def write_copies(out, names):
     for copy in names:
         _, changes = COPIES[copy]
@@ -116,6 +145,10 @@ def write_copies(out, names):
             change = changes.get(block)
             if change == "no_caps":
                 netlist = without_caps(netlist)
+            elif change == "ramp_steps":
+                netlist = ramp_steps(netlist)
+            elif change == "small_caps":
+                netlist = small_caps(netlist)
             elif change:
                 netlist = held(netlist, block, change)
             (folder / f"{block}.spice").write_text(netlist)
@@ -198,6 +231,18 @@ def steps_by_node(path):
     return cycles, by_window, by_node, short
 
 
+def print_cycle(path, start):
+    """Print each accepted step of one clock cycle with the three nodes that moved most"""
+    names, rows = read_nodes(path)
+    for previous, row in zip(rows, rows[1:]):
+        if not start <= row[0] < start + CLOCK_PERIOD:
+            continue
+        moves = sorted(((abs(now - before), name) for now, before, name in zip(row[1:], previous[1:], names[1:])),
+                       reverse=True)[:3]
+        listed = "  ".join(f"{short_name(name)} {move * 1e3:.1f} mV" for move, name in moves)
+        print(f"{row[0] * 1e9:10.4f} ns  step {(row[0] - previous[0]) * 1e12:8.2f} ps  {listed}")
+
+
 def short_name(vector):
     return re.sub(r"^v\((?:xdut\.)?(.*)\)$", r"\1", vector)
 
@@ -245,6 +290,7 @@ def main():
     parser.add_argument("--out", type=pathlib.Path, default=ROOT / "build" / "profile")
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--report-only", action="store_true", help="read the runs already in --out")
+    parser.add_argument("--cycle", type=float, metavar="US", help="print every step of one cycle from this time")
     args = parser.parse_args()
     unknown = [copy for copy in args.copies if copy not in COPIES]
     if unknown:
@@ -266,6 +312,10 @@ def main():
             print(f"profile: {copy} {results[copy]['points']:,.0f} time points, "
                   f"{results[copy]['transient_s']:.1f} s", flush=True)
     report(args.out, args.copies, results)
+    if args.cycle is not None:
+        for copy in args.copies:
+            print(f"\n{copy}: every step from {args.cycle} us")
+            print_cycle(node_table(args.out, copy), args.cycle * 1e-6)
     return 0
 
 
