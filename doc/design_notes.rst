@@ -865,3 +865,129 @@ Trip point moved by a reference above 1 kOhm
    -0.183 V and no decision is low down to the threshold minus 25 mV. The
    design is not changed, because the architecture feeds the reference through
    up to 1 kOhm. The datasheet asks for 1 kOhm or less and gives the figures.
+
+Where the time points go, block by block
+----------------------------------------
+
+Figures in this section come from ``make time-points`` on aa208fc
+(``scripts/profile_copies.py``, configuration ``crossings/profile.toml``, deck
+``benches/profile.sp``). Each copy of the whole circuit differs from the design
+in one or more blocks: a block held still has its phase inputs tied to their
+reset levels inside a copy of its netlist, and the delay capacitors are removed
+in another copy. Every copy runs at tt_27C_1v80 and code 8 with the rail steady
+at the threshold + 60 mV for 3 us, the extracted core and the sign-off options
+(gear, reltol 1e-4, the default trtol). Two copies ran at once beside other
+ngspice runs on the machine, so CPU per time point was about three times that
+of the architecture plan's profile (76.5 s for the same 15,142 points as
+built). Compare time points, not CPU.
+
+============================================================  ===========  ========  ========  =======
+Copy                                                          Time points  Accepted  Rejected  CPU (s)
+============================================================  ===========  ========  ========  =======
+Everything as built                                           15,142       10,961    4,181     230.0
+Latch held still                                              12,856       9,409     3,447     210.1
+Preamplifier's hold and restore held still                    15,118       10,956    4,162     259.3
+Switch block held still                                       12,956       9,255     3,701     220.0
+Delay capacitors removed                                      6,681        5,249     1,432     110.2
+Switch block, preamplifier and latch held still               10,992       7,917     3,075     171.4
+The same without the delay capacitors                         5,660        4,389     1,271     80.2
+Everything held still, clock stopped                          1,760        1,758     2         16.4
+Delay steps as ideal 5.8 uA ramps into 25 fF (on 5629918)     15,306       10,977    4,329     250.5
+============================================================  ===========  ========  ========  =======
+
+ngspice's "Transient timepoints" counts every step it tried, and the accepted
+ones are the rows of the waves. The latch costs about 150 tried points a cycle,
+the switch block about 145, and the preamplifier's own edges none, since its
+output moves only with the plates.
+
+The script also takes every accepted step of the last ten cycles and books it
+to the saved node that moved most in that step (a node under 1 mV counts as
+none moving). As built, a cycle holds 725 accepted points: 252 in the 30 ns
+after the rising clock edge, 402 after the falling edge and 71 in the rest.
+
+==============================  ==================
+Nodes that move                 Points a cycle
+==============================  ==================
+Clock, delay steps and taps     234
+Phase decode                    127
+Switch block, plates and gates  179
+Preamplifier                    63
+Latch, ``dec`` and ``valid``    83
+Decision filter                 17
+None moving                     22
+==============================  ==================
+
+An edge costs about 10 to 15 accepted points whatever its speed. Gear's step
+follows the cube root of the local truncation error, so the step scales with
+the edge's own duration. A kit gate's 150 ps edge is taken in steps of 10 to
+20 ps, and a delay step's 3 ns ramp in steps of 0.2 to 1 ns, in about as many.
+What sets the count is how many edges do not overlap in time. With the delay
+capacitors removed, every phase edge of a clock edge falls within about 1 ns
+and shares its points, and the copy needs 6,681 points instead of 15,142. The
+five delay steps spread each clock edge's work into five clusters (k1 to k5),
+and each cluster costs about 60 accepted points: the tap, its decode gate, the
+switch block's inverter and driver, the plates and gates, and the latch's or
+the preamplifier's response. A chain of stages costs its points one stage after
+another, because each stage moves only once its input has crossed.
+
+The last copy tests whether cheaper delay steps would help. Each step's
+nand3_1 is replaced by an ideal current of 5.8 uA that charges or discharges a
+25 fF capacitor (a linear ramp of about 4 ns, for the count only), as a step
+starved by a mirror would. ngspice takes the ramp itself in about 10 steps of
+up to 1.7 ns, but the squarer's output, the phases and the plates behind it
+cost what they did, and the copy needs 15,306 points against 15,142 as built.
+A delay line that costs fewer points a step therefore cannot remove the 350
+points a cycle that the architecture plan's profile (Benches) books to the
+delay steps, because those points follow the number of separate edge
+clusters, not the steps' own edges. Note also that on the rising clock edge the fifth step's edge
+drives no phase (``latch`` and ``phi_g`` read k5 only while k1 or k4 is low),
+and costs about 30 accepted points a cycle.
+
+The attempts below changed one part of the circuit each in a scratch copy of
+``signoff/kazmon.toml`` and ran ``signoff sim ... trip --corner tt_27C_1v80
+--samples 0 --at code=8`` (4.05 us, two runs at once with others on the
+machine). The design on 8482b24 gave -2.87 mV, 20,251 time points and 306 s
+of CPU, with t_no 3.88 ns, t_float 8.30 ns, t_held 4.24 ns, t_sample 6.48 ns,
+t_no_fall 3.25 ns, t_reset 3.06 ns, plates_up 5.27 ns and plates_down 3.32 ns.
+
+Decode gates at the _1 size
+   The thirteen decode gates at the _2 size (nor2, and2b, or2, and2) were
+   taken to the _1 size. The run needed 19,927 time points (1.6 % fewer) and
+   307 s, and the trip moved to -2.82 mV. Every phase interval but t_reset
+   shortened at tt (t_no 3.82 ns, t_float 8.20 ns, t_held 4.20 ns, t_sample
+   6.39 ns, t_no_fall 3.22 ns), so the change is not kept.
+
+Rail plate driver at half width
+   The rail plate driver went from 16 um and 4 um to 8 um and 2 um, so that
+   the rail plates rise about as slowly as the reference plates settle through
+   1 kOhm and share their points. The run needed 20,255 time points and 332 s,
+   with the trip at -2.87 mV and plates_up 5.11 ns. Not kept.
+
+Bias plate pull-up at half width
+   The 24 um pull-up of the bias plates went to 12 um. The run needed 20,103
+   time points and 349 s, with the trip at -2.88 mV, but the lowest fgr fell
+   from 0.423 V to 0.337 V and plates_down to 3.13 ns, because the bias plates
+   were still rising when the input plates fell. Not kept.
+
+valid taken from the latch's set node
+   ``valid`` was driven by one inverter from ``vb``, which falls one stage
+   before ``vh`` rises, in place of two inverters from ``vh``, so the set path
+   from ``resolved`` to ``valid`` lost two stages. The run needed 20,124 time
+   points and 355 s, with the trip at -2.88 mV. Not kept, because 0.6 % does
+   not pay for a new check of the latch's timing.
+
+Code plate enables from the taps
+   Each code enable and ``en_hys`` were made by one o21a_1 from k2, k3 and the
+   code bit (or the flag) in place of an and2_2 after the or2_2 of ``phi_c``,
+   so that the code plates would switch with the rail plates. The run needed
+   20,291 time points and 334 s, with the trip at -2.87 mV. The taps carried
+   the heavier load and every interval grew (t_no 4.42 ns). Not kept.
+
+Every attempt moved the trip by less than 0.1 mV and the time points by less
+than 2 %, against the 55 % that the CPU target asks for. No change to the speed
+or size of a single edge reaches that, because the count follows how many
+edge clusters a cycle has (twelve: the two clock edges and both edges of five
+taps) and how long each cluster's chain of stages is. A cycle with fewer
+clusters (fewer taps, or phases decoded so that more of them change on the
+same tap edge) is a change to the sequencer's timing, and needs the same
+review as the architecture plan.

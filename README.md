@@ -312,6 +312,7 @@ command.
 | `make check` | Builds the sizing tables, the sequencer netlist and the core's GDS, runs the tests of the project's scripts, and runs `signoff` on every configuration in `signoff/` |
 | `make layout` | Writes `build/kazmon_core.gds` and prints each group's centroid offset |
 | `make profile` | Runs the sequencer alone for 4 us at tt and prints its transient time |
+| `make time-points` | Counts the whole circuit's time points at tt with each block held still in turn, and books each cycle's points to the block whose node moves (outside CI) |
 | `make crossings` | Runs each block's shortest bench at the crossing corners (outside CI) |
 | `make review` | Runs the kickback bench and the noise estimate at the three corners (outside CI) |
 | `make latch-edge`, `make deep-step-mismatch` | The latch-edge and deep-step review runs (outside CI) |
