@@ -246,7 +246,12 @@ Simulation cost after a fourth attempt, and Where the time points go). The first
 simulator settings reach 9.5 s, but with them a StrongARM or a kit flip-flop
 settled in its other state across one time step, so the configuration keeps
 gear steps at reltol 1e-4 with the default step control. The design notes give
-each attempt. `make profile` runs the sequencer alone for 4 us at tt: 12.6 s
+each attempt. `make time-points` counts the whole circuit's time points with
+each block held still in turn: an edge costs ngspice about as many points
+whatever its speed, and the count follows the twelve clusters of edges that the
+clock and the five delay taps make each cycle, so cheaper delay steps or slower
+drivers leave it within 2 % (the design notes, Where the time points go, block
+by block). `make profile` runs the sequencer alone for 4 us at tt: 12.6 s
 and 4,607 time points (one run, reltol 1e-3, 2 ns steps, with seven other runs
 on the machine), against 48 to 109 s and 10,997 time points with the 24 delay
 cells.
