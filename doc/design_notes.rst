@@ -941,7 +941,8 @@ points a cycle that the architecture plan's profile (Benches) books to the
 delay steps, because those points follow the number of separate edge
 clusters, not the steps' own edges. Note also that on the rising clock edge the fifth step's edge
 drives no phase (``latch`` and ``phi_g`` read k5 only while k1 or k4 is low),
-and costs about 30 accepted points a cycle.
+and the 20 accepted points between ``phi_h`` settling low and k5 settling
+high (3 % of a cycle) are the most that moving that edge could save.
 
 The attempts below changed one part of the circuit each in a scratch copy of
 ``signoff/kazmon.toml`` and ran ``signoff sim ... trip --corner tt_27C_1v80
