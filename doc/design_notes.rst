@@ -930,6 +930,32 @@ switch block's inverter and driver, the plates and gates, and the latch's or
 the preamplifier's response. A chain of stages costs its points one stage after
 another, because each stage moves only once its input has crossed.
 
+The script books the same points once more, each to the clock or tap edge
+that last crossed mid-rail before it. The rows for k5 include the quiet rest
+of each half cycle, about 45 points at the 2 ns longest step.
+
+=========  ========  ============  ===================  =========================
+Edge       As built  Latch still   Switch block still   Switch block, preamplifier
+                                                        and latch still
+=========  ========  ============  ===================  =========================
+clk rises  38        39            41                   41
+k1 rises   36        36            37                   35
+k2 rises   69        71            43                   43
+k3 rises   51        51            35                   34
+k4 rises   33        33            33                   32
+k5 rises   66        67            69                   66
+clk falls  75        49            63                   45
+k1 falls   96        37            89                   37
+k2 falls   68        67            37                   38
+k3 falls   72        71            48                   49
+k4 falls   36        35            34                   34
+k5 falls   101       83            101                  83
+=========  ========  ============  ===================  =========================
+
+The latch's evaluation and the clearing of ``valid`` cost about 85 points a
+cycle after k1 and the clock fall, and the plate edges about 100 after k2 and
+k3. Everything else in a cluster is the tap and the decode, 33 to 50 points.
+
 The last copy tests whether cheaper delay steps would help. Each step's
 nand3_1 is replaced by an ideal current of 5.8 uA that charges or discharges a
 25 fF capacitor (a linear ramp of about 4 ns, for the count only), as a step

@@ -55,6 +55,9 @@ EDGE_WINDOW = 30e-9
 SETTLED_FROM = 1.0e-6
 MOVING_VOLTS = 1e-3
 
+# Clock and delay taps, whose edges start each cluster of edges
+TAPS = ["clk", "xseq.k1", "xseq.k2", "xseq.k3", "xseq.k4", "xseq.k5"]
+
 # Node groups, by the block whose edge moves them
 GROUPS = {
     "clock and delay line": ["clk", "xseq.clk_buf", "delay0", "delay1", "delay2", "delay3", "delay4",
@@ -243,6 +246,32 @@ def print_cycle(path, start):
         print(f"{row[0] * 1e9:10.4f} ns  step {(row[0] - previous[0]) * 1e12:8.2f} ps  {listed}")
 
 
+def steps_by_cluster(path):
+    """Book each accepted point of the settled cycles to the clock or tap edge that last crossed mid-rail"""
+    names, rows = read_nodes(path)
+    columns = {short_name(name): index for index, name in enumerate(names)}
+    events = []
+    for tap in TAPS:
+        index = columns[tap]
+        middle = 0.5 * max(row[index] for row in rows if row[0] >= SETTLED_FROM)
+        for previous, row in zip(rows, rows[1:]):
+            if row[0] >= SETTLED_FROM and (previous[index] - middle) * (row[index] - middle) < 0:
+                events.append((row[0], f"{tap.replace('xseq.', '')} {'rises' if row[index] > previous[index] else 'falls'}"))
+    if not events:
+        raise ValueError(f"{path}: no clock edge after {SETTLED_FROM * 1e6} us")
+    events.sort()
+    booked = collections.Counter()
+    current = 0
+    for row in rows:
+        if row[0] < events[0][0]:
+            continue
+        while current + 1 < len(events) and events[current + 1][0] <= row[0]:
+            current += 1
+        booked[events[current][1]] += 1
+    cycles = (rows[-1][0] - events[0][0]) / CLOCK_PERIOD
+    return cycles, booked
+
+
 def short_name(vector):
     return re.sub(r"^v\((?:xdut\.)?(.*)\)$", r"\1", vector)
 
@@ -282,6 +311,9 @@ def report(out, names, results):
         for (edge, node), count in by_node.items():
             by_group[group_of[short_name(node)]] += count
         print("  by block: " + ", ".join(f"{group} {by_group[group] / cycles:.0f}" for group in GROUPS))
+        cycles, booked = steps_by_cluster(node_table(out, copy))
+        order = [f"{tap.replace('xseq.', '')} {way}" for way in ("rises", "falls") for tap in TAPS]
+        print("  by the edge before: " + ", ".join(f"{edge} {booked[edge] / cycles:.0f}" for edge in order))
 
 
 def main():
