@@ -375,7 +375,7 @@ Decisions lost at the latch's release
    drawn load at ss. The trip bench then gave (``signoff sim
    signoff/kazmon.toml trip --samples 0``, extracted core, 0.5 ns limit):
 
-   ============  ====  ===============  ============================
+   ============  ====  ===============  ===================================
    Corner        Code  Trip error (mV)  B - A crosses zero at (mV of rail)
    ============  ====  ===============  ===================================
    tt_27C_1v80   8     -0.91            -1.10
@@ -466,9 +466,9 @@ Simulation cost after a fourth attempt
    extracted core, six to eight runs at once on 8 cores). Each run's decisions
    were compared with the sign of B - A at its latch instant.
 
-   ===========================================  ============  ============  =======  ================================
+   ============================================  ============  ============  =======  ================================
    Options (all with KLU)                        Longest step  Time points   CPU (s)  Decisions
-   ===========================================  ============  ============  =======  ================================
+   ============================================  ============  ============  =======  ================================
    reltol 1e-4, gear (the signed-off run)        0.5 ns        35,052        156      all right, trip -0.87 mV
    reltol 1e-4, gear, bypass                     0.5 ns        35,072        126      the same to 0.1 uV
    reltol 1e-4, gear                             2 ns          28,895        139      all right
@@ -478,7 +478,7 @@ Simulation cost after a fourth attempt
    reltol 1e-4, trtol 20, gear, bypass           2 ns          20,579        94       all right
    reltol 1e-4, trtol 40, gear, bypass           2 ns          15,441        72       all right
    reltol 1e-4, trtol 20, trapezoidal, bypass    2 ns          13,516        68       all right, trip -0.88 mV
-   ===========================================  ============  ============  =======  ================================
+   ============================================  ============  ============  =======  ================================
 
    The wrong high at reltol 1e-3 came from one 0.4 ns step that took
    ``latch`` from 0 V to 1.29 V. Over so long a step the StrongARM's equations
