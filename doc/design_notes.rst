@@ -879,7 +879,9 @@ at the threshold + 60 mV for 3 us, the extracted core and the sign-off options
 (gear, reltol 1e-4, the default trtol). Two copies ran at once beside other
 ngspice runs on the machine, so CPU per time point was about three times that
 of the architecture plan's profile (76.5 s for the same 15,142 points as
-built). Compare time points, not CPU.
+built). Compare time points, not CPU. The counts by node and by edge below
+were taken from the same runs by ``scripts/profile_copies.py --report-only``
+on 95ea4ad.
 
 ============================================================  ===========  ========  ========  =======
 Copy                                                          Time points  Accepted  Rejected  CPU (s)
