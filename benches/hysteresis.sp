@@ -15,8 +15,13 @@ vrail rail_src 0 pwl(0 {vth + 0.08} {tclear} {vth + 0.08} {tclear + 10n} {vstart
 vmark mark 0 pwl(0 0 {tclear} 0 {tclear + 1n} 1 {tlow + 10n} 1 {tlow + 11n} 2 {tup} 2 {tup + 1n} 3)
 vexpect expect 0 0
 
-* Stop once the flag clears on the up-ramp
-bhalt halt 0 v = v(mark) > 1.5 && v(flag_out) > 0.5*v(vio) ? 1 : 0
+* Stop just after the clock edge that registers the first high decision with the flag asserted
+* The flag needs three high decisions to clear, so it is still asserted at that edge. The RC delays
+* the stop by 3.5 ns so that the edge lies inside the run.
+bdecided decided 0 v = v(mark) > 0.5 && v(flag_out) < 0.5*v(vio) && v(clk) > 0.5*v(vio)
++ && v(xdut.dec) > 0.5*v(vdd_pin) && v(xdut.valid) > 0.5*v(vdd_pin) && v(xdut.ready) > 0.5*v(vdd_pin) ? 1 : 0
+rdecided decided halt 5k
+chalt halt 0 1p
 
 .tran 2n {tup + 0.2u}
 .end

@@ -9,6 +9,7 @@ MARK = "v(mark)"
 LOW_RAIL = 1.45
 DEEP_RAIL = 1.5
 RELEASE_MARGIN = 1e-9
+REGISTER_MARGIN = 1e-9
 SPURIOUS_CURRENT = 1e-3
 
 
@@ -66,14 +67,15 @@ def flag_asserted(waves, when):
 
 def decisions(waves, start=0.0):
     """Each decision as (latch instant, rail there, high), high when dec, valid and ready are all
-    high at the clock edge that registers it."""
+    high at the clock edge that registers it. A decision whose edge the run does not pass by
+    REGISTER_MARGIN is left out, along with every later one, so a run stopped too early lacks it."""
     clock_level = digital_level(waves)
     clock_edges = waves.crossings(CLOCK, clock_level, rising=True)
     releases = waves.crossings("v(xdut.latch)", 0.5, rising=False, start=start, reference=RAIL)
     result = []
     for instant in waves.crossings("v(xdut.latch)", 0.5, rising=True, start=start, reference=RAIL):
         following = [t for t in clock_edges if t > instant]
-        if not following:
+        if not following or following[0] > waves.time[-1] - REGISTER_MARGIN:
             break
         edge = following[0]
         half = 0.5 * waves.at(RAIL, edge)
@@ -106,7 +108,7 @@ def falling_trip(waves):
     for instant, rail, high in ramp:
         if not high:
             return instant, rail
-    raise NotMeasured("no low decision on the ramp")
+    raise NotMeasured(f"no low decision registered on the ramp before the run ends at {waves.time[-1] * 1e6:.3f} us")
 
 
 def edges(waves, name, rising, start):
@@ -163,16 +165,20 @@ def trip(waves):
 def hysteresis(waves):
     """Rising trip at the first high decision after the flag asserts, so that a decision flickering at
     the falling trip point is not taken for it. The up-ramp runs from marker level 2 to level 3, or to
-    the end of a run that stopped when the flag cleared."""
+    the end of a run that stopped once that decision was registered."""
     instant, falling = falling_trip(waves)
     asserts = [t for t, asserted in flag_edges(waves) if asserted and t > instant]
     if not asserts:
         raise NotMeasured("the flag never asserts after the falling trip")
     up_start = mark_time(waves, 2)
-    up_end = mark_time(waves, 3) if waves.at(MARK, waves.time[-1]) > 2.5 else waves.time[-1]
+    finished = waves.at(MARK, waves.time[-1]) > 2.5
+    up_end = mark_time(waves, 3) if finished else waves.time[-1]
     later = decisions(waves, asserts[0])
     rising = next(((t, rail) for t, rail, high in later if high), None)
     if rising is None or rising[0] > up_end:
+        if not finished:
+            raise NotMeasured(f"no high decision registered before the run stops on the up-ramp at "
+                              f"{waves.time[-1] * 1e6:.3f} us")
         raise NotMeasured("no high decision before the up-ramp ends: the rising trip lies above its end")
     if not any(up_start <= t < rising[0] for t, _, _ in later):
         raise NotMeasured("a decision is high where the up-ramp starts: the rising trip lies below its start")

@@ -106,6 +106,25 @@ def test_trip_void_when_first_decision_low():
         trip(waves)
 
 
+
+def test_trip_run_stopped_after_registering_edge():
+    # The first low decision is taken at 2.755 us and registered at the clock edge at 2.85 us
+    def run(stop):
+        return build(stop, ramp(1e-6, 1.642, 1e4), flag=lambda t: False, decide=lambda v: v > 1.625,
+                     mark=lambda t: float(t > 0.5e-6))
+    whole = trip(run(5e-6))
+    stopped = trip(run(2.8535e-6))
+    assert stopped["trip_v"] == whole["trip_v"]
+    assert stopped["error_mv"] == whole["error_mv"]
+
+
+def test_trip_void_when_run_stops_at_registering_edge():
+    for stop in (2.8e-6, 2.8502e-6):
+        waves = build(stop, ramp(1e-6, 1.642, 1e4), flag=lambda t: False, decide=lambda v: v > 1.625,
+                      mark=lambda t: float(t > 0.5e-6))
+        with pytest.raises(NotMeasured, match="no low decision registered"):
+            trip(waves)
+
 def drop(waves, names, start, stop):
     for i, t in enumerate(waves.time):
         if start <= t < stop:
@@ -172,6 +191,18 @@ def test_hysteresis_run_stopped_on_the_up_ramp():
     figures = hysteresis(hysteresis_run(1.640, stop=8.5e-6))
     assert 12.0 <= figures["hysteresis_mv"] <= 18.0
 
+
+
+def test_hysteresis_run_stopped_after_registering_edge():
+    # The first high decision on the up-ramp is taken at 9.355 us and registered at 9.45 us
+    whole = hysteresis(hysteresis_run(1.655))
+    stopped = hysteresis(hysteresis_run(1.655, stop=9.4535e-6))
+    assert stopped == whole
+
+
+def test_hysteresis_void_when_run_stops_at_registering_edge():
+    with pytest.raises(NotMeasured, match="before the run stops"):
+        hysteresis(hysteresis_run(1.655, stop=9.4502e-6))
 
 def test_hysteresis_void_outside_up_ramp():
     with pytest.raises(NotMeasured, match="below its start"):
