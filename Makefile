@@ -130,22 +130,24 @@ flow:
 	$(PYTHON) flow/run_flow.py --cores $(NUM_CORES)
 
 # Datasheet from a sign-off run, with the recorded trip run over every code and noise estimate where they exist
-.PHONY: datasheet trip-codes noise-estimate
+.PHONY: datasheet trip-codes noise-estimate vref-source
 RUN ?= build/signoff/kazmon
 CORE_RUN ?= $(dir $(RUN))kazmon_core
 RUN_NAME ?= $(shell git -C $(RUN)/../../.. rev-parse --short HEAD), signoff run
 TRIP_CODES ?= build/trip_codes
 NOISE_RUN ?= build/noise
+VREF_SOURCE ?= build/vref_source
 JOBS ?= 2
 
 datasheet:
 	$(PYTHON) scripts/datasheet.py $(RUN) --core $(CORE_RUN) --name "$(RUN_NAME)" --doc doc \
 		$(if $(wildcard doc/datasheet_trip_codes.csv),--trip-codes doc/datasheet_trip_codes.csv) \
-		$(if $(wildcard doc/datasheet_noise.csv),--noise doc/datasheet_noise.csv)
+		$(if $(wildcard doc/datasheet_noise.csv),--noise doc/datasheet_noise.csv) \
+		$(if $(wildcard doc/datasheet_vref_source.csv),--vref-source doc/datasheet_vref_source.csv)
 
 # Trip point at all sixteen codes and the three corners, once outside CI
-trip-codes noise-estimate: SHELL := /bin/bash
-trip-codes noise-estimate: .SHELLFLAGS := -o pipefail -c
+trip-codes noise-estimate vref-source: SHELL := /bin/bash
+trip-codes noise-estimate vref-source: .SHELLFLAGS := -o pipefail -c
 
 trip-codes: build
 	mkdir -p $(TRIP_CODES)
@@ -158,3 +160,10 @@ noise-estimate: build
 	mkdir -p $(NOISE_RUN)
 	$(SIGNOFF) sim crossings/review.toml noise -j $(JOBS) --out $(NOISE_RUN) | tee $(NOISE_RUN).txt
 	$(PYTHON) scripts/datasheet.py --record-noise $(NOISE_RUN) --name "$$(git describe --always --dirty), make noise-estimate"
+
+# Trip point at code 8 with the reference through 0.3 to 10 kOhm at the three corners and through
+# 1 kOhm with 20 pF at the pin at tt, once outside CI
+vref-source: build
+	mkdir -p $(VREF_SOURCE)
+	$(PYTHON) scripts/vref_source.py --signoff $(SIGNOFF) --out $(VREF_SOURCE) --jobs $(JOBS) \
+		--name "$$(git describe --always --dirty), make vref-source" | tee $(VREF_SOURCE).txt

@@ -11,10 +11,11 @@ vthr thr 0 {vth}
 * Rail through 1 Ohm
 rrail rail_src vdd_pin 1
 
-* Reference through 1 kOhm unless a run sets its source
-.param source_ohms=1k
+* Reference through 1 kOhm and no pin capacitor unless a run sets them
+.param source_ohms=1k pin_farads=0
 vref vref_src 0 {vref}
 rref vref_src vref_pin {source_ohms}
+cref vref_pin 0 {pin_farads}
 
 * Clock and reset from the digital domain through 50 Ohm
 vio vio 0 {vio}

@@ -238,6 +238,8 @@ def figure_source(run, row, values, extracted):
 def number(value, digits=3):
     if value is None:
         return ""
+    if value != value:
+        return "not measured"
     if value == int(value) and abs(value) < 1e6:
         return str(int(value))
     text = f"{value:#.{digits}g}"
@@ -543,6 +545,8 @@ def write_record(path, header, rows, name):
 
 TRIP_RECORD = ["run", "corner", "code", "trip_v", "error_mv"]
 NOISE_RECORD = ["run", "corner", "estimate_rail_uv"]
+VREF_RECORD = ["run", "corner", "source_ohms", "pin_farads", "trip_v", "error_mv", "min_fgf_v"]
+VREF_FLOOR_MV = -25
 
 
 def recorded_trip_points(path, corners):
@@ -567,6 +571,98 @@ def noise_estimates(folder, corners):
             raise DatasheetError(f"{path / 'run.log'}: no estimate_rail_uv")
         estimates[corner] = figures["estimate_rail_uv"]
     return estimates
+
+
+def run_parameters(path):
+    """Parameters that signoff set for one run, from the lines above the first .include of its deck."""
+    parameters = {}
+    for line in path.read_text(errors="replace").splitlines():
+        match = re.match(r"^\.param\s+(\w+)\s*=\s*(\S+)\s*$", line.strip(), re.IGNORECASE)
+        if match:
+            parameters[match.group(1).lower()] = match.group(2)
+        elif line.lower().startswith(".include cells.spice"):
+            break
+    return parameters
+
+
+def vref_source_points(folders, corners):
+    """Trip error of each corner, series resistor and pin capacitor from trip runs at code 8. A run whose
+    ramp ended with no low decision gives NaN, because its trip lies below the ramp's end."""
+    rows, missing = [], []
+    for folder in folders:
+        parent = Path(folder) / "spec" / "trip"
+        if not parent.is_dir():
+            raise DatasheetError(f"{folder}: no run of the trip bench")
+        for path in sorted(parent.iterdir()):
+            corner = next((c for c in corners if path.name.startswith(c + "_")), None)
+            if corner is None or not (path / "run.sp").is_file():
+                continue
+            parameters = run_parameters(path / "run.sp")
+            if float(parameters.get("code", "nan")) != 8:
+                raise DatasheetError(f"{path}: not a run at code 8")
+            resistor = float(parameters.get("source_ohms", "1000"))
+            capacitor = float(parameters.get("pin_farads", "0"))
+            log = (path / "post.log").read_text(errors="replace") if (path / "post.log").is_file() else ""
+            figures = read_figures(path / "post.log")
+            if "trip_v" in figures and "error_mv" in figures:
+                rows.append([corner, resistor, capacitor, figures["trip_v"], figures["error_mv"],
+                             figures.get("min_fgf_v", float("nan"))])
+            elif "no low decision registered on the ramp" in log:
+                rows.append([corner, resistor, capacitor, float("nan"), float("nan"), float("nan")])
+            else:
+                missing.append(path.name)
+    if missing:
+        raise DatasheetError(f"no trip figure and no ramp without a low decision in {', '.join(missing)}")
+    if not rows:
+        raise DatasheetError(f"{', '.join(map(str, folders))}: no trip run at code 8")
+    return sorted(rows, key=lambda row: (corners.index(row[0]), row[2], row[1]))
+
+
+def recorded_vref_source(path, corners):
+    rows, name = read_record(path, VREF_RECORD)
+    for row in rows:
+        if row["corner"] not in corners:
+            raise DatasheetError(f"{path}: unknown corner '{row['corner']}'")
+    return rows, name
+
+
+def plot_vref_source(rows, corners, run_name, path, limit_mv, floor_mv):
+    figure, axes = plt.subplots(figsize=(5.6, 3.4))
+    axes.axhspan(-limit_mv, limit_mv, color="#bbbbbb", alpha=0.5, label=f"+/-{number(limit_mv)} mV")
+    axes.axhline(0, color="black", linewidth=0.8)
+    axes.axvline(1.0, color="#777777", linestyle=":", linewidth=0.8)
+
+    # Draw each corner's resistor sweep, a trip below the ramp at its floor
+    for index, corner in enumerate(corners):
+        sweep = sorted((row["source_ohms"] / 1e3, row["error_mv"]) for row in rows
+                       if row["corner"] == corner and row["pin_farads"] == 0)
+        if not sweep:
+            continue
+        colour, marker = corner_colour(corner), "os^Dv"[index % 5]
+        measured_points = [(r, e) for r, e in sweep if e == e]
+        if measured_points:
+            axes.plot(*zip(*measured_points), marker + "-", color=colour, markersize=4, linewidth=0.8,
+                      label=corner)
+        below = [r for r, e in sweep if e != e]
+        if below:
+            axes.plot(below, [floor_mv] * len(below), "v", color=colour, markersize=6, fillstyle="none",
+                      label=f"{corner}, below {number(floor_mv)} mV" if not measured_points else None)
+
+    # Mark the runs with a capacitor at the pin
+    for row in rows:
+        if row["pin_farads"] > 0:
+            error = row["error_mv"] if row["error_mv"] == row["error_mv"] else floor_mv
+            axes.plot([row["source_ohms"] / 1e3], [error], "*", color=corner_colour(row["corner"]),
+                      markersize=9, label=f"{row['corner']}, {number(row['pin_farads'] * 1e12)} pF at the pin")
+
+    axes.set_xscale("log")
+    axes.set_xlabel("Series resistance of the reference (kOhm)")
+    axes.set_ylabel("Trip error at code 8 (mV)")
+    axes.set_ylim(floor_mv - 5, limit_mv + 5)
+    axes.grid(alpha=0.3, which="both")
+    axes.legend(fontsize=7, loc="lower left")
+    figure.tight_layout()
+    save(figure, path, run_name)
 
 
 def plot_trip(points, corners, run_name, path, limit_mv, stretch_mv):
@@ -806,7 +902,27 @@ def one_run(runs, corner, code, bench):
     return folder
 
 
-def write_curves(path, doc, run, trip_record, limit_mv, stretch_mv):
+def vref_source_lines(doc, record, corners, limit_mv):
+    """The reference's source impedance section, with its curve, from the recorded sweep."""
+    lines = ["Reference source impedance", "~~~~~~~~~~~~~~~~~~~~~~~~~~", ""]
+    if not record:
+        return lines + [f"The trip point against the reference's series resistance (``make vref-source``) is "
+                        f"{NOT_IN_RUN}.", ""]
+    rows, name = recorded_vref_source(Path(record), corners)
+    plot_vref_source(rows, corners, name, doc / "datasheet_vref_source.png", limit_mv, VREF_FLOOR_MV)
+    lines += [".. figure:: datasheet_vref_source.png", "",
+              f"   Trip error at code 8 against the series resistance between an ideal 1.2 V source and the "
+              f"``vref`` pin (run: {name}). A triangle marks a trip point below the end of the trip bench's ramp, "
+              f"{number(-VREF_FLOOR_MV)} mV under the threshold, and a star a run with a capacitor from the pin "
+              f"to ``vss``.", ""]
+    table = [[row["corner"], number(row["source_ohms"] / 1e3), number(row["pin_farads"] * 1e12),
+              number(row["error_mv"]) if row["error_mv"] == row["error_mv"] else f"below {number(VREF_FLOOR_MV)}",
+              number(row["min_fgf_v"])] for row in rows]
+    return lines + list_table(["Corner", "Series resistance (kOhm)", "Pin capacitor (pF)", "Trip error (mV)",
+                               "Lowest fgf (V)"], table)
+
+
+def write_curves(path, doc, run, trip_record, limit_mv, stretch_mv, vref_record=None):
     lines = [f".. Generated by scripts/datasheet.py from the run '{run.name}'. Edit the script, not this file.", ""]
     corners = run.corners
 
@@ -943,6 +1059,9 @@ def write_curves(path, doc, run, trip_record, limit_mv, stretch_mv):
              for edge, (peak, delay, block) in peaks.items()]
     lines += list_table(["Edge", "Peak (mA)", "After the edge (ns)", "Block that draws most of it"], table)
 
+    # Trip point against the reference's source
+    lines += vref_source_lines(doc, vref_record, corners, limit_mv)
+
     # Layout and ripple map
     lines += ["Layout of the core", "~~~~~~~~~~~~~~~~~~", ""]
     if (doc / "kazmon_core_layout.png").is_file():
@@ -961,8 +1080,8 @@ def write_curves(path, doc, run, trip_record, limit_mv, stretch_mv):
     say(f"wrote {path}")
 
 
-def row_limit(run, name):
-    for row in run.rows:
+def row_limit(rows, name):
+    for row in rows:
         if row["name"] == name:
             return row.get("max")
     return None
@@ -979,6 +1098,9 @@ def main(argv=None):
     parser.add_argument("--noise", help="record of a run of the noise bench")
     parser.add_argument("--record-trip-codes", metavar="FOLDER", help="record a trip run over every code and stop")
     parser.add_argument("--record-noise", metavar="FOLDER", help="record a run of the noise bench and stop")
+    parser.add_argument("--vref-source", help="record of the trip runs over the reference's source impedance")
+    parser.add_argument("--record-vref-source", metavar="FOLDER", nargs="+",
+                        help="record trip runs over the reference's source impedance, draw their curve and stop")
     parser.add_argument("--doc", default=str(ROOT / "doc"), help="folder for the tables, figures and records")
     args = parser.parse_args(argv)
     doc = Path(args.doc)
@@ -987,7 +1109,7 @@ def main(argv=None):
         corners = read_config(args.config)[2]
 
         # Record a run made outside CI
-        if args.record_trip_codes or args.record_noise:
+        if args.record_trip_codes or args.record_noise or args.record_vref_source:
             if not args.name:
                 raise DatasheetError("a record needs the run's --name")
             if args.record_trip_codes:
@@ -1001,6 +1123,12 @@ def main(argv=None):
                 estimates = noise_estimates(args.record_noise, corners)
                 rows = [[corner, estimates[corner]] for corner in corners if corner in estimates]
                 write_record(doc / "datasheet_noise.csv", NOISE_RECORD, rows, args.name)
+            if args.record_vref_source:
+                rows = vref_source_points(args.record_vref_source, corners)
+                write_record(doc / "datasheet_vref_source.csv", VREF_RECORD, rows, args.name)
+                records, _ = recorded_vref_source(doc / "datasheet_vref_source.csv", corners)
+                plot_vref_source(records, corners, args.name, doc / "datasheet_vref_source.png",
+                                 row_limit(read_config(args.config)[0], "trip_error") or 20, VREF_FLOOR_MV)
             return 0
         if not args.run or not args.name:
             raise DatasheetError("give the run's folder and its --name")
@@ -1014,7 +1142,8 @@ def main(argv=None):
         doc.mkdir(parents=True, exist_ok=True)
         write_characteristics(doc / "datasheet_characteristics.rst", runs, args.noise)
         write_curves(doc / "datasheet_curves.rst", doc, runs[0], args.trip_codes,
-                     row_limit(runs[0], "trip_error") or 20, row_limit(runs[0], "trip_error_stretch"))
+                     row_limit(runs[0].rows, "trip_error") or 20, row_limit(runs[0].rows, "trip_error_stretch"),
+                     args.vref_source)
     except (DatasheetError, WaveError) as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1
