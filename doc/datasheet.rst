@@ -170,13 +170,16 @@ Curves
 ------
 
 The figures below are written by the same command from the waveforms of the
-same run. Two records come from runs made outside CI and are kept beside the
-datasheet. ``make trip-codes`` runs the trip bench at all sixteen codes and
-the three corners and records the trip points in ``datasheet_trip_codes.csv``,
-and ``make noise-estimate`` records the noise estimate in
-``datasheet_noise.csv``. Run them again when the design changes. Without the
-first record the curve shows the sign-off run's codes 0, 8 and 15, and
-without the second the noise row reads "not in this run".
+same run. Three records come from runs made outside CI and are kept beside
+the datasheet. ``make trip-codes`` runs the trip bench at all sixteen codes
+and the three corners and records the trip points in
+``datasheet_trip_codes.csv``, ``make noise-estimate`` records the noise
+estimate in ``datasheet_noise.csv``, and ``make vref-source`` records the
+trip point against the reference's source impedance in
+``datasheet_vref_source.csv``. Run them again when the design changes.
+Without the first record the curve shows the sign-off run's codes 0, 8 and
+15, without the second the noise row reads "not in this run", and without
+the third the source impedance curve is left out.
 
 The trip bench ramps the rail down at 10 mV/us and the monitor decides once
 per 200 ns clock period, so its decisions lie 2 mV apart and a trip point is
@@ -253,6 +256,11 @@ packets, but then the average current flows through your source impedance
 and drops a DC voltage across it, about 3.8 mV per kOhm at code 15, which
 lowers every threshold by the same fraction. A capacitor at the pin was not
 run.
+
+``make vref-source`` runs the trip bench at code 8 with 0.3, 1, 3 and
+10 kOhm in series with the reference at the three corners, and once with
+1 kOhm and 20 pF from the pin to ``vss`` at tt_27C_1v80. The curve under
+Reference source impedance, above, shows its record.
 
 Code pins
 ~~~~~~~~~

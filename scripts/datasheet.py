@@ -645,8 +645,7 @@ def plot_vref_source(rows, corners, run_name, path, limit_mv, floor_mv):
                       label=corner)
         below = [r for r, e in sweep if e != e]
         if below:
-            axes.plot(below, [floor_mv] * len(below), "v", color=colour, markersize=6, fillstyle="none",
-                      label=f"{corner}, below {number(floor_mv)} mV" if not measured_points else None)
+            axes.plot(below, [floor_mv] * len(below), "v", color=colour, markersize=6, fillstyle="none")
 
     # Mark the runs with a capacitor at the pin
     for row in rows:
@@ -655,11 +654,18 @@ def plot_vref_source(rows, corners, run_name, path, limit_mv, floor_mv):
             axes.plot([row["source_ohms"] / 1e3], [error], "*", color=corner_colour(row["corner"]),
                       markersize=9, label=f"{row['corner']}, {number(row['pin_farads'] * 1e12)} pF at the pin")
 
+    # Name the floor once, since its triangles share one level
+    if any(row["error_mv"] != row["error_mv"] for row in rows):
+        axes.plot([], [], "v", color="#444444", fillstyle="none", label=f"below {number(floor_mv)} mV")
+
+    resistors = sorted({row["source_ohms"] / 1e3 for row in rows})
     axes.set_xscale("log")
+    axes.set_xticks(resistors, [f"{r:g}" for r in resistors])
+    axes.minorticks_off()
     axes.set_xlabel("Series resistance of the reference (kOhm)")
     axes.set_ylabel("Trip error at code 8 (mV)")
     axes.set_ylim(floor_mv - 5, limit_mv + 5)
-    axes.grid(alpha=0.3, which="both")
+    axes.grid(alpha=0.3)
     axes.legend(fontsize=7, loc="lower left")
     figure.tight_layout()
     save(figure, path, run_name)

@@ -158,3 +158,46 @@ def test_garbled_record_fails(tmp_path):
         datasheet.read_record(path, datasheet.NOISE_RECORD)
     with pytest.raises(datasheet.DatasheetError, match="missing"):
         datasheet.read_record(tmp_path / "absent.csv", datasheet.NOISE_RECORD)
+
+
+def vref_run(folder, corner, ohms, farads, post):
+    """One trip run of a source impedance sweep, as signoff lays it out."""
+    path = folder / "spec" / "trip" / f"{corner}_code_8.0_source_ohms_{ohms}"
+    path.mkdir(parents=True)
+    parameters = [".param code=8.0", f".param source_ohms={ohms}"]
+    if farads:
+        parameters.append(f".param pin_farads={farads}")
+    path.joinpath("run.sp").write_text("\n".join(["* run", *parameters, ".include cells.spice",
+                                                   ".param source_ohms=1k pin_farads=0", ""]))
+    path.joinpath("post.log").write_text(post)
+
+
+def test_vref_source_record_known_answer(tmp_path):
+    corners = ["tt_27C_1v80", "ss_m40C_1v45"]
+    vref_run(tmp_path / "resistor", "tt_27C_1v80", "3000.0", None,
+             "trip_v = 1.6032\nerror_mv = -16.8\nmin_fgf_v = 0.41\n")
+    vref_run(tmp_path / "resistor", "ss_m40C_1v45", "10000.0", None,
+             "measure trip: not measured: no low decision registered on the ramp before the run ends at 5.800 us\n")
+    vref_run(tmp_path / "capacitor", "tt_27C_1v80", "1000.0", "2e-11",
+             "trip_v = 1.6171\nerror_mv = -2.9\nmin_fgf_v = 0.42\n")
+    rows = datasheet.vref_source_points([tmp_path / "resistor", tmp_path / "capacitor"], corners)
+    assert rows[0] == ["tt_27C_1v80", 3000.0, 0.0, 1.6032, -16.8, 0.41]
+    assert rows[1] == ["tt_27C_1v80", 1000.0, 2e-11, 1.6171, -2.9, 0.42]
+    assert rows[2][:3] == ["ss_m40C_1v45", 10000.0, 0.0] and rows[2][4] != rows[2][4]
+
+    path = tmp_path / "doc" / "vref.csv"
+    path.parent.mkdir()
+    datasheet.write_record(path, datasheet.VREF_RECORD, rows, "abc1234, make vref-source")
+    records, name = datasheet.recorded_vref_source(path, corners)
+    assert name == "abc1234, make vref-source" and len(records) == 3
+    lines = datasheet.vref_source_lines(path.parent, path, corners, 20)
+    assert (path.parent / "datasheet_vref_source.png").is_file()
+    assert "     - below -25" in lines
+
+
+def test_vref_source_run_without_verdict_fails(tmp_path):
+    vref_run(tmp_path, "tt_27C_1v80", "3000.0", None, "measure trip: the DC operating point did not converge\n")
+    with pytest.raises(datasheet.DatasheetError, match="no trip figure"):
+        datasheet.vref_source_points([tmp_path], ["tt_27C_1v80"])
+    with pytest.raises(datasheet.DatasheetError, match="no run of the trip bench"):
+        datasheet.vref_source_points([tmp_path / "absent"], ["tt_27C_1v80"])
