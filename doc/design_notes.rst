@@ -865,3 +865,71 @@ Trip point moved by a reference above 1 kOhm
    -0.183 V and no decision is low down to the threshold minus 25 mV. The
    design is not changed, because the architecture feeds the reference through
    up to 1 kOhm. The datasheet asks for 1 kOhm or less and gives the figures.
+
+
+Benches stopped at their figure
+-------------------------------
+
+Figures in this section come from ``signoff sim signoff/kazmon.toml BENCH
+--corner CORNER --samples 0 --at code=8`` (the extracted core, the other
+blocks as schematics), before on 8482b24 and after on the decks that stop at
+their figure. CPU is ngspice's transient analysis time. Four to six other
+simulations shared the machine with each run and a time point cost about
+three times what it cost in the sign-off run on da16f88, so the time points
+are the figure to compare.
+
+=====================  ===========  ===========  ===========  ===========  ==========  ==========  =================
+Bench at tt_27C_1v80   Simulated    Simulated    Time points  Time points  CPU (s)     CPU (s)     Figure, before
+                       before (us)  after (us)   before       after        before      after       and after
+=====================  ===========  ===========  ===========  ===========  ==========  ==========  =================
+trip                   4.051        3.654        20,251       18,263       316.7       318.7       -2.875 mV
+hysteresis             9.651        9.254        47,795       45,737       790.5       724.1       30.96 mV
+function               8.900        8.000        43,426       38,872       963.3       805.7       0 errors
+=====================  ===========  ===========  ===========  ===========  ==========  ==========  =================
+
+Each figure is the same to the last printed digit, because a deck runs
+exactly as before up to its new stop. Weighted by each bench's CPU in the
+sign-off run on da16f88 (6,227 s for trip, 2,391 s for function and 1,839 s
+for hysteresis), the time points saved come to about 940 s of its 17,327 s,
+a little over 5 %.
+
+Trip run stopped two decisions late
+   The trip deck stopped when the flag asserted on the ramp, two decisions
+   after the first low one, which alone gives the figure. A behavioural
+   source now goes high while the clock is high after the clear with
+   ``dec``, ``valid`` or ``ready`` low, which is the low decision that the
+   sequencer registers at that clock edge, and the run stops when a 5 ns RC
+   has brought it to half, 3.5 ns after the edge. ``dec`` and ``valid``
+   change only while the clock is low, so the source cannot fire on a
+   decision still being taken. The ramp and the clear before it are
+   unchanged. The lowest gate levels that the trip bench prints now cover
+   the ramp down to the trip only (fgf 0.4225 V at tt instead of 0.4180 V).
+
+Hysteresis run stopped two decisions late
+   The hysteresis deck stopped when the flag cleared on the up-ramp, two
+   decisions after the first high decision with the flag asserted, which
+   gives the rising trip. It now stops 3.5 ns after the clock edge that
+   registers that decision, in the same way as the trip deck. The flag needs
+   three high decisions to clear, so it is still asserted at that edge. The
+   up-ramp still runs from the threshold minus 5 mV to plus 62 mV.
+
+A run stopped before its decision
+   The measurement leaves out a decision whose registering clock edge lies
+   less than 1 ns before the end of the run, and every decision after it. A
+   trip or hysteresis run that stops at or before that edge therefore has no
+   low, or no high, decision to measure, and gives no figure, so its row
+   fails. The measurement tests stop a synthetic run 0.5 ns and 3.5 ns after
+   the edge and expect no figure and the whole run's figure.
+
+Function bench held the rail longer than its filter needs
+   In the sign-off run on da16f88 the flag asserted in the dip at 5.25 to
+   5.45 us and cleared after it at 7.25 to 7.45 us at every corner and code,
+   while the checkpoints started at 6.0 and 8.4 us. From a trip point
+   anywhere on a ramp, three decisions and the clock edge that registers the
+   third take at most 0.7 us, so each checkpoint after the dip and after the
+   recovery now starts 0.9 us after the end of its ramp: the dip checkpoint at
+   5.8 us, the return to 1.8 V from 6.2 us, and the last checkpoint from
+   7.6 us to 8.0 us. Each keeps 0.4 us, two decisions. The checkpoint after
+   power-up stays at 4.0 us, because the flag cleared at 3.45 to 3.65 us at
+   ss, -40 C. At tt the flag now clears after the dip at 7.051 us instead of
+   7.251 us.

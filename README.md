@@ -236,9 +236,12 @@ so signoff ran two simulations at a time) had not finished after 120 minutes,
 when it was stopped: its ngspice runs had used 13,939 s of the 17,261 s that
 the 8-core run's runs took, so the whole would take about 150 minutes on 2 cores.
 
-The trip deck stops once the flag asserts on its ramp, and the hysteresis
-deck once the flag clears on its up-ramp, because no later decision can change
-their figures. A whole-circuit transient at tt costs 21 to 24 s of CPU per
+In the run above the trip deck stopped when the flag asserted on its ramp,
+and the hysteresis deck when the flag cleared on its up-ramp. They now stop
+just after the clock edge that registers the decision giving their figure,
+and the function bench no longer holds the rail between its checkpoints. The
+design notes (Benches stopped at their figure) give the time points before
+and after. A whole-circuit transient at tt costs 21 to 24 s of CPU per
 simulated microsecond, against 12 s: the trip bench at code 8 took 98.6 s for
 4.05 us and 20,251 time points in the run above, 86.9 s in the run on
 fb4f74c, and 89.0 s in that run held to two cores (the design notes,
