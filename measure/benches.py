@@ -108,7 +108,8 @@ def falling_trip(waves):
     for instant, rail, high in ramp:
         if not high:
             return instant, rail
-    raise NotMeasured(f"no low decision registered on the ramp before the run ends at {waves.time[-1] * 1e6:.3f} us")
+    raise NotMeasured(f"no low decision registered on the ramp before the run ends at "
+                      f"{waves.time[-1] * 1e6:.3f} us")
 
 
 def edges(waves, name, rising, start):

@@ -51,8 +51,8 @@ def main(argv=None):
     folders = []
     if args.ohms:
         folders.append(out / "resistor")
-        simulate(args.signoff, args.config, args.corners.split(","), {"source_ohms": args.ohms.split(",")}, args.jobs,
-                 folders[-1])
+        simulate(args.signoff, args.config, args.corners.split(","), {"source_ohms": args.ohms.split(",")},
+                 args.jobs, folders[-1])
 
     # Add the run with a capacitor at the pin
     if float(args.capacitor) > 0:
