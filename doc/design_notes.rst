@@ -866,6 +866,21 @@ Trip point moved by a reference above 1 kOhm
    design is not changed, because the architecture feeds the reference through
    up to 1 kOhm. The datasheet asks for 1 kOhm or less and gives the figures.
 
+Capacitor at the reference pin
+   The harness now takes the reference's series resistor and a capacitor
+   from the pin to ground as parameters (``source_ohms``, 1 kOhm, and
+   ``pin_farads``, none), and ``make vref-source`` runs the trip bench at
+   code 8 through 0.3, 1, 3 and 10 kOhm at the three corners and once through
+   1 kOhm with 20 pF at tt. A trial of its script at tt alone
+   (``scripts/vref_source.py --corners tt_27C_1v80 --ohms 3000``, after the
+   trip deck's new stop) gave -16.87 mV through 3 kOhm, as the scratch copy
+   above, and -14.87 mV through 1 kOhm with 20 pF at the pin, against
+   -2.87 mV without it. The capacitor takes the plates' charge packet with a
+   dip of some tens of millivolts, but recovers through the source with a
+   time constant of about 20 ns, which reaches into the window that the
+   preamplifier integrates. That is inferred from the time constant: the
+   benches do not save the pin. The whole sweep is not recorded yet.
+
 
 Benches stopped at their figure
 -------------------------------
