@@ -903,7 +903,20 @@ function               8.900        8.000        43,426       38,872       963.3
 =====================  ===========  ===========  ===========  ===========  ==========  ==========  =================
 
 Each figure is the same to the last printed digit, because a deck runs
-exactly as before up to its new stop. Weighted by each bench's CPU in the
+exactly as before up to its new stop. At the other two corners the new decks
+decide their figures as follows:
+
+=====================  =====================================  =====================================
+Bench                  ss_m40C_1v45                           ff_125C_1v98
+=====================  =====================================  =====================================
+trip                   -2.789 mV, 3.655 us, 19,603 points     -2.952 mV, 3.654 us, 16,998 points
+hysteresis             29.02 mV, 9.254 us, 48,613 points      30.95 mV, 9.254 us, 42,525 points
+function               0 errors, 8.000 us, 41,740 points      0 errors, 8.000 us, 36,422 points
+=====================  =====================================  =====================================
+
+In the function runs the flag cleared after power-up at 3.651 us at ss and
+2.251 us at ff, asserted in the dip at 5.452 and 5.451 us, and cleared after
+it at 7.051 us at both corners, each at least 0.35 us before its checkpoint. Weighted by each bench's CPU in the
 sign-off run on da16f88 (6,227 s for trip, 2,391 s for function and 1,839 s
 for hysteresis), the time points saved come to about 940 s of its 17,327 s,
 a little over 5 %.
