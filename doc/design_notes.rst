@@ -887,8 +887,8 @@ Benches stopped at their figure
 
 Figures in this section come from ``signoff sim signoff/kazmon.toml BENCH
 --corner CORNER --samples 0 --at code=8`` (the extracted core, the other
-blocks as schematics), before on 8482b24 and after on the decks that stop at
-their figure. CPU is ngspice's transient analysis time. Four to six other
+blocks as schematics), before on 8482b24 and after on 99ae7ba, whose decks
+and harness every later commit of this change keeps. CPU is ngspice's transient analysis time. Four to six other
 simulations shared the machine with each run and a time point cost about
 three times what it cost in the sign-off run on da16f88, so the time points
 are the figure to compare.
