@@ -866,6 +866,21 @@ Trip point moved by a reference above 1 kOhm
    design is not changed, because the architecture feeds the reference through
    up to 1 kOhm. The datasheet asks for 1 kOhm or less and gives the figures.
 
+Capacitor at the reference pin
+   The harness now takes the reference's series resistor and a capacitor
+   from the pin to ground as parameters (``source_ohms``, 1 kOhm, and
+   ``pin_farads``, none), and ``make vref-source`` runs the trip bench at
+   code 8 through 0.3, 1, 3 and 10 kOhm at the three corners and once through
+   1 kOhm with 20 pF at tt. A trial of its script at tt alone
+   (``scripts/vref_source.py --corners tt_27C_1v80 --ohms 3000``, after the
+   trip deck's new stop) gave -16.87 mV through 3 kOhm, as the scratch copy
+   above, and -14.87 mV through 1 kOhm with 20 pF at the pin, against
+   -2.87 mV without it. The capacitor takes the plates' charge packet with a
+   dip of some tens of millivolts, but recovers through the source with a
+   time constant of about 20 ns, which reaches into the window that the
+   preamplifier integrates. That is inferred from the time constant: the
+   benches do not save the pin. The whole sweep is not recorded yet.
+
 Where the time points go, block by block
 ----------------------------------------
 
@@ -1020,3 +1035,83 @@ taps) and how long each cluster's chain of stages is. A cycle with fewer
 clusters (fewer taps, or phases decoded so that more of them change on the
 same tap edge) is a change to the sequencer's timing, and needs the same
 review as the architecture plan.
+
+Benches stopped at their figure
+-------------------------------
+
+Figures in this section come from ``signoff sim signoff/kazmon.toml BENCH
+--corner CORNER --samples 0 --at code=8`` (the extracted core, the other
+blocks as schematics), before on 8482b24 and after on 99ae7ba, whose decks
+and harness every later commit of this change keeps. CPU is ngspice's transient analysis time. Four to six other
+simulations shared the machine with each run and a time point cost about
+three times what it cost in the sign-off run on da16f88, so the time points
+are the figure to compare.
+
+=====================  ===========  ===========  ===========  ===========  ==========  ==========  =================
+Bench at tt_27C_1v80   Simulated    Simulated    Time points  Time points  CPU (s)     CPU (s)     Figure, before
+                       before (us)  after (us)   before       after        before      after       and after
+=====================  ===========  ===========  ===========  ===========  ==========  ==========  =================
+trip                   4.051        3.654        20,251       18,263       316.7       318.7       -2.875 mV
+hysteresis             9.651        9.254        47,795       45,737       790.5       724.1       30.96 mV
+function               8.900        8.000        43,426       38,872       963.3       805.7       0 errors
+=====================  ===========  ===========  ===========  ===========  ==========  ==========  =================
+
+Each figure is the same to the last printed digit, because a deck runs
+exactly as before up to its new stop. At the other two corners the new decks
+decide their figures as follows:
+
+=====================  =====================================  =====================================
+Bench                  ss_m40C_1v45                           ff_125C_1v98
+=====================  =====================================  =====================================
+trip                   -2.789 mV, 3.655 us, 19,603 points     -2.952 mV, 3.654 us, 16,998 points
+hysteresis             29.02 mV, 9.254 us, 48,613 points      30.95 mV, 9.254 us, 42,525 points
+function               0 errors, 8.000 us, 41,740 points      0 errors, 8.000 us, 36,422 points
+=====================  =====================================  =====================================
+
+In the function runs the flag cleared after power-up at 3.651 us at ss and
+2.251 us at ff, asserted in the dip at 5.452 and 5.451 us, and cleared after
+it at 7.051 us at both corners, each at least 0.35 us before its checkpoint. Weighted by each bench's CPU in the
+sign-off run on da16f88 (6,227 s for trip, 2,391 s for function and 1,839 s
+for hysteresis), the time points saved come to about 940 s of its 17,327 s,
+a little over 5 %.
+
+Trip run stopped two decisions late
+   The trip deck stopped when the flag asserted on the ramp, two decisions
+   after the first low one, which alone gives the figure. A behavioural
+   source now goes high while the clock is high after the clear with
+   ``dec``, ``valid`` or ``ready`` low, which is the low decision that the
+   sequencer registers at that clock edge, and the run stops when a 5 ns RC
+   has brought it to half, 3.5 ns after the edge. ``dec`` and ``valid``
+   change only while the clock is low, so the source cannot fire on a
+   decision still being taken. The ramp and the clear before it are
+   unchanged. The lowest gate levels that the trip bench prints now cover
+   the ramp down to the trip only (fgf 0.4225 V at tt instead of 0.4180 V).
+
+Hysteresis run stopped two decisions late
+   The hysteresis deck stopped when the flag cleared on the up-ramp, two
+   decisions after the first high decision with the flag asserted, which
+   gives the rising trip. It now stops 3.5 ns after the clock edge that
+   registers that decision, in the same way as the trip deck. The flag needs
+   three high decisions to clear, so it is still asserted at that edge. The
+   up-ramp still runs from the threshold minus 5 mV to plus 62 mV.
+
+A run stopped before its decision
+   The measurement leaves out a decision whose registering clock edge lies
+   less than 1 ns before the end of the run, and every decision after it. A
+   trip or hysteresis run that stops at or before that edge therefore has no
+   low, or no high, decision to measure, and gives no figure, so its row
+   fails. The measurement tests stop a synthetic run 0.5 ns and 3.5 ns after
+   the edge and expect no figure and the whole run's figure.
+
+Function bench held the rail longer than its filter needs
+   In the sign-off run on da16f88 the flag asserted in the dip at 5.25 to
+   5.45 us and cleared after it at 7.25 to 7.45 us at every corner and code,
+   while the checkpoints started at 6.0 and 8.4 us. From a trip point
+   anywhere on a ramp, three decisions and the clock edge that registers the
+   third take at most 0.7 us, so each checkpoint after the dip and after the
+   recovery now starts 0.9 us after the end of its ramp: the dip checkpoint at
+   5.8 us, the return to 1.8 V from 6.2 us, and the last checkpoint from
+   7.6 us to 8.0 us. Each keeps 0.4 us, two decisions. The checkpoint after
+   power-up stays at 4.0 us, because the flag cleared at 3.45 to 3.65 us at
+   ss, -40 C. At tt the flag now clears after the dip at 7.051 us instead of
+   7.251 us.
