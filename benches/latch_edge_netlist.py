@@ -1,4 +1,4 @@
-"""Delay capacitor netlists with the latch's falling edge moved"""
+"""Delay line netlists with the latch's falling edge moved"""
 
 import argparse
 import pathlib
@@ -11,13 +11,14 @@ MIM_EDGE_UM = 0.15
 
 
 def moved(netlist, scale):
-    """Scale the capacitor of the fifth delay step. Only the latch gate reads k5, so its falling edge
-    (and sample A's reopening, which follows the latch) moves alone. The step's delay is not exactly
-    proportional to the capacitor, so the runs measure the shift that each variant gives."""
-    pattern = re.compile(r"^(Xstep_4 delay4 vss sky130_fd_pr__cap_mim_m3_1) w=([\d.]+) l=([\d.]+)$", re.M)
+    """Scale the capacitor of the fifth delay step. In the reset half only the latch and phi_g gates read
+    k5, so the latch's falling edge (and sample A's reopening, which follows the latch) moves alone. The
+    ramp node also carries the squarer's input and the switches' junctions, so the step's delay is not
+    proportional to the capacitor, and the runs measure the shift that each variant gives."""
+    pattern = re.compile(r"^(Xcap_4 ramp4 vss sky130_fd_pr__cap_mim_m3_1) w=([\d.]+) l=([\d.]+)$", re.M)
     match = pattern.search(netlist)
     if not match:
-        raise ValueError("the delay netlist has no fifth step capacitor Xstep_4")
+        raise ValueError("the delay netlist has no fifth step capacitor Xcap_4")
     side = float(match.group(2))
     new_side = ((side + MIM_EDGE_UM) * scale ** 0.5) - MIM_EDGE_UM
     return pattern.sub(f"\\1 w={new_side:.2f} l={new_side:.2f}", netlist)
@@ -33,7 +34,7 @@ def main():
     args.out.mkdir(parents=True, exist_ok=True)
     for name, scale in SCALES.items():
         path = args.out / f"kazmon_delay_{name}.spice"
-        path.write_text(f"* Delay capacitors with the latch edge {name}, written by benches/latch_edge_netlist.py\n"
+        path.write_text(f"* Delay line with the latch edge {name}, written by benches/latch_edge_netlist.py\n"
                         + moved(source, scale))
         print(f"latch_edge_netlist: wrote {path}")
     return 0

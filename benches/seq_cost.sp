@@ -3,6 +3,7 @@
 .include PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include kazmon_seq.spice
 .include ../spice/kazmon_delay.spice
+.include ../spice/kazmon_bias.spice
 .option reltol=1e-3 klu method=gear
 .temp 27
 
@@ -12,8 +13,9 @@ vclk clk 0 pulse(0 1.8 50n 1n 1n 99n 200n)
 vrst rst_n 0 pwl(0 0 0.3u 0 0.301u 1.8)
 vdec dec 0 pulse(0 1.8 160n 1n 1n 400n 800n)
 xseq vdd 0 clk rst_n 0 vdd 0 vdd vdd dec vdd phi_r phi_c phi_cb phi_a phi_b phi_h latch clr
-+ en_c0 en_c1 en_c2 en_c3 en_hys brownout_n delay0 delay1 delay2 delay3 delay4 phi_g kazmon_seq
-xdelay 0 delay0 delay1 delay2 delay3 delay4 kazmon_delay
++ en_c0 en_c1 en_c2 en_c3 en_hys brownout_n start k1 k2 k3 k4 k5 phi_g kazmon_seq
+xbias vdd 0 pbias nbias vaz ready kazmon_bias
+xdelay vdd 0 pbias nbias start k1 k2 k3 k4 k5 kazmon_delay
 
 .tran 2n 4u
 .control

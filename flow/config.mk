@@ -24,8 +24,8 @@ export SLOW_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ss_n40C_1v44.lib
 export FAST_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ff_100C_1v95.lib
 export HOLD_SLACK_MARGIN = 0.2
 
-# Keep the delay line and every kept cell
-# A port buffer would split a delay pin from its squaring inverter, so no port is buffered.
+# Keep every kept cell and the ports as they are
+# A port buffer would add its own delay between a tap of kazmon_delay and the phase gates, so no port is buffered.
 export DONT_BUFFER_PORTS = 1
 export POST_SYNTH_TCL    = $(FLOW_DIR)/keep.tcl
 

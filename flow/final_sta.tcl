@@ -43,7 +43,7 @@ foreach corner {slow fast} {
   }
 }
 
-# List the slew and load limits that the delay capacitors exceed
+# List any slew and load limits exceeded
 report_check_types -max_slew -max_capacitance -violators
 
 # Count the supply pins left open

@@ -28,9 +28,11 @@ set_driving_cell -lib_cell sky130_fd_sc_hd__inv_2 $decision_inputs
 # a rising edge can only delay the first counted decision by one cycle, since the flag needs three.
 set_driving_cell -lib_cell sky130_fd_sc_hd__inv_2 [get_ports {clk code[*] rst_n}]
 
-# Delay capacitors
-# Each delay pin carries one 12.5 um cap_mim_m3_1 of kazmon_delay, 2 fF/um2 on 12.65 um squared.
-set_load 0.320 [get_ports {delay[*]}]
+# Delay line
+# start drives the first step's two switch gates in kazmon_delay and its wire, and each tap comes
+# from one of the line's inv_1 squarers.
+set_load 0.004 [get_ports start]
+set_driving_cell -lib_cell sky130_fd_sc_hd__inv_1 [get_ports {k1 k2 k3 k4 k5}]
 
 # Phase loads
 # Switch gates at about 2 fF per um of width, plus the top level's wire load

@@ -17,13 +17,3 @@ foreach inst [$block getInsts] {
   }
 }
 puts "keep: $kept cells marked dont_touch"
-
-# Mark the delay pins' nets
-set nets 0
-foreach net [$block getNets] {
-  if {[regexp {^delay\[[0-4]\]$} [$net getName]]} {
-    $net setDoNotTouch 1
-    incr nets
-  }
-}
-puts "keep: $nets delay nets marked dont_touch"

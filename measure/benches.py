@@ -247,7 +247,7 @@ def current(waves):
     if any(start <= t <= stop for t, _ in flag_edges(waves)) or flag_asserted(waves, start):
         raise NotMeasured("the flag is not clear through the window")
     figures = {"idd_ua": -waves.mean("i(vrail)", start, stop) * 1e6}
-    for block in ("bias", "ota", "switch", "latch", "seq"):
+    for block in ("bias", "ota", "switch", "latch", "seq", "delay"):
         figures[f"{block}_ua"] = waves.mean(f"i(v.xdut.v{block})", start, stop) * 1e6
     return figures
 

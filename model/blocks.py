@@ -23,23 +23,24 @@ def threshold(code):
 
 
 def delay_step(corner, rail):
-    """Rising and falling step of the delay line, from the sequencer and kazmon_delay. Each is a
-    quarter of the time from the clock pin to k4, so the clock buffer is shared among the steps."""
+    """Rising and falling step of the delay line, from the sequencer and kazmon_delay on the bias. Each
+    is a quarter of the time from the clock pin to k4, so the clock buffer is shared among the steps."""
     body = f"""
-* Clock the sequencer with its delay capacitors on a steady rail
+* Clock the sequencer with its delay line on a steady rail
 vsupply vdd 0 {rail}
 vclk clk_src 0 pulse(0 {rail} 50n 1n 1n 99n 200n)
 rclk clk_src clk 50
+xbias vdd 0 pbias nbias vaz ready kazmon_bias
 xseq vdd 0 clk vdd 0 0 0 0 vdd vdd vdd phi_r phi_c phi_cb phi_a phi_b phi_h latch clr
-+ en_c0 en_c1 en_c2 en_c3 en_hys brownout_n delay0 delay1 delay2 delay3 delay4 phi_g kazmon_seq
-xdelay 0 delay0 delay1 delay2 delay3 delay4 kazmon_delay
++ en_c0 en_c1 en_c2 en_c3 en_hys brownout_n start k1 k2 k3 k4 k5 phi_g kazmon_seq
+xdelay vdd 0 pbias nbias start k1 k2 k3 k4 k5 kazmon_delay
 
 * Time four steps from the clock pin on both edges of the first cycle
 .tran 1n 200n
 .meas tran rise_clk when v(clk)={rail / 2} rise=1
-.meas tran rise_k4 when v(xseq.k4)={rail / 2} rise=1
+.meas tran rise_k4 when v(k4)={rail / 2} rise=1
 .meas tran fall_clk when v(clk)={rail / 2} fall=1
-.meas tran fall_k4 when v(xseq.k4)={rail / 2} fall=1
+.meas tran fall_k4 when v(k4)={rail / 2} fall=1
 .meas tran t_rise param='(rise_k4 - rise_clk)/4'
 .meas tran t_fall param='(fall_k4 - fall_clk)/4'
 """

@@ -54,7 +54,7 @@ module kazmon_model (
   logic ready, dec, valid;
   logic phi_r, phi_c, phi_cb, phi_a, phi_b, phi_h, latch, clr, en_hys, phi_g;
   logic [3:0] en_c;
-  logic [4:0] delay;
+  logic start, k1, k2, k3, k4, k5;
 
   kazmon_seq u_seq (
     .clk       (clk),
@@ -74,9 +74,27 @@ module kazmon_model (
     .en_c      (en_c),
     .en_hys    (en_hys),
     .brownout_n(brownout_n),
-    .delay     (delay),
+    .start     (start),
+    .k1        (k1),
+    .k2        (k2),
+    .k3        (k3),
+    .k4        (k4),
+    .k5        (k5),
     .phi_g     (phi_g)
   );
+
+  // Delay line
+  // Each step of kazmon_delay carries t_no (ns) on both edges. The sequencer's cells switch in zero
+  // time, which keeps the phases in the order and non-overlap that the steps set.
+  real t_no = 5.1;
+
+  initial void'($value$plusargs("t_no=%f", t_no));
+
+  always @(start) k1 <= #(t_no) start;
+  always @(k1) k2 <= #(t_no) k1;
+  always @(k2) k3 <= #(t_no) k2;
+  always @(k3) k4 <= #(t_no) k3;
+  always @(k4) k5 <= #(t_no) k4;
 
   // Bias replica
   assign ready = vdd >= v_ready;

@@ -18,37 +18,24 @@ module kazmon_seq (
     output logic [3:0] en_c,
     output logic       en_hys,
     output logic       brownout_n,
-    output logic [4:0] delay,
+    output logic       start,
+    input  logic       k1,
+    input  logic       k2,
+    input  logic       k3,
+    input  logic       k4,
+    input  logic       k5,
     output logic       phi_g
 );
 
-  // Delay line of five slow edges, one step of it being the non-overlap time t_no
-  // Each nand3_1 charges a MIM capacitor in kazmon_delay through its delay pin and an
-  // inverter squares the edge. One slow edge costs ngspice far fewer time points than the
-  // six delay cells that each step replaces, and gives at least their delay in both
-  // directions at every corner.
-  localparam int unsigned Steps = 5;
-
   logic clk_buf;
-  logic [Steps:0] tap;
-  logic k1, k2, k3, k4, k5;
   logic flag;
 
   // Buffer the clock
   (* keep *) sky130_fd_sc_hd__buf_2 u_clk_buf (.A(clk), .X(clk_buf));
 
-  // Build the delay line
-  assign tap[0] = clk_buf;
-  for (genvar i = 0; i < Steps; i++) begin : g_step
-    (* keep *) sky130_fd_sc_hd__nand3_1 u_drive (.A(tap[i]), .B(1'b1), .C(1'b1), .Y(delay[i]));
-    (* keep *) sky130_fd_sc_hd__inv_1 u_square (.A(delay[i]), .Y(tap[i+1]));
-  end
-
-  assign k1 = tap[1];
-  assign k2 = tap[2];
-  assign k3 = tap[3];
-  assign k4 = tap[4];
-  assign k5 = tap[5];
+  // Start the delay line
+  // kazmon_delay returns its taps k1 to k5, one step of it being the non-overlap time t_no.
+  assign start = clk_buf;
 
   // Decode the phases
   // Every gate sees at most one changing input at a time, so no phase can glitch.

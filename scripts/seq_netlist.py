@@ -13,7 +13,7 @@ CONSTANT_NETS = {"0": "vss", "1": "vdd"}
 TIE_OUTPUTS = {"sky130_fd_sc_hd__conb_1": {"HI", "LO"}}
 INTERFACES = {
     "kazmon_seq": "clk rst_n code0 code1 code2 code3 ready dec valid phi_r phi_c phi_cb phi_a phi_b phi_h "
-    "latch clr en_c0 en_c1 en_c2 en_c3 en_hys brownout_n delay0 delay1 delay2 delay3 delay4 phi_g".split(),
+    "latch clr en_c0 en_c1 en_c2 en_c3 en_hys brownout_n start k1 k2 k3 k4 k5 phi_g".split(),
 }
 
 

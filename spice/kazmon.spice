@@ -8,6 +8,7 @@ vota vdd vdd_ota 0
 vswitch vdd vdd_switch 0
 vlatch vdd vdd_latch 0
 vseq vdd vdd_seq 0
+vdelay vdd vdd_delay 0
 
 * Analog blocks
 xbias vdd_bias vss pbias nbias vaz ready kazmon_bias
@@ -20,8 +21,8 @@ xlatch vdd_latch vss a b latch clr dec valid kazmon_latch
 * Sequencer, kit cells from the synthesised netlist
 xseq vdd_seq vss clk rst_n code0 code1 code2 code3 ready dec valid
 + phi_r phi_c phi_cb phi_a phi_b phi_h latch clr en_c0 en_c1 en_c2 en_c3 en_hys brownout_n
-+ delay0 delay1 delay2 delay3 delay4 phi_g kazmon_seq
-xdelay vss delay0 delay1 delay2 delay3 delay4 kazmon_delay
++ start k1 k2 k3 k4 k5 phi_g kazmon_seq
+xdelay vdd_delay vss pbias nbias start k1 k2 k3 k4 k5 kazmon_delay
 
 * Estimated wire loads
 * The core's gates, pair and plates are extracted from its layout, so they carry no estimate here.
@@ -48,4 +49,10 @@ cw_en_c1 en_c1 vss 3f
 cw_en_c2 en_c2 vss 3f
 cw_en_c3 en_c3 vss 3f
 cw_en_hys en_hys vss 3f
+cw_start start vss 2f
+cw_k1 k1 vss 2f
+cw_k2 k2 vss 2f
+cw_k3 k3 vss 2f
+cw_k4 k4 vss 2f
+cw_k5 k5 vss 2f
 .ends kazmon

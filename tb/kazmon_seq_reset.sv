@@ -15,19 +15,27 @@ module kazmon_seq_reset;
 
   logic phi_r, phi_c, phi_cb, phi_a, phi_b, phi_h, latch, clr, en_hys, brownout_n, phi_g;
   logic [3:0] en_c;
-  logic [4:0] delay;
+  logic start, k1, k2, k3, k4, k5;
 
   kazmon_seq u_seq (.*);
 
   always #(Period / 2) clk = ~clk;
 
+  // Stand in for the delay line
+  localparam real Step = 5.0;
+  assign #(Step) k1 = start;
+  assign #(Step) k2 = k1;
+  assign #(Step) k3 = k2;
+  assign #(Step) k4 = k3;
+  assign #(Step) k5 = k4;
+
   // Collect the outputs in one vector
-  localparam int Width = 20;
+  localparam int Width = 16;
   wire [Width-1:0] outputs = {phi_r, phi_c, phi_cb, phi_a, phi_b, phi_h, latch, clr, en_c, en_hys,
-                              brownout_n, delay, phi_g};
+                              brownout_n, start, phi_g};
   string names [Width] = '{"phi_r", "phi_c", "phi_cb", "phi_a", "phi_b", "phi_h", "latch", "clr",
                            "en_c[3]", "en_c[2]", "en_c[1]", "en_c[0]", "en_hys", "brownout_n",
-                           "delay[4]", "delay[3]", "delay[2]", "delay[1]", "delay[0]", "phi_g"};
+                           "start", "phi_g"};
   logic [Width-1:0] unknown = '0;
   int samples = 0;
 

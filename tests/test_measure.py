@@ -42,7 +42,7 @@ def build(stop, rail, flag, decide=None, mark=None, expect=None, rail_current=-6
     names = ["time", "v(vdd_pin)", "v(clk)", "v(mark)", "v(thr)", "v(expect)", "v(flag_out)", "v(xdut.latch)",
              "v(xdut.dec)", "v(xdut.valid)", "v(xdut.ready)", "v(xdut.fgr)", "v(xdut.fgf)", "i(vrail)",
              "i(v.xdut.vbias)", "i(v.xdut.vota)", "i(v.xdut.vswitch)", "i(v.xdut.vlatch)", "i(v.xdut.vseq)",
-             "v(xdut.vaz)", "i(v.xdut.xbias.vsense)"]
+             "i(v.xdut.vdelay)", "v(xdut.vaz)", "i(v.xdut.xbias.vsense)"]
     columns = {name: [] for name in names}
     held = True
     for n in range(int(stop / STEP) + 1):
@@ -52,7 +52,7 @@ def build(stop, rail, flag, decide=None, mark=None, expect=None, rail_current=-6
             held = decide(level)
         values = [t, level, clock(t), (mark or (lambda t: 0.0))(t), 1.62, (expect or (lambda t: 0.0))(t),
                   0.0 if flag(t) else 1.8, level if latch_high(t) else 0.0, level if held else 0.0, level, level,
-                  gates[0], gates[1], rail_current, 10e-6, 30e-6, 12e-6, 3e-6, 5e-6, 0.15, 1.03e-6]
+                  gates[0], gates[1], rail_current, 10e-6, 30e-6, 12e-6, 3e-6, 2.5e-6, 1.2e-6, 0.15, 1.03e-6]
         for name, value in zip(names, values):
             columns[name].append(value)
         for name, value in phases(t, level, no_rise).items():
@@ -315,6 +315,8 @@ def test_current_sign_and_shares():
     figures = current(waves)
     assert figures["idd_ua"] == pytest.approx(60.0)
     assert figures["ota_ua"] == pytest.approx(30.0)
+    assert figures["seq_ua"] == pytest.approx(2.5)
+    assert figures["delay_ua"] == pytest.approx(1.2)
 
 
 def test_function_counts_missed_checkpoints():
