@@ -279,7 +279,25 @@ def function(waves):
     changes = sum(1 for a, b in zip(windows, windows[1:]) if a[2] != b[2])
     edges = [t for t, _ in flag_edges(waves) if windows[0][0] <= t <= windows[-1][1]]
     errors += abs(len(edges) - changes)
-    return {"errors": float(errors), "checkpoints": float(len(windows))}
+    return {"errors": float(errors), "checkpoints": float(len(windows)), **before_ready(waves)}
+
+
+def before_ready(waves, rail_up=1.0):
+    """Power-up until ready first rises with the rail above rail_up: the flag must stay asserted, and the
+    phases hold while the bias is dead, because the delay line's steps are starved by it."""
+    ups = [waves.time[0]] if waves[RAIL][0] >= rail_up else waves.crossings(RAIL, rail_up, rising=True)
+    if not ups:
+        raise NotMeasured("the rail never rises above 1 V")
+    ready = waves.crossings("v(xdut.ready)", 0.5, rising=True, start=ups[0], reference=RAIL)
+    if waves.at("v(xdut.ready)", ups[0]) > 0.5 * waves.at(RAIL, ups[0]):
+        ready = [ups[0]] + ready
+    if not ready:
+        raise NotMeasured("ready never rises")
+    level = digital_level(waves)
+    cleared = sum(1 for t, v in zip(waves.time, waves[FLAG]) if t <= ready[0] and v >= level)
+    plates = waves.crossings("v(xdut.phi_c)", 0.5, rising=True, reference=RAIL)
+    return {"ready_us": ready[0] * 1e6, "clear_before_ready": float(cleared),
+            "plate_edges_before_ready": float(sum(1 for t in plates if t < ready[0]))}
 
 
 # Benches that start from the DC operating point at their clearing level

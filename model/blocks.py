@@ -80,7 +80,7 @@ def front_end(corner, code, step_ns, rail):
 
         # Decode one cycle of the sequencer
         edges["phi_r"] += [(begin, 0), (begin + HALF + 4 * t, 1)]
-        edges["phi_h"] += [(begin + t, 1), (begin + 4 * t, 0)]
+        edges["phi_h"] += [(begin + t, 1), (begin + 5 * t, 0)]
         edges["phi_a"] += [(begin + 2 * t, 0), (begin + HALF + 5 * t, 1)]
         edges["phi_b"] += [(begin + 2 * t, 1), (begin + HALF, 0)]
         edges["phi_g"] += [(begin + HALF + 4 * t, 1), (begin + HALF + 5 * t, 0)]
@@ -100,7 +100,7 @@ def front_end(corner, code, step_ns, rail):
             rail_points.append((begin + HALF / 2, rail + RAIL_STEP))
 
         # Read the gates, the output and the samples
-        window = begin + 4 * t
+        window = begin + 5 * t
         measures += [
             f".meas tran {name}_r0 find v(fgr) at={begin - 1e-9:.6g}",
             f".meas tran {name}_f0 find v(fgf) at={begin - 1e-9:.6g}",
@@ -363,7 +363,7 @@ def parameters(corner, code, rail=None):
 
     level = 0.5 * (figures["above_a"] + figures["below_a"])
     latch = latch_threshold(corner, level, steps["t_no"], centre, corner.vref)
-    window = 100 - 4 * steps["t_no"]
+    window = 100 - 5 * steps["t_no"]
     gain, tau = preamplifier(fitted["ratio"], fitted["gain_window"], window)
     offset = fitted["release"] - (latch - fitted["out_offset"]) / fitted["gain_window"]
     v_ready = ready_level(corner)

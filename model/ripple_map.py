@@ -189,7 +189,7 @@ def document(results, path, image, source):
     lines += ["Ripple locked to the clock", "--------------------------", ""]
     lines += paragraph(
         "The preamplifier integrates the gate difference from the end of the output hold to the taking of "
-        "sample B, the compare phase less four delay steps, so a decision sees the ripple averaged over "
+        "sample B, the compare phase less five delay steps, so a decision sees the ripple averaged over "
         "that window rather than its value at one instant. Ripple at an exact multiple of the clock shifts "
         "every decision by the same amount, the window's average of the ripple at that phase, and a shift "
         "below the margin to the threshold never trips the flag however long it lasts. Once the shift at "

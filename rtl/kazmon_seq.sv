@@ -39,7 +39,9 @@ module kazmon_seq (
 
   // Decode the phases
   // Every gate sees at most one changing input at a time, so no phase can glitch.
-  // Sample A opens with the plates because the OTA output is held from k1 to k4.
+  // Sample A opens with the plates because the OTA output is held from k1 to k5.
+  // The hold lasts three steps past the plates' rise, so that the reference plates have settled
+  // through a 3 kOhm source before the OTA integrates.
   // The StrongARM evaluates alone at k1 falling. The bias plates rise one step later and the
   // input plates one step after that, so that no plate edge lands on the evaluating edge.
   // Sample A tracks again only after latch has fallen, because a sample switch that opened
@@ -50,7 +52,7 @@ module kazmon_seq (
   logic phi_c_int, latch_int;
 
   (* keep *) sky130_fd_sc_hd__nor2_2  u_phi_r  (.A(clk_buf), .B(k4), .Y(phi_r));
-  (* keep *) sky130_fd_sc_hd__and2b_2 u_phi_h  (.A_N(k4), .B(k1), .X(phi_h));
+  (* keep *) sky130_fd_sc_hd__and2b_2 u_phi_h  (.A_N(k5), .B(k1), .X(phi_h));
   (* keep *) sky130_fd_sc_hd__or2_2   u_phi_c  (.A(k2), .B(k3), .X(phi_c_int));
   (* keep *) sky130_fd_sc_hd__and2_2  u_phi_b  (.A(k2), .B(clk_buf), .X(phi_b));
   (* keep *) sky130_fd_sc_hd__and2_2  u_phi_cb (.A(k2), .B(k3), .X(phi_cb));

@@ -328,6 +328,22 @@ def test_function_counts_missed_checkpoints():
     assert function(stuck)["errors"] == 2
 
 
+def test_function_flag_held_before_ready():
+    def expect(t):
+        return 1.0 if 1.0e-6 < t < 1.15e-6 else 0.0
+
+    def rail(t):
+        return min(1.8, 1.8e6 * t)
+    held = build(2e-6, rail, flag=lambda t: t < 1.5e-6, expect=expect)
+    drop(held, ["v(xdut.ready)"], 0.0, 1.1e-6)
+    figures = function(held)
+    assert figures["ready_us"] == pytest.approx(1.1, abs=0.01)
+    assert figures["clear_before_ready"] == 0
+    early = build(2e-6, rail, flag=lambda t: 1.0e-6 <= t < 1.5e-6, expect=expect)
+    drop(early, ["v(xdut.ready)"], 0.0, 1.1e-6)
+    assert function(early)["clear_before_ready"] > 0
+
+
 def test_missing_and_garbled_files(tmp_path):
     with pytest.raises(WaveError, match="missing"):
         Waves.read(tmp_path / "waves.txt")
