@@ -26,7 +26,7 @@ TYPICAL = "tt_27C_1v80"
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 NOT_IN_RUN = "not in this run"
 BLOCKS = [("bias", "kazmon_bias"), ("ota", "kazmon_ota"), ("switch", "kazmon_switches"),
-          ("latch", "kazmon_latch"), ("seq", "kazmon_seq and kazmon_delay")]
+          ("latch", "kazmon_latch"), ("seq", "kazmon_seq"), ("delay", "kazmon_delay")]
 CORNER_COLOURS = {"tt": "#1f77b4", "ss": "#2ca02c", "ff": "#d62728"}
 FIGURE_DPI = 90
 PHASES = [
@@ -752,7 +752,7 @@ def plot_current(shares, waves, peaks, run_name, path):
     # Stack the blocks' shares at each code
     codes = sorted(shares)
     bottoms = [0.0] * len(codes)
-    colours = ["#8c564b", "#1f77b4", "#ff7f0e", "#2ca02c", "#9467bd"]
+    colours = ["#8c564b", "#1f77b4", "#ff7f0e", "#2ca02c", "#9467bd", "#e377c2"]
     for (block, name), colour in zip(BLOCKS, colours):
         heights = [shares[code][f"{block}_ua"] for code in codes]
         left.bar([str(code) for code in codes], heights, bottom=bottoms, color=colour, label=name.split(" ")[0])

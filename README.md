@@ -45,8 +45,8 @@ run whose last line is `SIGNOFF PASS` is signed off. A last line of
   |        | dec, valid
   +-- kazmon_seq ------ phases, three-in-a-row filter, flag --> brownout_n
            ^ clk, rst_n, code[3:0], ready
-           | delay0 to delay4
-  +-- kazmon_delay ---- one MIM capacitor for each step of the delay line
+           | start, taps k1 to k5
+  +-- kazmon_delay ---- five steps starved by the bias's mirrors (pbias, nbias)
 ```
 
 | Block | Source | Contents |
@@ -56,8 +56,8 @@ run whose last line is `SIGNOFF PASS` is signed off. A last line of
 | kazmon_ota | `spice/kazmon_ota.spice` | Two-stage OTA with Miller capacitor, nulling resistor, output hold and a restore of its first stage at the start of reset |
 | kazmon_switches | `spice/kazmon_switches.spice` | Gate reset switches, samples A and B, plate switches |
 | kazmon_latch | `spice/kazmon_latch.spice` | PMOS-input StrongARM, SR latch with dec and valid |
-| kazmon_delay | `spice/kazmon_delay.spice` | Five 330 fF MIM capacitors that slow the sequencer's delay steps |
-| kazmon_seq | `rtl/kazmon_seq.sv` | Phases from a five-step delay line, filter and flag, synthesised to sky130_fd_sc_hd |
+| kazmon_delay | `spice/kazmon_delay.spice` | Five-step delay line, each step an inverter starved by one pbias and one nbias unit into a 4.8 fF MIM capacitor, squared by an inv_1 |
+| kazmon_seq | `rtl/kazmon_seq.sv` | Phases decoded from the delay line's taps, filter and flag, synthesised to sky130_fd_sc_hd |
 | kazmon | `spice/kazmon.spice` | Top level with a zero-volt source in each block's supply and estimated wire loads |
 
 ## Timing
