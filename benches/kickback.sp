@@ -7,13 +7,13 @@ rreference vref_pin vref 1k
 
 * Drive the phases through kit buffers in the order of one sequencer cycle
 * The first 200 ns are reset. tno is the sequencer's delay step at tt, and the taps k1 to k5 follow
-* the clock by 1 to 5 steps: phi_h k1 to k4, phi_b k2 to the falling clock, clr the falling clock
+* the clock by 1 to 5 steps: phi_h k1 to k5, phi_b k2 to the falling clock, clr the falling clock
 * to k1 falling, latch k1 falling to k5 falling, phi_r k4 falling to the rising clock, phi_g k4 falling
 * to k5 falling, phi_a after latch to k2.
-.param tno=3.9n vstep=0
+.param tno=6.5n vstep=0
 vclk_r src_r 0 pulse({vdd} 0 200n 1n 1n {100n + 4*tno - 1n} 200n)
 vclk_a src_a 0 pulse({vdd} 0 {200n + 2*tno} 1n 1n {100n + 3*tno - 1n} 200n)
-vclk_h src_h 0 pulse(0 {vdd} {200n + tno} 1n 1n {3*tno - 1n} 200n)
+vclk_h src_h 0 pulse(0 {vdd} {200n + tno} 1n 1n {4*tno - 1n} 200n)
 vclk_b src_b 0 pulse(0 {vdd} {200n + 2*tno} 1n 1n {100n - 2*tno - 1n} 200n)
 vclk_l src_l 0 pulse(0 {vdd} {300n + tno} 1n 1n {4*tno - 1n} 200n)
 vclk_c src_c 0 pulse(0 {vdd} 300n 1n 1n {tno - 1n} 200n)
