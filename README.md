@@ -62,9 +62,12 @@ run whose last line is `SIGNOFF PASS` is signed off. A last line of
 
 ## Timing
 
-Each step of the delay line is a nand3_1 that charges its capacitor in
-kazmon_delay, squared by an inv_1, so taps k1 to k5 follow each clock edge one
-step apart. The phases are decoded from the taps:
+Each step of the delay line in kazmon_delay is an inverter whose PMOS and
+NMOS are each starved by one bias unit (a mirror of pbias and of nbias, about
+1 uA at tt). It ramps a 4.8 fF MIM capacitor and the input of an inv_1 that
+squares the step, so taps k1 to k5 follow each clock edge one step apart. The
+sequencer sends its buffered clock into the line (start) and decodes the
+phases from the taps:
 
 | Edge | Rising clock edge (compare) | Falling clock edge (reset) |
 |---|---|---|
@@ -72,13 +75,30 @@ step apart. The phases are decoded from the taps:
 | k1 | phi_h rises, the OTA output is held | clr falls, latch rises, the StrongARM evaluates alone |
 | k2 | input plates rise (phi_c), A is taken, B tracks | bias plates rise (phi_cb falls) |
 | k3 | bias plates fall (phi_cb) | input plates fall (phi_c) |
-| k4 | phi_h falls, the OTA integrates | phi_r and phi_g rise, the gates are reset and the OTA's first stage is restored |
-| k5 | | latch and phi_g fall, then A tracks again |
+| k4 | | phi_r and phi_g rise, the gates are reset and the OTA's first stage is restored |
+| k5 | phi_h falls, the OTA integrates | latch and phi_g fall, then A tracks again |
 
-A step lasts 3.9 ns at tt, 5.4 ns at ss, -40 C and 1.45 V and 2.9 ns at ff,
+The output is held for three steps after the input plates rise, so that the
+reference plates have settled before the OTA integrates, even through a
+3 kOhm reference source (see Reference source impedance below).
+
+A step lasts 6.5 ns at tt, 12.1 ns at ss, -40 C and 1.45 V and 3.8 ns at ff,
 125 C and 1.98 V on the rising edge (t_no in the trip bench at code 8), and
-longer on the falling edge at ss (5.5 ns). The bias plates fall through a
-resistor in about 3 ns at ss with the drawn plates' load.
+5.2, 9.3 and 3.4 ns on the falling edge. A step follows the bias's reference
+current, which is lowest at ss and cold, so the spread from ss to ff is
+wider than a kit gate's. The bias plates fall through a resistor in about
+3 ns at ss with the drawn plates' load.
+
+### While ready is low
+
+A step moves its ramp only with bias current, so the line stops while the
+bias is dead, and ready is low then too. The taps hold their last levels,
+phi_r follows the clock alone (it is the NOR of the buffered clock and k4),
+and the plates, the hold and the latch do not switch. Every decision counts
+low while ready is low, whatever the latch holds, so the flag stays
+asserted. The function bench shows it at every corner from power-up: the
+flag is asserted at every time point before ready rises (clear_before_ready
+is 0 in `signoff sim signoff/kazmon.toml function --corner X`).
 
 ## Results
 
