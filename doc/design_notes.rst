@@ -849,6 +849,64 @@ Mutations of the RTL that the testbench catches
    ``filter_clears_on_two``. With the flag's reset value removed, the reset
    test counted 2 unknown outputs (en_hys and brownout_n).
 
+Delay line at a twelfth of its charge
+-------------------------------------
+
+The line of five nand3_1 steps into 330 fF drew 14.9 uA at tt, and each slow
+edge into its inv_1 cost ngspice about 35 time points in the whole circuit.
+Each step of ``kazmon_delay`` is now an inverter starved by one pbias and
+one nbias unit into a 4.8 fF MIM capacitor, squared by an inv_1. The
+candidates were first compared on a one-step deck at tt (a buffered 5 MHz
+clock, 20 cycles, reltol 1e-4, the real bias, the tap loaded by two inv_1),
+written and run by ``python3 benches/delay_step_cost.py``. Points an edge
+are the time points above the deck without a step, over its 40 edges.
+
+ONE_STEP_TABLE
+
+The starved step costs the fewest points and the least charge, because a
+constant-current ramp lets ngspice take long steps and the ramp node carries
+a few femtofarads. In the whole circuit at tt the line draws 1.26 to 1.27 uA
+(the squarers' crowbar and their loads included), and the sequencer 1.92 to
+2.33 uA besides.
+
+Starved step on a bare squarer input was too fast at ff
+   With a 1 um MIM square (2.6 fF) the one-step deck gave 3.1 ns rising and
+   2.1 ns falling at ff, 125 C and 1.98 V, under the 2.52 ns that the falling
+   interval phi_cb to phi_c had with the nand3_1 line. The square is now
+   1.4 um (4.8 fF), which gives 4.3 and 3.0 ns there.
+
+RC step spreads as widely as the starved step
+   A res_high_po_0p35 of l=60 into 28 fF, driven by an inv_1, gave 1.35 ns
+   rising at ff and 3.66 ns at ss (res and cap at their corners), a spread of
+   2.7 against 2.8 for the starved step, at twice its charge and about twice
+   its points an edge. It was not kept.
+
+Starved steps stretch the slow corner
+   The reference current that times a starved step is lowest at ss and
+   -40 C, so once ff holds its intervals the steps at ss are twice the old
+   ones (12.1 ns rising, 9.3 ns falling). The compare phase then leaves about
+   38 ns of integration after the hold at ss instead of about 80 ns.
+   This is accepted, because every interval stays longer than before and the
+   trip rows keep their margin (next note).
+
+The hold ended too early for a 3 kOhm reference source
+   With the starved line and phi_h still ending at k4, a 3 kOhm source moved
+   the trip at tt and code 8 from -0.78 mV to -6.77 mV. phi_h now ends at
+   k5, three steps after the reference plates rise, and 3 kOhm gives
+   -0.78 mV at tt (0.0 mV moved), +3.26 mV at ss (0.0 mV) and -2.81 mV at ff
+   against +1.18 mV (-4.0 mV moved, two decision steps). The longer hold also
+   removes most of the -2.8 mV that 1 kOhm gave before, so the trip at code 8
+   moved deliberately, from -2.87, -2.79 and -2.95 mV at tt, ss and ff
+   (``make trip-codes`` on e69286a) to -0.78, +3.26 and +1.18 mV
+   (``signoff sim signoff/kazmon.toml trip --corner X --samples 0 --at
+   code=8``). The rest of the move at ss, about 3 mV, has not yet been
+   separated from the shorter integration there.
+
+One-step deck stopped at ss
+   The one-step deck at ss and -40 C stopped in ngspice's model check on the
+   bias's l=20 start-up PMOS (Pclm negative). The deck sets
+   ``ng_nomodcheck`` as signoff does.
+
 Datasheet runs
 --------------
 

@@ -33,9 +33,10 @@ Compile the model with the sequencer and its cells in this order, with Icarus 13
 
 ``model/kazmon_cells.sv`` holds one small module for each kit cell that the
 sequencer instantiates, written from the cell's logic function with the kit's
-port names. Every cell switches in zero time except ``nand3_1``, the driver of
-each delay step, which carries the step delay ``t_no``. The phases therefore
-keep the order and the non-overlap that the delay line gives them. A testbench
+port names. Every cell switches in zero time. The model stands in for
+kazmon_delay with five steps of ``t_no`` each between ``start`` and the taps,
+so the phases keep the order and the non-overlap that the delay line gives
+them. A testbench
 may ``force`` ``u_seq.ready``, ``u_seq.valid`` or ``u_seq.dec``.
 
 How the model computes a decision
@@ -72,9 +73,8 @@ rail's 1 Ohm source, and it takes ``ready`` as an instant function of the rail.
 Parameters
 ----------
 
-Each parameter has a default in ``model/kazmon_model.sv`` (``t_no`` in
-``model/kazmon_cells.sv``) from the tt block runs at code 8, so the model runs
-with no arguments. To run it at another corner, give the values as plusargs to
+Each parameter has a default in ``model/kazmon_model.sv`` from the tt block
+runs at code 8, so the model runs with no arguments. To run it at another corner, give the values as plusargs to
 ``vvp``, for example ``+k_rail=0.34895 +t_no=5.875``. The command benches do
 this with the values of their own block runs.
 

@@ -58,15 +58,16 @@ Fast corner        sky130_fd_sc_hd__ff_100C_1v95
 Derate             5 % early and late, cells and wires
 Clock              clk, 200 ns
 dec, valid, ready  0 to 25 ns after the falling clock edge, registered at the rising edge
-delay0 to delay4   0.320 pF each (kazmon_delay's capacitor)
+start              4 fF (the first step's switch gates and wire)
+k1 to k5           driven by an inv_1 (kazmon_delay's squarers)
 Phase outputs      6 to 28 fF (switch gates and wire)
 Hold slack margin  0.2 ns
 =================  ======================================================================
 
 The kit has no Liberty at 1.45 V and -40 C or at 1.98 V and 125 C, so the
 slow corner is the nearest one below 1.45 V and the fast corner the nearest
-one to 125 C. Every cell that the RTL names, and the five delay nets, are
-marked dont_touch after synthesis, no port is buffered, and no clock tree is
+one to 125 C. Every cell that the RTL names is marked dont_touch after
+synthesis, no port is buffered, and no clock tree is
 built, because the three flip-flops hang on the kept clock buffer with a skew
 of under 10 ps. The run took 75 s of wall time and 85 s of CPU at
 ``NUM_CORES=2``.
@@ -75,9 +76,9 @@ Only the three flip-flops are timed. The outputs have no capture register,
 so the order of the phases is checked by the testbench and by the
 transistor benches, and the 20 output pins are reported as unconstrained.
 code is static and rst_n is released once at start-up, so neither carries a
-budget and the flip-flops' recovery and removal are not timed. The nand3_1 of each delay step drives twice its Liberty load limit with
-an edge of about 11 ns at the slow corner, which is the slow edge that the
-step is made of. The final timing log lists these ten pins.
+budget and the flip-flops' recovery and removal are not timed. The delay
+line's slow edges are inside kazmon_delay, so no pin of the sequencer exceeds
+its slew or load limit (``make flow`` on 0264dcc).
 
 The bench does not run the flow's DRC. The flow's own KLayout deck found no
 violation in the GDS of the run above (`make -f $FLOW_HOME/Makefile

@@ -92,13 +92,24 @@ wider than a kit gate's. The bias plates fall through a resistor in about
 ### While ready is low
 
 A step moves its ramp only with bias current, so the line stops while the
-bias is dead, and ready is low then too. The taps hold their last levels,
-phi_r follows the clock alone (it is the NOR of the buffered clock and k4),
-and the plates, the hold and the latch do not switch. Every decision counts
+bias is dead, and ready is low then too. At power-up the taps hold the
+levels that they took as the rail rose (k4 high), so phi_r stays low, and
+the plates, the hold and the latch do not switch. The line starts once the
+reference current has built up, one or two cycles before ready rises, and
+from then on every phase runs as in the table above. Every decision counts
 low while ready is low, whatever the latch holds, so the flag stays
-asserted. The function bench shows it at every corner from power-up: the
-flag is asserted at every time point before ready rises (clear_before_ready
-is 0 in `signoff sim signoff/kazmon.toml function --corner X`).
+asserted throughout. The function bench at code 8 shows it at each corner
+(`signoff sim signoff/kazmon.toml function --corner X --at code=8` on
+05132d7):
+
+| Corner | ready rises (us) | Plate edges before ready | Flag clear before ready (time points) | Missed checkpoints |
+|---|---|---|---|---|
+| tt, 27 C, 1.80 V | 2.26 | 2 | 0 | 0 |
+| ss, -40 C, 1.45 V | 3.01 | 3 | 0 | 0 |
+| ff, 125 C, 1.98 V | FF_READY | FF_PLATES | FF_CLEAR | FF_ERRORS |
+
+The first plate edge at tt and ss comes as the rail rises (0.47 and
+0.61 us), before the line has any current.
 
 ## Results
 
@@ -271,25 +282,46 @@ and 4,607 time points (one run, reltol 1e-3, 2 ns steps, with seven other runs
 on the machine), against 48 to 109 s and 10,997 time points with the 24 delay
 cells.
 
-The delay line gives these intervals in the trip bench at code 8, before (24
-delay cells, schematic core, reltol 1e-3) and after (the sign-off run above):
+The delay line gives these intervals in the trip bench at code 8. "Before"
+is the line of nand3_1 steps into 330 fF, from the sign-off run above, and
+"after" the starved line (`signoff sim signoff/kazmon.toml trip --corner X
+--samples 0 --at code=8` on 05132d7):
 
 | Interval or level | ss, -40 C, 1.45 V before | after | ff, 125 C, 1.98 V before | after |
 |---|---|---|---|---|
-| phi_c rises to phi_cb rises, t_no (ns) | 3.74 | 5.41 | 2.46 | 2.90 |
-| phi_r falls to phi_c rises (ns) | 7.71 | 11.53 | 5.02 | 6.11 |
-| phi_h rises to phi_c rises (ns) | 3.88 | 5.87 | 2.53 | 3.13 |
-| phi_cb falls to phi_c falls (ns) | 3.09 | 5.53 | 2.18 | 2.52 |
-| phi_c falls to phi_r rises (ns) | 3.08 | 5.31 | 2.16 | 2.33 |
-| Lowest fgr (V) | 0.295 | 0.298 | 0.518 | 0.524 |
-| Lowest fgf (V) | 0.256 | 0.277 | 0.383 | 0.391 |
+| phi_c rises to phi_cb rises, t_no (ns) | 5.41 | 12.13 | 2.90 | 3.84 |
+| phi_r falls to phi_c rises (ns) | 11.53 | 25.63 | 6.11 | 7.97 |
+| phi_h rises to phi_c rises (ns) | 5.87 | 12.79 | 3.13 | 4.01 |
+| phi_cb falls to phi_c falls (ns) | 5.53 | 9.26 | 2.52 | 3.42 |
+| phi_c falls to phi_r rises (ns) | 5.31 | 8.87 | 2.33 | 3.17 |
+| Lowest fgr (V) | 0.298 | 0.326 | 0.524 | 0.547 |
+| Lowest fgf (V) | 0.277 | 0.312 | 0.391 | 0.547 |
 
-The "before" figures come from `signoff sim signoff/kazmon.toml trip
---samples 0 --at code=8` on the schematic with the 24 delay cells, as kept in
-the design notes (Loaded delay steps cost more than the delay cells). The
-lowest gate levels "after" come from the sign-off run on 06739b6, whose trip
-deck ran its whole ramp; the present deck stops at the trip. Every interval
-grew, so no plate ordering lost time.
+The lowest gate levels "before" come from the sign-off run on 06739b6, whose
+trip deck ran its whole ramp; the present deck stops at the trip. Every
+interval grew, so no plate ordering lost time.
+
+### Reference source impedance
+
+The reference plates charge through vref's source while the OTA output is
+held, and B - A integrates whatever of their rise is left when the hold
+ends. The hold therefore lasts three steps past the input plates' rise. The
+trip at code 8 through 1 kOhm and 3 kOhm (`signoff sim signoff/kazmon.toml
+trip --corner X --samples 0 --at code=8 --at source_ohms=1000,3000` on
+05132d7):
+
+| Corner | 1 kOhm (mV) | 3 kOhm (mV) | Moved (mV) |
+|---|---|---|---|
+| tt, 27 C, 1.80 V | -0.78 | -0.78 | 0.0 |
+| ss, -40 C, 1.45 V | +3.26 | +3.26 | 0.0 |
+| ff, 125 C, 1.98 V | +1.18 | -2.81 | -4.0 |
+
+The trip is read at the latch instant of the first low decision on a ramp
+of 2 mV per decision, so each figure carries that step. With the hold
+ending at k4, 3 kOhm moved the trip at tt by -6.0 mV. The longer hold also
+moved the 1 kOhm trip at code 8 on purpose, from -2.87, -2.79 and -2.95 mV
+at tt, ss and ff (`make trip-codes` on e69286a), because it removes most of
+the settling error that 1 kOhm left.
 
 ## Real-number model
 
