@@ -106,10 +106,10 @@ asserted throughout. The function bench at code 8 shows it at each corner
 |---|---|---|---|---|
 | tt, 27 C, 1.80 V | 2.26 | 2 | 0 | 0 |
 | ss, -40 C, 1.45 V | 3.01 | 3 | 0 | 0 |
-| ff, 125 C, 1.98 V | FF_READY | FF_PLATES | FF_CLEAR | FF_ERRORS |
+| ff, 125 C, 1.98 V | 1.79 | 2 | 0 | 0 |
 
-The first plate edge at tt and ss comes as the rail rises (0.47 and
-0.61 us), before the line has any current.
+At each corner the first of these plate edges comes as the rail rises (at
+0.47, 0.61 and 0.27 us), before the line has any current.
 
 ## Results
 
