@@ -861,7 +861,19 @@ clock, 20 cycles, reltol 1e-4, the real bias, the tap loaded by two inv_1),
 written and run by ``python3 benches/delay_step_cost.py``. Points an edge
 are the time points above the deck without a step, over its 40 edges.
 
-ONE_STEP_TABLE
+========================================  ===========  ==============  =======  ============  =========  =========
+Step                                      Time points  Points an edge  CPU (s)  Current (uA)  Rise (ns)  Fall (ns)
+========================================  ===========  ==============  =======  ============  =========  =========
+None (clock buffer and load alone)        3,258                        1.71     0             0.15       0.29
+nand3_1 into 330 fF, inv_1 (as built)     4,228        24.2            2.92     2.94          3.17       2.55
+inv_1, res_high_po l=60 into 28 fF, inv_1 4,308        26.2            2.66     0.35          1.96       1.66
+Starved into 2.6 fF, inv_1                3,768        12.8            2.60     0.18          4.59       3.41
+Starved into 4.8 fF, inv_1 (kept)         3,820        14.1            2.82     0.24          6.61       5.11
+========================================  ===========  ==============  =======  ============  =========  =========
+
+The current is the step's own supply, its squarer included, and the rise and
+fall are from the clock pin to the tap, the clock buffer included (one run
+each at tt, with other simulations on the machine).
 
 The starved step costs the fewest points and the least charge, because a
 constant-current ramp lets ngspice take long steps and the ramp node carries
@@ -873,7 +885,7 @@ Starved step on a bare squarer input was too fast at ff
    With a 1 um MIM square (2.6 fF) the one-step deck gave 3.1 ns rising and
    2.1 ns falling at ff, 125 C and 1.98 V, under the 2.52 ns that the falling
    interval phi_cb to phi_c had with the nand3_1 line. The square is now
-   1.4 um (4.8 fF), which gives 4.3 and 3.0 ns there.
+   1.4 um (4.8 fF), which gives 4.4 and 3.2 ns there.
 
 RC step spreads as widely as the starved step
    A res_high_po_0p35 of l=60 into 28 fF, driven by an inv_1, gave 1.35 ns

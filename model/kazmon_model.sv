@@ -86,7 +86,7 @@ module kazmon_model (
   // Delay line
   // Each step of kazmon_delay carries t_no (ns) on both edges. The sequencer's cells switch in zero
   // time, which keeps the phases in the order and non-overlap that the steps set.
-  real t_no = 5.1;
+  real t_no = 6.5;
 
   initial void'($value$plusargs("t_no=%f", t_no));
 

@@ -5,7 +5,7 @@
 * Ramp each step on a mirror of the bias
 * One bias unit each way (1 uA at tt) charges the ramp node at a constant rate, which ngspice
 * crosses in long steps. The step stops while the bias is dead, when ready is low too.
-* The 1.4 um square (4.8 fF) with the squarer's input sets the step to 5.1 ns rising and 3.9 ns
+* The 1.4 um square (4.8 fF) with the squarer's input sets the step to 6.5 ns rising and 5.2 ns
 * falling at tt, so the falling step stays above 2.52 ns at ff, 125 C and 1.98 V.
 Xsource_p0 top0 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one pbias unit
 Xswitch_p0 ramp0 start top0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42

@@ -216,21 +216,25 @@ allocation.
 
 The supply current at tt, 1.8 V and 27 C is measured over ten clock periods
 with the flag clear, and each block's share through the zero-volt source in
-its supply. The figures are from the current bench of the sign-off run above.
+its supply (`signoff sim signoff/kazmon.toml current --corner tt_27C_1v80`
+on 05132d7). The last column is the sign-off run above, with the nand3_1
+delay line, whose current was part of the sequencer's share.
 
-| Block | Code 0 (uA) | Code 8 (uA) | Code 15 (uA) |
-|---|---|---|---|
-| kazmon_bias | 7.82 | 7.82 | 7.82 |
-| kazmon_ota | 28.66 | 28.70 | 28.72 |
-| kazmon_switches (plates and samples) | 13.47 | 13.55 | 13.65 |
-| kazmon_latch | 1.02 | 1.13 | 1.16 |
-| kazmon_seq (with kazmon_delay) | 16.83 | 16.93 | 17.23 |
-| Whole monitor | 67.81 | 68.13 | 68.58 |
+| Block | Code 0 (uA) | Code 8 (uA) | Code 15 (uA) | Budget (uA) | Code 8 before (uA) |
+|---|---|---|---|---|---|
+| kazmon_bias | 7.82 | 7.82 | 7.82 | | 7.82 |
+| kazmon_ota | 28.57 | 28.56 | 28.54 | | 28.70 |
+| kazmon_switches (plates and samples) | 13.41 | 13.47 | 13.57 | | 13.55 |
+| kazmon_latch | 1.13 | 1.14 | 1.16 | | 1.13 |
+| kazmon_seq | 1.92 | 2.02 | 2.33 | | 16.93 with kazmon_delay |
+| kazmon_delay | 1.27 | 1.26 | 1.27 | at most 1.3 | |
+| kazmon_seq with kazmon_delay | 3.19 | 3.28 | 3.59 | at most 3.7 | 16.93 |
+| Whole monitor | 54.11 | 54.27 | 54.68 | at most 55 | 68.13 |
 
 The OTA carries the largest share because its second stage drives the gate
-array and sample A in the reset phase. The sequencer's share includes the five
-delay capacitors, which take about 3 uA each (330 fF charged to the rail once
-a cycle).
+array and sample A in the reset phase. The delay line's share includes the
+charge of its five ramps, its squarers' crowbar current and the taps' loads
+in the sequencer's phase gates.
 
 ## Simulation time
 
