@@ -11,6 +11,13 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 CYCLES = 20
 PERIOD_NS = 200
 
+# Corners as the sign-off configuration gives them: devices, resistors, capacitors, temperature, rail
+CORNERS = {
+    "tt": ("tt", "nom", "nom", 27, 1.8),
+    "ss": ("ss", "high", "high", -40, 1.45),
+    "ff": ("ff", "low", "low", 125, 1.98),
+}
+
 # Candidate steps between the clock buffer's output (clock) and a tap, on the step's own supply (line)
 STEPS = {
     "reference": "",
@@ -43,21 +50,36 @@ STEPS["starved_1p0"] = starved(1.0)
 STEPS["starved_1p4"] = starved(1.4)
 
 
-def deck(step):
+def models(corner):
+    """The kit's model files for a corner, with resistors and capacitors at their own corners."""
+    fet, res, cap, _, _ = CORNERS[corner]
+    kit = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined"
+    rescap = "res_typical__cap_typical" if res == "nom" else f"res_{res}__cap_{cap}"
+    files = [f"continuous/parameters_fet_{fet}.spice", f"continuous/parameters_res_{res}.spice",
+             f"continuous/parameters_cap_{cap}.spice"]
+    files += [f"continuous/models_{kind}.spice" for kind in ("global", "fet", "bjt", "diodes", "resistors", "capacitors")]
+    files += [f"corners/{fet}.spice", f"corners/{fet}/specialized_cells.spice",
+              f"rescap/{rescap}.spice", f"rescap/{rescap}__lin.spice"]
+    lines = [".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1"]
+    return "\n".join(lines + [f".include {kit / name}" for name in files])
+
+
+def deck(step, corner):
     pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
     tap = "tap" if STEPS[step] else "clock"
-    return f"""* One delay step at tt
-.lib {pdk}/sky130A/libs.tech/combined/sky130.lib.spice tt
+    _, _, _, temp, rail = CORNERS[corner]
+    return f"""* One delay step at {corner}
+{models(corner)}
 .include {pdk}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include {ROOT}/spice/kazmon_bias.spice
 .option reltol=1e-4 klu method=gear
-.temp 27
+.temp {temp}
 
 * Supply, bias and a buffered clock
-vdd vdd 0 1.8
+vdd vdd 0 {rail}
 vline vdd line 0
 xbias vdd 0 pbias nbias vaz ready kazmon_bias
-vclk clk 0 pulse(0 1.8 50n 1n 1n 99n 200n)
+vclk clk 0 pulse(0 {rail} 50n 1n 1n 99n 200n)
 xbuffer clk 0 0 vdd vdd clock sky130_fd_sc_hd__buf_2
 
 * Step under test
@@ -68,17 +90,17 @@ xload_2 load_1 0 0 vdd vdd load_2 sky130_fd_sc_hd__inv_1
 
 .tran 2n {CYCLES * PERIOD_NS}n
 .meas tran line_current avg i(vline) from=200n to={CYCLES * PERIOD_NS}n
-.meas tran clock_rise when v(clk)=0.9 rise=3
-.meas tran clock_fall when v(clk)=0.9 fall=3
-.meas tran tap_rise when v({tap})=0.9 rise=3
-.meas tran tap_fall when v({tap})=0.9 fall=3
+.meas tran clock_rise when v(clk)={rail / 2} rise=3
+.meas tran clock_fall when v(clk)={rail / 2} fall=3
+.meas tran tap_rise when v({tap})={rail / 2} rise=3
+.meas tran tap_fall when v({tap})={rail / 2} fall=3
 .end
 """
 
 
-def run(step, directory):
-    path = directory / f"{step}.sp"
-    path.write_text(deck(step))
+def run(step, corner, directory):
+    path = directory / f"{step}_{corner}.sp"
+    path.write_text(deck(step, corner))
     result = subprocess.run(["ngspice", "-b", path.name], cwd=directory, capture_output=True, text=True)
     text = result.stdout + result.stderr
     values = dict(re.findall(r"^(\w+)\s+=\s+(\S+)", text, re.MULTILINE))
@@ -100,6 +122,7 @@ def run(step, directory):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("steps", nargs="*", default=list(STEPS))
+    parser.add_argument("--corner", choices=list(CORNERS), default="tt")
     parser.add_argument("--out", type=pathlib.Path, default=ROOT / "build" / "delay_step")
     args = parser.parse_args()
 
@@ -108,8 +131,8 @@ def main():
     (args.out / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
     figures = {}
     for step in args.steps:
-        print(f"delay_step_cost: running {step}", flush=True)
-        figures[step] = run(step, args.out)
+        print(f"delay_step_cost: running {step} at {args.corner}", flush=True)
+        figures[step] = run(step, args.corner, args.out)
 
     # Report each step against the reference
     base = figures.get("reference")

@@ -864,16 +864,31 @@ are the time points above the deck without a step, over its 40 edges.
 ========================================  ===========  ==============  =======  ============  =========  =========
 Step                                      Time points  Points an edge  CPU (s)  Current (uA)  Rise (ns)  Fall (ns)
 ========================================  ===========  ==============  =======  ============  =========  =========
-None (clock buffer and load alone)        3,258                        1.71     0             0.15       0.29
-nand3_1 into 330 fF, inv_1 (as built)     4,228        24.2            2.92     2.94          3.17       2.55
-inv_1, res_high_po l=60 into 28 fF, inv_1 4,308        26.2            2.66     0.35          1.96       1.66
-Starved into 2.6 fF, inv_1                3,768        12.8            2.60     0.18          4.59       3.41
-Starved into 4.8 fF, inv_1 (kept)         3,820        14.1            2.82     0.24          6.61       5.11
+None (clock buffer and load alone)        3,258                        1.67     0             0.15       0.29
+nand3_1 into 330 fF, inv_1 (as built)     4,228        24.2            3.57     2.94          3.17       2.55
+inv_1, res_high_po l=60 into 28 fF, inv_1 4,308        26.2            3.11     0.35          1.96       1.66
+Starved into 2.6 fF, inv_1                3,768        12.8            2.63     0.18          4.59       3.41
+Starved into 4.8 fF, inv_1 (kept)         3,820        14.1            3.22     0.24          6.61       5.11
 ========================================  ===========  ==============  =======  ============  =========  =========
 
 The current is the step's own supply, its squarer included, and the rise and
 fall are from the clock pin to the tap, the clock buffer included (one run
-each at tt, with other simulations on the machine).
+each, with other simulations on the machine, so the CPU figures are rough).
+The same deck at the other two corners (``--corner ss`` and ``--corner ff``,
+rail at the corner's supply, resistors and capacitors at the corner's own):
+
+========================================  ===============  ===============  ==================
+Step                                      ss rise/fall     ff rise/fall     ff current (uA)
+========================================  ===============  ===============  ==================
+nand3_1 into 330 fF, inv_1 (as built)     7.88 / 9.32      2.28 / 1.94      3.17
+inv_1, res_high_po l=60 into 28 fF, inv_1 4.05 / 3.03      1.43 / 1.26      0.59
+Starved into 2.6 fF, inv_1                8.94 / 6.75      3.19 / 2.30      0.87
+Starved into 4.8 fF, inv_1 (kept)         12.76 / 9.74     4.47 / 3.41      1.10
+========================================  ===============  ===============  ==================
+
+At ff and 125 C the starved step draws more than its charge, because the
+squarer's crowbar current grows with the faster ramp and the kit's leakage.
+The budget of 1.3 uA holds at tt.
 
 The starved step costs the fewest points and the least charge, because a
 constant-current ramp lets ngspice take long steps and the ramp node carries
@@ -883,15 +898,16 @@ a few femtofarads. In the whole circuit at tt the line draws 1.26 to 1.27 uA
 
 Starved step on a bare squarer input was too fast at ff
    With a 1 um MIM square (2.6 fF) the one-step deck gave 3.1 ns rising and
-   2.1 ns falling at ff, 125 C and 1.98 V, under the 2.52 ns that the falling
+   2.1 ns falling at ff, 125 C and 1.98 V, less the clock buffer, under the 2.52 ns that the falling
    interval phi_cb to phi_c had with the nand3_1 line. The square is now
    1.4 um (4.8 fF), which gives 4.4 and 3.2 ns there.
 
 RC step spreads as widely as the starved step
    A res_high_po_0p35 of l=60 into 28 fF, driven by an inv_1, gave 1.35 ns
-   rising at ff and 3.66 ns at ss (res and cap at their corners), a spread of
-   2.7 against 2.8 for the starved step, at twice its charge and about twice
-   its points an edge. It was not kept.
+   rising at ff and 3.66 ns at ss less the clock buffer, a spread of 2.7
+   against 2.8 for the starved step (3.4 for the nand3_1 step in the same
+   deck), at about one and a half times its charge and twice its points an
+   edge. It was not kept.
 
 Starved steps stretch the slow corner
    The reference current that times a starved step is lowest at ss and
