@@ -930,6 +930,19 @@ The hold ended too early for a 3 kOhm reference source
    code=8``). The rest of the move at ss, about 3 mV, has not yet been
    separated from the shorter integration there.
 
+Starved line takes more Newton iterations a time point
+   The sequencer alone (``make profile``, reltol 1e-3, 4 us at tt) took
+   3,356 time points and 22,616 iterations in 32.7 s of CPU with the starved
+   line and the real bias, and 27.6 s with ideal bias levels (24,104
+   iterations). The nand3_1 line, rebuilt from 8482b24 and run just before
+   on the same loaded machine, took 4,607 points and 21,663 iterations in
+   26.4 s. The line saves points but not iterations: about 6.7 a point
+   against 4.7. In the whole circuit the trip bench at tt and code 8 took
+   19,179 points and 325.5 s of CPU, against 20,251 points and 98.6 s in the
+   sign-off run on da16f88, though with four other simulations on the
+   machine. Where the extra iterations arise is not yet known, and the
+   whole circuit's CPU must be measured again on a quiet machine.
+
 One-step deck stopped at ss
    The one-step deck at ss and -40 C stopped in ngspice's model check on the
    bias's l=20 start-up PMOS (Pclm negative). The deck sets

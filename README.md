@@ -282,9 +282,11 @@ simulator settings reach 9.5 s, but with them a StrongARM or a kit flip-flop
 settled in its other state across one time step, so the configuration keeps
 gear steps at reltol 1e-4 with the default step control. The design notes give
 each attempt. `make profile` runs the sequencer alone for 4 us at tt: 12.6 s
-and 4,607 time points (one run, reltol 1e-3, 2 ns steps, with seven other runs
-on the machine), against 48 to 109 s and 10,997 time points with the 24 delay
-cells.
+and 4,607 time points with the nand3_1 line (one run, reltol 1e-3, 2 ns steps,
+with seven other runs on the machine), against 48 to 109 s and 10,997 time
+points with the 24 delay cells. With the starved line and the bias it takes
+3,356 time points, but more iterations for each (the design notes, Starved
+line takes more Newton iterations a time point).
 
 The delay line gives these intervals in the trip bench at code 8. "Before"
 is the line of nand3_1 steps into 330 fF, from the sign-off run above, and
