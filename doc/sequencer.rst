@@ -78,7 +78,7 @@ transistor benches, and the 20 output pins are reported as unconstrained.
 code is static and rst_n is released once at start-up, so neither carries a
 budget and the flip-flops' recovery and removal are not timed. The delay
 line's slow edges are inside kazmon_delay, so no pin of the sequencer exceeds
-its slew or load limit (``make flow`` on 0264dcc).
+its slew or load limit (``make flow`` on 2b478cd).
 
 The bench does not run the flow's DRC. The flow's own KLayout deck found no
 violation in the GDS of the run above (`make -f $FLOW_HOME/Makefile
