@@ -849,6 +849,105 @@ Mutations of the RTL that the testbench catches
    ``filter_clears_on_two``. With the flag's reset value removed, the reset
    test counted 2 unknown outputs (en_hys and brownout_n).
 
+Delay line at a twelfth of its charge
+-------------------------------------
+
+The line of five nand3_1 steps into 330 fF drew 14.9 uA at tt, and each slow
+edge into its inv_1 cost ngspice about 35 time points in the whole circuit.
+Each step of ``kazmon_delay`` is now an inverter starved by one pbias and
+one nbias unit into a 4.8 fF MIM capacitor, squared by an inv_1. The
+candidates were first compared on a one-step deck at tt (a buffered 5 MHz
+clock, 20 cycles, reltol 1e-4, the real bias, the tap loaded by two inv_1),
+written and run by ``python3 benches/delay_step_cost.py``. Points an edge
+are the time points above the deck without a step, over its 40 edges.
+
+========================================  ===========  ==============  =======  ============  =========  =========
+Step                                      Time points  Points an edge  CPU (s)  Current (uA)  Rise (ns)  Fall (ns)
+========================================  ===========  ==============  =======  ============  =========  =========
+None (clock buffer and load alone)        3,258                        1.67     0             0.15       0.29
+nand3_1 into 330 fF, inv_1 (as built)     4,228        24.2            3.57     2.94          3.17       2.55
+inv_1, res_high_po l=60 into 28 fF, inv_1 4,308        26.2            3.11     0.35          1.96       1.66
+Starved into 2.6 fF, inv_1                3,768        12.8            2.63     0.18          4.59       3.41
+Starved into 4.8 fF, inv_1 (kept)         3,820        14.1            3.22     0.24          6.61       5.11
+========================================  ===========  ==============  =======  ============  =========  =========
+
+The current is the step's own supply, its squarer included, and the rise and
+fall are from the clock pin to the tap, the clock buffer included (one run
+each, with other simulations on the machine, so the CPU figures are rough).
+The same deck at the other two corners (``--corner ss`` and ``--corner ff``,
+rail at the corner's supply, resistors and capacitors at the corner's own):
+
+========================================  ===============  ===============  ==================
+Step                                      ss rise/fall     ff rise/fall     ff current (uA)
+========================================  ===============  ===============  ==================
+nand3_1 into 330 fF, inv_1 (as built)     7.88 / 9.32      2.28 / 1.94      3.17
+inv_1, res_high_po l=60 into 28 fF, inv_1 4.05 / 3.03      1.43 / 1.26      0.59
+Starved into 2.6 fF, inv_1                8.94 / 6.75      3.19 / 2.30      0.87
+Starved into 4.8 fF, inv_1 (kept)         12.76 / 9.74     4.47 / 3.41      1.10
+========================================  ===============  ===============  ==================
+
+At ff and 125 C the starved step draws more than its charge, because the
+squarer's crowbar current grows with the faster ramp and the kit's leakage.
+The budget of 1.3 uA holds at tt.
+
+The starved step costs the fewest points and the least charge, because a
+constant-current ramp lets ngspice take long steps and the ramp node carries
+a few femtofarads. In the whole circuit at tt the line draws 1.26 to 1.27 uA
+(the squarers' crowbar and their loads included), and the sequencer 1.92 to
+2.33 uA besides.
+
+Starved step on a bare squarer input was too fast at ff
+   With a 1 um MIM square (2.6 fF) the one-step deck gave 3.1 ns rising and
+   2.1 ns falling at ff, 125 C and 1.98 V, less the clock buffer, under the 2.52 ns that the falling
+   interval phi_cb to phi_c had with the nand3_1 line. The square is now
+   1.4 um (4.8 fF), which gives 4.4 and 3.2 ns there.
+
+RC step spreads as widely as the starved step
+   A res_high_po_0p35 of l=60 into 28 fF, driven by an inv_1, gave 1.35 ns
+   rising at ff and 3.66 ns at ss less the clock buffer, a spread of 2.7
+   against 2.8 for the starved step (3.4 for the nand3_1 step in the same
+   deck), at about one and a half times its charge and twice its points an
+   edge. It was not kept.
+
+Starved steps stretch the slow corner
+   The reference current that times a starved step is lowest at ss and
+   -40 C, so once ff holds its intervals the steps at ss are twice the old
+   ones (12.1 ns rising, 9.3 ns falling). The compare phase then leaves about
+   38 ns of integration after the hold at ss instead of about 80 ns.
+   This is accepted, because every interval stays longer than before and the
+   trip rows keep their margin (next note).
+
+The hold ended too early for a 3 kOhm reference source
+   With the starved line and phi_h still ending at k4, a 3 kOhm source moved
+   the trip at tt and code 8 from -0.78 mV to -6.77 mV. phi_h now ends at
+   k5, three steps after the reference plates rise, and 3 kOhm gives
+   -0.78 mV at tt (0.0 mV moved), +3.26 mV at ss (0.0 mV) and -2.81 mV at ff
+   against +1.18 mV (-4.0 mV moved, two decision steps). The longer hold also
+   removes most of the -2.8 mV that 1 kOhm gave before, so the trip at code 8
+   moved deliberately, from -2.87, -2.79 and -2.95 mV at tt, ss and ff
+   (``make trip-codes`` on e69286a) to -0.78, +3.26 and +1.18 mV
+   (``signoff sim signoff/kazmon.toml trip --corner X --samples 0 --at
+   code=8``). The rest of the move at ss, about 3 mV, has not yet been
+   separated from the shorter integration there.
+
+Starved line takes more Newton iterations a time point
+   The sequencer alone (``make profile``, reltol 1e-3, 4 us at tt) took
+   3,356 time points and 22,616 iterations in 32.7 s of CPU with the starved
+   line and the real bias, and 27.6 s with ideal bias levels (24,104
+   iterations). The nand3_1 line, rebuilt from 8482b24 and run just before
+   on the same loaded machine, took 4,607 points and 21,663 iterations in
+   26.4 s. The line saves points but not iterations: about 6.7 a point
+   against 4.7. In the whole circuit the trip bench at tt and code 8 took
+   19,179 points and 325.5 s of CPU, against 20,251 points and 98.6 s in the
+   sign-off run on da16f88, though with four other simulations on the
+   machine. Where the extra iterations arise is not yet known, and the
+   whole circuit's CPU must be measured again on a quiet machine.
+
+One-step deck stopped at ss
+   The one-step deck at ss and -40 C stopped in ngspice's model check on the
+   bias's l=20 start-up PMOS (Pclm negative). The deck sets
+   ``ng_nomodcheck`` as signoff does.
+
 Datasheet runs
 --------------
 

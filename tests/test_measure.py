@@ -42,7 +42,7 @@ def build(stop, rail, flag, decide=None, mark=None, expect=None, rail_current=-6
     names = ["time", "v(vdd_pin)", "v(clk)", "v(mark)", "v(thr)", "v(expect)", "v(flag_out)", "v(xdut.latch)",
              "v(xdut.dec)", "v(xdut.valid)", "v(xdut.ready)", "v(xdut.fgr)", "v(xdut.fgf)", "i(vrail)",
              "i(v.xdut.vbias)", "i(v.xdut.vota)", "i(v.xdut.vswitch)", "i(v.xdut.vlatch)", "i(v.xdut.vseq)",
-             "v(xdut.vaz)", "i(v.xdut.xbias.vsense)"]
+             "i(v.xdut.vdelay)", "v(xdut.vaz)", "i(v.xdut.xbias.vsense)"]
     columns = {name: [] for name in names}
     held = True
     for n in range(int(stop / STEP) + 1):
@@ -52,7 +52,7 @@ def build(stop, rail, flag, decide=None, mark=None, expect=None, rail_current=-6
             held = decide(level)
         values = [t, level, clock(t), (mark or (lambda t: 0.0))(t), 1.62, (expect or (lambda t: 0.0))(t),
                   0.0 if flag(t) else 1.8, level if latch_high(t) else 0.0, level if held else 0.0, level, level,
-                  gates[0], gates[1], rail_current, 10e-6, 30e-6, 12e-6, 3e-6, 5e-6, 0.15, 1.03e-6]
+                  gates[0], gates[1], rail_current, 10e-6, 30e-6, 12e-6, 3e-6, 2.5e-6, 1.2e-6, 0.15, 1.03e-6]
         for name, value in zip(names, values):
             columns[name].append(value)
         for name, value in phases(t, level, no_rise).items():
@@ -346,6 +346,8 @@ def test_current_sign_and_shares():
     figures = current(waves)
     assert figures["idd_ua"] == pytest.approx(60.0)
     assert figures["ota_ua"] == pytest.approx(30.0)
+    assert figures["seq_ua"] == pytest.approx(2.5)
+    assert figures["delay_ua"] == pytest.approx(1.2)
 
 
 def test_function_counts_missed_checkpoints():
@@ -355,6 +357,22 @@ def test_function_counts_missed_checkpoints():
     assert function(good)["errors"] == 0
     stuck = build(4e-6, lambda t: 1.8, flag=lambda t: True, expect=expect)
     assert function(stuck)["errors"] == 2
+
+
+def test_function_flag_held_before_ready():
+    def expect(t):
+        return 1.0 if 1.0e-6 < t < 1.15e-6 else 0.0
+
+    def rail(t):
+        return min(1.8, 1.8e6 * t)
+    held = build(2e-6, rail, flag=lambda t: t < 1.5e-6, expect=expect)
+    drop(held, ["v(xdut.ready)"], 0.0, 1.1e-6)
+    figures = function(held)
+    assert figures["ready_us"] == pytest.approx(1.1, abs=0.01)
+    assert figures["clear_before_ready"] == 0
+    early = build(2e-6, rail, flag=lambda t: 1.0e-6 <= t < 1.5e-6, expect=expect)
+    drop(early, ["v(xdut.ready)"], 0.0, 1.1e-6)
+    assert function(early)["clear_before_ready"] > 0
 
 
 def test_missing_and_garbled_files(tmp_path):

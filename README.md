@@ -45,8 +45,8 @@ run whose last line is `SIGNOFF PASS` is signed off. A last line of
   |        | dec, valid
   +-- kazmon_seq ------ phases, three-in-a-row filter, flag --> brownout_n
            ^ clk, rst_n, code[3:0], ready
-           | delay0 to delay4
-  +-- kazmon_delay ---- one MIM capacitor for each step of the delay line
+           | start, taps k1 to k5
+  +-- kazmon_delay ---- five steps starved by the bias's mirrors (pbias, nbias)
 ```
 
 | Block | Source | Contents |
@@ -56,15 +56,18 @@ run whose last line is `SIGNOFF PASS` is signed off. A last line of
 | kazmon_ota | `spice/kazmon_ota.spice` | Two-stage OTA with Miller capacitor, nulling resistor, output hold and a restore of its first stage at the start of reset |
 | kazmon_switches | `spice/kazmon_switches.spice` | Gate reset switches, samples A and B, plate switches |
 | kazmon_latch | `spice/kazmon_latch.spice` | PMOS-input StrongARM, SR latch with dec and valid |
-| kazmon_delay | `spice/kazmon_delay.spice` | Five 330 fF MIM capacitors that slow the sequencer's delay steps |
-| kazmon_seq | `rtl/kazmon_seq.sv` | Phases from a five-step delay line, filter and flag, synthesised to sky130_fd_sc_hd |
+| kazmon_delay | `spice/kazmon_delay.spice` | Five-step delay line, each step an inverter starved by one pbias and one nbias unit into a 4.8 fF MIM capacitor, squared by an inv_1 |
+| kazmon_seq | `rtl/kazmon_seq.sv` | Phases decoded from the delay line's taps, filter and flag, synthesised to sky130_fd_sc_hd |
 | kazmon | `spice/kazmon.spice` | Top level with a zero-volt source in each block's supply and estimated wire loads |
 
 ## Timing
 
-Each step of the delay line is a nand3_1 that charges its capacitor in
-kazmon_delay, squared by an inv_1, so taps k1 to k5 follow each clock edge one
-step apart. The phases are decoded from the taps:
+Each step of the delay line in kazmon_delay is an inverter whose PMOS and
+NMOS are each starved by one bias unit (a mirror of pbias and of nbias, about
+1 uA at tt). It ramps a 4.8 fF MIM capacitor and the input of an inv_1 that
+squares the step, so taps k1 to k5 follow each clock edge one step apart. The
+sequencer sends its buffered clock into the line (start) and decodes the
+phases from the taps:
 
 | Edge | Rising clock edge (compare) | Falling clock edge (reset) |
 |---|---|---|
@@ -72,13 +75,41 @@ step apart. The phases are decoded from the taps:
 | k1 | phi_h rises, the OTA output is held | clr falls, latch rises, the StrongARM evaluates alone |
 | k2 | input plates rise (phi_c), A is taken, B tracks | bias plates rise (phi_cb falls) |
 | k3 | bias plates fall (phi_cb) | input plates fall (phi_c) |
-| k4 | phi_h falls, the OTA integrates | phi_r and phi_g rise, the gates are reset and the OTA's first stage is restored |
-| k5 | | latch and phi_g fall, then A tracks again |
+| k4 | | phi_r and phi_g rise, the gates are reset and the OTA's first stage is restored |
+| k5 | phi_h falls, the OTA integrates | latch and phi_g fall, then A tracks again |
 
-A step lasts 3.9 ns at tt, 5.4 ns at ss, -40 C and 1.45 V and 2.9 ns at ff,
+The output is held for three steps after the input plates rise, so that the
+reference plates have settled before the OTA integrates, even through a
+3 kOhm reference source (see Reference source impedance below).
+
+A step lasts 6.5 ns at tt, 12.1 ns at ss, -40 C and 1.45 V and 3.8 ns at ff,
 125 C and 1.98 V on the rising edge (t_no in the trip bench at code 8), and
-longer on the falling edge at ss (5.5 ns). The bias plates fall through a
-resistor in about 3 ns at ss with the drawn plates' load.
+5.2, 9.3 and 3.4 ns on the falling edge. A step follows the bias's reference
+current, which is lowest at ss and cold, so the spread from ss to ff is
+wider than a kit gate's. The bias plates fall through a resistor in about
+3 ns at ss with the drawn plates' load.
+
+### While ready is low
+
+A step moves its ramp only with bias current, so the line stops while the
+bias is dead, and ready is low then too. At power-up the taps hold the
+levels that they took as the rail rose (k4 high), so phi_r stays low, and
+the plates, the hold and the latch do not switch. The line starts once the
+reference current has built up, one or two cycles before ready rises, and
+from then on every phase runs as in the table above. Every decision counts
+low while ready is low, whatever the latch holds, so the flag stays
+asserted throughout. The function bench at code 8 shows it at each corner
+(`signoff sim signoff/kazmon.toml function --corner X --at code=8` on
+05132d7):
+
+| Corner | ready rises (us) | Plate edges before ready | Flag clear before ready (time points) | Missed checkpoints |
+|---|---|---|---|---|
+| tt, 27 C, 1.80 V | 2.26 | 2 | 0 | 0 |
+| ss, -40 C, 1.45 V | 3.01 | 3 | 0 | 0 |
+| ff, 125 C, 1.98 V | 1.79 | 2 | 0 | 0 |
+
+At each corner the first of these plate edges comes as the rail rises (at
+0.47, 0.61 and 0.27 us), before the line has any current.
 
 ## Results
 
@@ -185,21 +216,25 @@ allocation.
 
 The supply current at tt, 1.8 V and 27 C is measured over ten clock periods
 with the flag clear, and each block's share through the zero-volt source in
-its supply. The figures are from the current bench of the sign-off run above.
+its supply (`signoff sim signoff/kazmon.toml current --corner tt_27C_1v80`
+on 05132d7). The last column is the sign-off run above, with the nand3_1
+delay line, whose current was part of the sequencer's share.
 
-| Block | Code 0 (uA) | Code 8 (uA) | Code 15 (uA) |
-|---|---|---|---|
-| kazmon_bias | 7.82 | 7.82 | 7.82 |
-| kazmon_ota | 28.66 | 28.70 | 28.72 |
-| kazmon_switches (plates and samples) | 13.47 | 13.55 | 13.65 |
-| kazmon_latch | 1.02 | 1.13 | 1.16 |
-| kazmon_seq (with kazmon_delay) | 16.83 | 16.93 | 17.23 |
-| Whole monitor | 67.81 | 68.13 | 68.58 |
+| Block | Code 0 (uA) | Code 8 (uA) | Code 15 (uA) | Budget (uA) | Code 8 before (uA) |
+|---|---|---|---|---|---|
+| kazmon_bias | 7.82 | 7.82 | 7.82 | | 7.82 |
+| kazmon_ota | 28.57 | 28.56 | 28.54 | | 28.70 |
+| kazmon_switches (plates and samples) | 13.41 | 13.47 | 13.57 | | 13.55 |
+| kazmon_latch | 1.13 | 1.14 | 1.16 | | 1.13 |
+| kazmon_seq | 1.92 | 2.02 | 2.33 | | 16.93 with kazmon_delay |
+| kazmon_delay | 1.27 | 1.26 | 1.27 | at most 1.3 | |
+| kazmon_seq with kazmon_delay | 3.19 | 3.28 | 3.59 | at most 3.7 | 16.93 |
+| Whole monitor | 54.11 | 54.27 | 54.68 | at most 55 | 68.13 |
 
 The OTA carries the largest share because its second stage drives the gate
-array and sample A in the reset phase. The sequencer's share includes the five
-delay capacitors, which take about 3 uA each (330 fF charged to the rail once
-a cycle).
+array and sample A in the reset phase. The delay line's share includes the
+charge of its five ramps, its squarers' crowbar current and the taps' loads
+in the sequencer's phase gates.
 
 ## Simulation time
 
@@ -255,29 +290,52 @@ whatever its speed, and the count follows the twelve clusters of edges that the
 clock and the five delay taps make each cycle, so cheaper delay steps or slower
 drivers leave it within 2 % (the design notes, Where the time points go, block
 by block). `make profile` runs the sequencer alone for 4 us at tt: 12.6 s
-and 4,607 time points (one run, reltol 1e-3, 2 ns steps, with seven other runs
-on the machine), against 48 to 109 s and 10,997 time points with the 24 delay
-cells.
+and 4,607 time points with the nand3_1 line (one run, reltol 1e-3, 2 ns steps,
+with seven other runs on the machine), against 48 to 109 s and 10,997 time
+points with the 24 delay cells. With the starved line and the bias it takes
+3,356 time points, but more iterations for each (the design notes, Starved
+line takes more Newton iterations a time point).
 
-The delay line gives these intervals in the trip bench at code 8, before (24
-delay cells, schematic core, reltol 1e-3) and after (the sign-off run above):
+The delay line gives these intervals in the trip bench at code 8. "Before"
+is the line of nand3_1 steps into 330 fF, from the sign-off run above, and
+"after" the starved line (`signoff sim signoff/kazmon.toml trip --corner X
+--samples 0 --at code=8` on 05132d7):
 
 | Interval or level | ss, -40 C, 1.45 V before | after | ff, 125 C, 1.98 V before | after |
 |---|---|---|---|---|
-| phi_c rises to phi_cb rises, t_no (ns) | 3.74 | 5.41 | 2.46 | 2.90 |
-| phi_r falls to phi_c rises (ns) | 7.71 | 11.53 | 5.02 | 6.11 |
-| phi_h rises to phi_c rises (ns) | 3.88 | 5.87 | 2.53 | 3.13 |
-| phi_cb falls to phi_c falls (ns) | 3.09 | 5.53 | 2.18 | 2.52 |
-| phi_c falls to phi_r rises (ns) | 3.08 | 5.31 | 2.16 | 2.33 |
-| Lowest fgr (V) | 0.295 | 0.298 | 0.518 | 0.524 |
-| Lowest fgf (V) | 0.256 | 0.277 | 0.383 | 0.391 |
+| phi_c rises to phi_cb rises, t_no (ns) | 5.41 | 12.13 | 2.90 | 3.84 |
+| phi_r falls to phi_c rises (ns) | 11.53 | 25.63 | 6.11 | 7.97 |
+| phi_h rises to phi_c rises (ns) | 5.87 | 12.79 | 3.13 | 4.01 |
+| phi_cb falls to phi_c falls (ns) | 5.53 | 9.26 | 2.52 | 3.42 |
+| phi_c falls to phi_r rises (ns) | 5.31 | 8.87 | 2.33 | 3.17 |
+| Lowest fgr (V) | 0.298 | 0.326 | 0.524 | 0.547 |
+| Lowest fgf (V) | 0.277 | 0.312 | 0.391 | 0.547 |
 
-The "before" figures come from `signoff sim signoff/kazmon.toml trip
---samples 0 --at code=8` on the schematic with the 24 delay cells, as kept in
-the design notes (Loaded delay steps cost more than the delay cells). The
-lowest gate levels "after" come from the sign-off run on 06739b6, whose trip
-deck ran its whole ramp; the present deck stops at the trip. Every interval
-grew, so no plate ordering lost time.
+The lowest gate levels "before" come from the sign-off run on 06739b6, whose
+trip deck ran its whole ramp; the present deck stops at the trip. Every
+interval grew, so no plate ordering lost time.
+
+### Reference source impedance
+
+The reference plates charge through vref's source while the OTA output is
+held, and B - A integrates whatever of their rise is left when the hold
+ends. The hold therefore lasts three steps past the input plates' rise. The
+trip at code 8 through 1 kOhm and 3 kOhm (`signoff sim signoff/kazmon.toml
+trip --corner X --samples 0 --at code=8 --at source_ohms=1000,3000` on
+05132d7):
+
+| Corner | 1 kOhm (mV) | 3 kOhm (mV) | Moved (mV) |
+|---|---|---|---|
+| tt, 27 C, 1.80 V | -0.78 | -0.78 | 0.0 |
+| ss, -40 C, 1.45 V | +3.26 | +3.26 | 0.0 |
+| ff, 125 C, 1.98 V | +1.18 | -2.81 | -4.0 |
+
+The trip is read at the latch instant of the first low decision on a ramp
+of 2 mV per decision, so each figure carries that step. With the hold
+ending at k4, 3 kOhm moved the trip at tt by -6.0 mV. The longer hold also
+moved the 1 kOhm trip at code 8 on purpose, from -2.87, -2.79 and -2.95 mV
+at tt, ss and ff (`make trip-codes` on e69286a), because it removes most of
+the settling error that 1 kOhm left.
 
 ## Real-number model
 
