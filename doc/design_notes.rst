@@ -915,7 +915,16 @@ Starved steps stretch the slow corner
    ones (12.1 ns rising, 9.3 ns falling). The compare phase then leaves about
    38 ns of integration after the hold at ss instead of about 80 ns.
    This is accepted, because every interval stays longer than before and the
-   trip rows keep their margin (next note).
+   trip rows keep their margin (next note). The shorter integration lowers
+   the preamplifier's gain at ss, so the latch's offset counts for more at
+   the rail there. The mismatch row runs at tt alone. A partial run of its
+   samples at ss (``signoff sim signoff/kazmon.toml trip --corner
+   ss_m40C_1v45`` on 4ab79c0, stopped after the nominal runs and 8 of the
+   20 samples at code 0 had finished, to free the machine) gave -4.69 to
+   +17.26 mV, a mean of 2.3 mV and a standard deviation of 6.7 mV for those
+   8 samples, against +1.30 mV for the nominal run. Steps balanced between
+   rise and fall, or a line that tracks the corners less, would give ss back
+   some of its compare window. That is not done yet.
 
 The hold ended too early for a 3 kOhm reference source
    With the starved line and phi_h still ending at k4, a 3 kOhm source moved
