@@ -361,7 +361,7 @@ Its noise has three parts.
    injection unit on fgr, divided by 80 (one injection unit is one of the 80
    rail units), and weighted by the window's sinc squared.
 #. The samples. The kT/C of A and B is divided by the gain to B - A, taken as
-   2 pi x 1 MHz x |out / (fgr - fgf)| x 80 ns from an ``.ac`` run in compare,
+   2 pi x 1 MHz x ``|out / (fgr - fgf)|`` x 80 ns from an ``.ac`` run in compare,
    and by k1.
 
 The OTA's own noise is in the first two parts with opposite signs, so the
@@ -369,7 +369,7 @@ frozen sample and the same noise in the window cancel below about 3 MHz. The
 bench subtracts their common part with its phase, 2 W Re(L exp(j 2 pi f 60 ns))
 times the common spectrum, where W is the window's sinc and L is fgf / fgr in
 the reset loop. The common spectrum is taken as the smaller of the open-loop
-spectrum and the reset spectrum over |L| squared. Below 100 kHz the weight of
+spectrum and the reset spectrum over ``|L|`` squared. Below 100 kHz the weight of
 this difference is under 0.2 %, and the same run from 1 kHz gave the same
 estimate at tt to 0.1 uV. k1 comes from an ``.ac`` run in the compare
 configuration, and the gate and sample capacitances from currents driven into

@@ -261,10 +261,42 @@ it, because the pin then recovers from each packet with a time constant of
 about 20 ns
 (``scripts/vref_source.py --corners tt_27C_1v80 --ohms 3000`` on 305ba5c).
 
+The figures above come from the circuit whose preamplifier output was held
+until the fourth delay step. The output is now held until the fifth, so the
+reference plates settle before the preamplifier integrates. On d21d7ea the
+trip at code 8 reads (mV):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 0.3 kOhm
+     - 1 kOhm
+     - 3 kOhm
+     - 10 kOhm
+   * - tt_27C_1v80
+     - +1.22
+     - -0.78
+     - -0.78
+     - -20.77
+   * - ss_m40C_1v45
+     - +3.26
+     - +3.26
+     - +3.26
+     - not finished
+   * - ff_125C_1v98
+     - +1.19
+     - +1.18
+     - -2.81
+     - not finished
+
+A source of up to 3 kOhm therefore moves the trip point by at most 4 mV.
 ``make vref-source`` runs the trip bench at code 8 with 0.3, 1, 3 and
 10 kOhm in series with the reference at the three corners, and once with
-1 kOhm and 20 pF from the pin to ``vss`` at tt_27C_1v80. The curve under
-Reference source impedance, above, shows its record.
+1 kOhm and 20 pF from the pin to ``vss`` at tt_27C_1v80. The figures in the
+table come from that run, which was stopped before its 10 kOhm runs at ss and
+ff and its 20 pF run had finished, so its record and the curve drawn from it
+are not in this datasheet yet.
 
 Code pins
 ~~~~~~~~~

@@ -861,15 +861,15 @@ clock, 20 cycles, reltol 1e-4, the real bias, the tap loaded by two inv_1),
 written and run by ``python3 benches/delay_step_cost.py``. Points an edge
 are the time points above the deck without a step, over its 40 edges.
 
-========================================  ===========  ==============  =======  ============  =========  =========
-Step                                      Time points  Points an edge  CPU (s)  Current (uA)  Rise (ns)  Fall (ns)
-========================================  ===========  ==============  =======  ============  =========  =========
-None (clock buffer and load alone)        3,258                        1.67     0             0.15       0.29
-nand3_1 into 330 fF, inv_1 (as built)     4,228        24.2            3.57     2.94          3.17       2.55
-inv_1, res_high_po l=60 into 28 fF, inv_1 4,308        26.2            3.11     0.35          1.96       1.66
-Starved into 2.6 fF, inv_1                3,768        12.8            2.63     0.18          4.59       3.41
-Starved into 4.8 fF, inv_1 (kept)         3,820        14.1            3.22     0.24          6.61       5.11
-========================================  ===========  ==============  =======  ============  =========  =========
+==========================================  ===========  ==============  =======  ============  =========  =========
+Step                                        Time points  Points an edge  CPU (s)  Current (uA)  Rise (ns)  Fall (ns)
+==========================================  ===========  ==============  =======  ============  =========  =========
+None (clock buffer and load alone)          3,258                        1.67     0             0.15       0.29
+nand3_1 into 330 fF, inv_1 (previous)       4,228        24.2            3.57     2.94          3.17       2.55
+inv_1, res_high_po l=60 into 28 fF, inv_1   4,308        26.2            3.11     0.35          1.96       1.66
+Starved into 2.6 fF, inv_1                  3,768        12.8            2.63     0.18          4.59       3.41
+Starved into 4.8 fF, inv_1 (kept)           3,820        14.1            3.22     0.24          6.61       5.11
+==========================================  ===========  ==============  =======  ============  =========  =========
 
 The current is the step's own supply, its squarer included, and the rise and
 fall are from the clock pin to the tap, the clock buffer included (one run
@@ -877,14 +877,14 @@ each, with other simulations on the machine, so the CPU figures are rough).
 The same deck at the other two corners (``--corner ss`` and ``--corner ff``,
 rail at the corner's supply, resistors and capacitors at the corner's own):
 
-========================================  ===============  ===============  ==================
-Step                                      ss rise/fall     ff rise/fall     ff current (uA)
-========================================  ===============  ===============  ==================
-nand3_1 into 330 fF, inv_1 (as built)     7.88 / 9.32      2.28 / 1.94      3.17
-inv_1, res_high_po l=60 into 28 fF, inv_1 4.05 / 3.03      1.43 / 1.26      0.59
-Starved into 2.6 fF, inv_1                8.94 / 6.75      3.19 / 2.30      0.87
-Starved into 4.8 fF, inv_1 (kept)         12.76 / 9.74     4.47 / 3.41      1.10
-========================================  ===============  ===============  ==================
+==========================================  ===============  ===============  ==================
+Step                                        ss rise/fall     ff rise/fall     ff current (uA)
+==========================================  ===============  ===============  ==================
+nand3_1 into 330 fF, inv_1 (previous)       7.88 / 9.32      2.28 / 1.94      3.17
+inv_1, res_high_po l=60 into 28 fF, inv_1   4.05 / 3.03      1.43 / 1.26      0.59
+Starved into 2.6 fF, inv_1                  8.94 / 6.75      3.19 / 2.30      0.87
+Starved into 4.8 fF, inv_1 (kept)           12.76 / 9.74     4.47 / 3.41      1.10
+==========================================  ===============  ===============  ==================
 
 At ff and 125 C the starved step draws more than its charge, because the
 squarer's crowbar current grows with the faster ramp and the kit's leakage.
@@ -956,6 +956,19 @@ One-step deck stopped at ss
    The one-step deck at ss and -40 C stopped in ngspice's model check on the
    bias's l=20 start-up PMOS (Pclm negative). The deck sets
    ``ng_nomodcheck`` as signoff does.
+
+Model missed the transistors by 18 mV at ss
+   In the sign-off run on d21d7ea the row model_agreement gave +16.1 to
+   +18.2 mV at ss (tt and ff within 1.8 mV). The model's latch block run
+   gave each decision 80 ns and held the latch high for four rising steps
+   after it rose, which with the starved line at ss is 49 ns from 47 ns into
+   the decision, so the latch was still set when the next sample began. The
+   threshold came out at +20.5 mV instead of near zero. Each decision now
+   lasts at least 45 ns plus five steps (106 ns at ss, still 80 ns at tt and
+   ff, whose runs are unchanged). The model bench at ss (``signoff sim
+   signoff/kazmon.toml model --corner ss_m40C_1v45``) then gave +0.06,
+   -1.88 and -1.83 mV at codes 0, 8 and 15, with the latch threshold at
+   -0.36 to -0.68 mV.
 
 Datasheet runs
 --------------

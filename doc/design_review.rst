@@ -3,7 +3,9 @@ Design review
 
 The architecture was reviewed before any circuit was designed, and a second
 reading of the plan added three cases (S1 to S3). The step that closed the
-corners and drew the core was reviewed in the same way (V1 to V5). Each finding
+corners and drew the core was reviewed in the same way (V1 to V5), and so was
+the plan of the steps that cut the sign-off run's cost and draw every analog
+block (W1 to W5). Each finding
 below is kept with its failing case, its severity, the fix that is now in the
 design, and the test or run that covers it, with its status. Unless a row names
 another run, its figures come from the sign-off run of ``signoff/kazmon.toml``
@@ -215,6 +217,75 @@ c6ec48e on 2026-12-26, with the drawn core extracted and every other block schem
        The same ``.ci/run`` on fb4f74c held to two cores had not finished
        after 120 minutes (about 150 minutes in all at its rate). It is in
        ``signoff/pending``.
+   * - W1
+     - high
+     - ``kazmon_bias`` holds an ideal zero-volt source for its reference
+       current. LVS fails on an ideal element, so a drawn bias could never
+       match, and every whole-circuit bench that reads the current through
+       that source would lose its figure once the bias is extracted.
+     - Before the bias is drawn, its sense node becomes a port and the
+       zero-volt source moves one level up, where the harness and the
+       measurement library read it. The top level's supply ammeters follow
+       the same rule when the monitor becomes one macro.
+     - ``signoff run signoff/kazmon_bias.toml`` (LVS match and bias_startup)
+       and every whole-circuit bench printing iref_ua with the bias drawn.
+       Open: the bias is drawn in the step after this one
+       (``signoff/pending``, kazmon_bias).
+   * - W2
+     - high
+     - Both planted circuit faults patch schematics of blocks that are drawn
+       next (the OTA and the switch block). Once those blocks are extracted,
+       a schematic patch changes nothing that the benches simulate, so the
+       faults check would fail.
+     - A circuit fault in a drawn block patches its schematic and its layout
+       script together and is built with ``make layout``, so that the
+       extraction carries the slip.
+     - The faults check of ``signoff run signoff/kazmon.toml`` with the OTA
+       and the switches drawn. Open: both blocks are drawn in the step after
+       this one (``signoff/pending``, kazmon_ota and kazmon_switches).
+   * - W3
+     - medium
+     - fgr and fgf run from the switch block to the drawn core beside the
+       plate nets. About 40 um of unmatched run beside pref or pbp couples
+       about 4.5 fF, 17 to 23 mV at the rail, and no extraction covers that
+       route yet.
+     - The gate reset switches abut the core's gate terminals, or the two
+       gate tracks are mirrored with vss shields, and the route's couplings
+       join the coupling table. The macro step runs the trip, hysteresis and
+       function rows on the extracted whole.
+     - The coupling table with the route, and the trip rows on the extracted
+       macro. Open: the switch block is drawn in the step after this one.
+   * - W4
+     - medium
+     - The blocks kept as they were drew 51.0 to 51.4 uA, so a sequencer of
+       5 uA would put the monitor at 56 uA, over its 55 uA target. The line
+       of nand3_1 steps into 330 fF alone drew 14.9 uA.
+     - Each delay step is an inverter starved by one pbias and one nbias unit
+       into a 4.8 fF MIM capacitor, squared by an inv_1 inside
+       ``kazmon_delay``, which has its own supply ammeter at the top level.
+       The line may draw 1.3 uA, the sequencer with it 3.7 uA and the monitor
+       55 uA at tt.
+     - The current bench's block shares at codes 0, 8 and 15. Met in the current bench of the
+       sign-off run on d21d7ea: the line draws 1.26 to 1.27 uA, the sequencer
+       with it 3.19 to 3.59 uA and the monitor 54.11 to 54.68 uA at codes 0,
+       8 and 15.
+   * - W5
+     - medium
+     - The CPU target of 10,800 s left the next step no room: the two-core
+       run would already need about 94 minutes, and the drawn blocks add
+       four DRC, LVS and extraction passes and a dearer time point in every
+       whole-circuit run.
+     - The trip and hysteresis decks stop at the clock edge that registers
+       their figure's decision, the function bench has no idle holds, and the
+       delay line costs fewer time points a step. The target is 9,000 s of
+       CPU on 8 cores and 90 minutes on 2 cores.
+     - Both runs timed on a clean clone, with each bench's CPU in the README.
+       Not met. ``.ci/run`` on d21d7ea took 130.8
+       minutes on 8 cores and 56,565 s of CPU, with a time point that cost
+       16.5 ms averaged over the trip bench against 4.9 ms in the run on
+       da16f88. The run held to two cores was stopped after 12 minutes. The
+       three attempts of this step are in the design notes, and the row
+       simulation_cost is in ``signoff/pending``.
 
 Noise estimate
 --------------

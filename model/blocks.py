@@ -241,7 +241,9 @@ def latch_threshold(corner, level, step_ns, rail, vref):
     """Difference of B less A at which the StrongARM's decision turns high, through the sample switches."""
     t = step_ns * UNIT
     differences = [-9e-3 + x * 1e-3 for x in range(13)]
-    period = 80e-9
+
+    # Let the latch fall before the next sample; a starved step at ss lasts 12 ns
+    period = max(80e-9, 45e-9 + 5 * t)
     edges = {"phi_a": [], "phi_b": [], "latch": [], "clr": []}
     out_points = [(0.0, level)]
     measures = []

@@ -114,56 +114,88 @@ At each corner the first of these plate edges comes as the rail rises (at
 ## Results
 
 Every figure below comes from one run, `signoff run signoff/kazmon.toml` as
-`make check` calls it from `.ci/run` on a clean clone of da16f88 on
-2026-12-26. The run ended in `SIGNOFF PASS`. Every transistor bench in it
-simulates the extracted core (`build/signoff/kazmon/netlists/kazmon_core.spice`,
-capacitance only) with the other blocks as schematics and estimated wire loads,
-with gear steps at reltol 1e-4. signoff's own table calls these figures "met on
-the schematic", which is wrong for the core (see `signoff/pending`). The model
-rows come from the real-number model fed by block runs of the same netlists,
-the logic rows from the RTL in Icarus, and the flow rows from the routed
-sequencer. Each cell gives the range over codes 0, 8 and 15, or over the code
-that the row names.
+`make check` calls it from `.ci/run` on a clean clone of d21d7ea on
+2026-12-26. That run ended in `SIGNOFF FAIL`, on the row model_agreement at
+ss alone, so the monitor is not signed off at this commit: only a last line
+of `SIGNOFF PASS` is. The model's latch block run gave each decision 80 ns,
+less than the 96 ns that the latch stays high with the starved delay line at
+ss, so every sample after the first was taken with the latch still set. The
+block run now gives each decision at least 45 ns plus five steps (model/blocks.py),
+which leaves tt and ff unchanged. The model bench rerun at ss alone on the
+mended model is in the table's note below, and a whole `.ci/run` on it was
+not made (see Simulation time). `make check` stops at the first failing
+configuration, so `signoff/kazmon_core.toml` did not run in that `.ci/run`.
+
+Every transistor bench in it simulates the extracted core
+(`build/signoff/kazmon/netlists/kazmon_core.spice`, capacitance only) with the
+other blocks as schematics and estimated wire loads, with gear steps at
+reltol 1e-4. signoff's own table calls these figures "met on the schematic",
+which is wrong for the core (see `signoff/pending`). The model rows come from
+the real-number model fed by block runs of the same netlists, the logic rows
+from the RTL in Icarus, and the flow rows from the routed sequencer. Each cell
+gives the range over codes 0, 8 and 15, or over the code that the row names.
 
 | Row | Limit | Bench | Netlist | tt, 27 C, 1.80 V | ss, -40 C, 1.45 V | ff, 125 C, 1.98 V |
 |---|---|---|---|---|---|---|
-| Trip error (mV) | -20 to 20 | trip | extracted core | -2.95 to -2.81 | -2.84 to -0.75 | -3.02 to -2.88 |
-| Trip error, mean +/- 3 sigma of 20 mismatch samples (mV) | -25 to 25 | trip | extracted core | -7.88 to 3.15 | not run | not run |
-| Trip error, stretch (mV) | -10 to 10 | trip | extracted core | -2.95 to -2.81 | -2.84 to -0.75 | -3.02 to -2.88 |
-| Hysteresis (mV) | 20 to 40 | hysteresis | extracted core | 30.95 to 32.98 | 29.02 to 31.07 | 30.94 to 32.96 |
+| Trip error (mV) | -20 to 20 | trip | extracted core | -0.78 to 1.18 | 1.30 to 3.26 | -0.76 to 1.18 |
+| Trip error, mean +/- 3 sigma of 20 mismatch samples (mV) | -25 to 25 | trip | extracted core | -5.61 to 7.40 | not run | not run |
+| Trip error, stretch (mV) | -10 to 10 | trip | extracted core | -0.78 to 1.18 | 1.30 to 3.26 | -0.76 to 1.18 |
+| Hysteresis (mV) | 20 to 40 | hysteresis | extracted core | 31.01 to 33.02 | 29.10 to 31.12 | 30.97 to 32.97 |
 | Response to a 1.65 V to 1.45 V step, code 8 (ns) | at most 1000 | step | extracted core | 696.5 | 697.2 | 696.1 |
 | False trips, 1.70 V with 60 mVpp at 20.3 MHz, code 7 | 0 | ripple | extracted core | 0 | 0 | 0 |
 | Deassertions as the rail collapses to 1.1 V | 0 | collapse | extracted core | 0 | 0 | 0 |
-| Supply current (uA) | at most 80 | current | extracted core | 67.8 to 68.6 | not run | not run |
+| Supply current (uA) | at most 80 | current | extracted core | 54.1 to 54.7 | not run | not run |
 | Function errors through power-up and a dip | 0 | function | extracted core | 0 | 0 | 0 |
 | OTA phase margin in unity feedback (deg) | at least 60 | ota_loop | schematic | 71.8 | 69.8 | 66.5 |
 | Reference current after a 1 us or 100 us ramp (uA) | at least 0.5 | startup | schematic | 1.03 | 0.73 | 1.39 |
-| Model trip point less the transistors' (mV) | -5 to 5 | model | model, extracted core | -1.59 to +0.33 | -1.83 to +0.29 | +0.34 to +0.49 |
+| Model trip point less the transistors' (mV) | -5 to 5 | model | model, extracted core | -1.75 to +0.21 | +16.12 to +18.17, missed (note below) | -1.73 to +0.22 |
 | Model false trips, 1.70 V with 60 mVpp at 20.3 MHz, code 7, 10,000 decisions | 0 | model_ripple | model | 0 | 0 | 0 |
 | Failed checks of the sequencer's testbench | 0 | logic | RTL | 0 of 31,179 | not run | not run |
 | Sequencer outputs unknown after reset | 0 | logic | RTL, kit models | 0 of 20 | not run | not run |
 | Detailed-route and antenna violations | 0 | flow | routed | 0 | not run | not run |
-| Worst setup or hold slack, slow and fast Liberty, 5 % derate (ns) | at least 0 | flow | routed | 0.276 (hold, fast) | not run | not run |
+| Worst setup or hold slack, slow and fast Liberty, 5 % derate (ns) | at least 0 | flow | routed | 0.280 | not run | not run |
 | Response to a step to 1.45 V, code 15 (ns) | at most 1000 | deep_step | extracted core | 696.5 | 697.2 | 696.1 |
 | Deassertions in 5 us at 1.45 V, code 15 | 0 | deep_step | extracted core | 0 | 0 | 0 |
+
+With the mended latch block run, the model bench at ss alone (`signoff sim
+signoff/kazmon.toml model --corner ss_m40C_1v45` on the commit after
+d21d7ea) gives +0.06, -1.88 and -1.83 mV at codes 0, 8 and 15, within the
+row's 5 mV. Until a whole sign-off run confirms it, the row stays in
+`signoff/pending`.
+
+The trip at code 8 moved on purpose, from -2.87, -2.79 and -2.95 mV at tt, ss
+and ff (`make trip-codes` on e69286a) to -0.78, +3.26 and +1.18 mV, because
+the preamplifier's output is now held until k5 (Timing). The hysteresis
+moved by up to 2 mV with it.
+
+The datasheet, the trip point over every code (`make trip-codes`), the noise
+estimate (`make noise-estimate`), the ripple map (`make ripple-map`) and the
+crossing corners (`make crossings`) still come from the circuit with the
+nand3_1 delay line and the hold ending at k4, and each names its run. None
+was made again on the present circuit: the record runs started on d21d7ea
+were stopped to mend the model once the sign-off run had failed, and only
+part of `make vref-source` had finished (Reference source impedance).
 
 The logic and flow rows run once, at the tt column, because no process corner
 changes an RTL simulation, and the flow closes the kit's slow
 (ss_n40C_1v44) and fast (ff_100C_1v95) Liberty corners inside its own run.
-The four planted faults (a Miller capacitor to ground, the code-3 plate
-switch on code bit 2's enable, the filter clearing on two high decisions, and
-a pair of code-3 units drawn on code 2) each failed their row in the same run.
+The three planted faults of `signoff/kazmon.toml` (a Miller capacitor to
+ground, the code-3 plate switch on code bit 2's enable, and the filter
+clearing on two high decisions) each failed their row in the same run. The
+fourth, a pair of code-3 units drawn on code 2, belongs to
+`signoff/kazmon_core.toml`, which that `.ci/run` did not reach.
 
 The mismatch row runs at tt alone, as the specification's row sets it. Its
-samples' mean and standard deviation are -1.81 and 1.65 mV at code 0, -2.58
-and 1.75 mV at code 8, and -3.15 and 1.58 mV at code 15.
+samples' mean and standard deviation are -0.02 and 1.86 mV at code 0, +0.34
+and 1.52 mV at code 8, and +1.09 and 2.10 mV at code 15.
 
 The last two rows are the project's own, for a step far below the highest
 threshold. The trip point is read at the decisions of a 10 mV/us ramp, which
 are 2 mV apart, so trip errors lie about 2 mV apart.
 
-`signoff run signoff/kazmon_core.toml` in the same `.ci/run` passed every check
-of the drawn core (`SIGNOFF PASS`): zero DRC errors in KLayout and Magic, an
+`signoff run signoff/kazmon_core.toml` in the `.ci/run` on da16f88 passed every
+check of the drawn core (`SIGNOFF PASS`). The core and its configuration have
+not changed since, but the run on d21d7ea did not reach it: zero DRC errors in KLayout and Magic, an
 LVS match, and its core row on the extracted netlist:
 
 | Row | Limit | tt, 27 C, 1.80 V | ss, -40 C, 1.45 V | ff, 125 C, 1.98 V |
@@ -216,9 +248,9 @@ allocation.
 
 The supply current at tt, 1.8 V and 27 C is measured over ten clock periods
 with the flag clear, and each block's share through the zero-volt source in
-its supply (`signoff sim signoff/kazmon.toml current --corner tt_27C_1v80`
-on 05132d7). The last column is the sign-off run above, with the nand3_1
-delay line, whose current was part of the sequencer's share.
+its supply, in the current bench of the sign-off run on d21d7ea (Results).
+The last column is the sign-off run on da16f88, with the nand3_1 delay line,
+whose current was part of the sequencer's share.
 
 | Block | Code 0 (uA) | Code 8 (uA) | Code 15 (uA) | Budget (uA) | Code 8 before (uA) |
 |---|---|---|---|---|---|
@@ -238,48 +270,56 @@ in the sequencer's phase gates.
 
 ## Simulation time
 
-The whole of `.ci/run` above took 39.4 minutes of wall time on 8 cores and
-17,327 s (4.8 hours) of CPU in all, almost all of it in ngspice for
-`signoff/kazmon.toml`. That is over the 30 minutes on 8 cores, and over the
-2.5 hours of CPU that keep CI within 120 minutes on a machine of 2 cores: on
-2 cores the same CPU time would take about 2.4 hours, so such a machine could
-not land CI within its 120 minutes. Both stay open in `signoff/pending`. Each
-bench's share, from ngspice's total time in each run's log (the flow's from
-its own log):
+The whole of `.ci/run` on a clean clone of d21d7ea, with an empty HOME and
+nothing else at normal priority on the machine, took 130.8 minutes of wall time on 8 cores and
+56,565 s of CPU (user and system, from `/usr/bin/time`), almost all of it in
+ngspice for `signoff/kazmon.toml`. Record runs at the lowest priority
+(`nice -n 19`) used the cores that signoff left idle in its last 80 minutes. Against the targets of
+9,000 s of CPU and 90 minutes held to two cores, and against CI's 120 minutes,
+this is far out: it did not even land within 120 minutes on 8 cores. The
+same `.ci/run` held to two cores (`taskset -c 0,1`) was started on d21d7ea
+and stopped after 12 minutes, when the 8-core run's failure showed that the
+commit would change; at the 8-core run's CPU it would take about 8 hours.
+The row simulation_cost stays open in `signoff/pending`. Each bench's
+share, from ngspice's total time in each run's log (`python3
+scripts/run_cost.py build/signoff/kazmon`):
 
-| Bench | Runs | Simulated time each (us) | CPU (s) |
-|---|---|---|---|
-| trip | 69 | 3.65 to 4.25 | 6,227 |
-| collapse | 9 | 22.9 | 4,321 |
-| function | 9 | 8.9 | 2,391 |
-| hysteresis | 9 | 9.65 to 9.85 | 1,839 |
-| model (block runs and the trip deck on the transistors) | 9 | about 6 | 998 |
-| deep_step | 3 | 6.0 | 362 |
-| ripple | 3 | 5.0 | 348 |
-| current | 3 | 3.2 | 225 |
-| step | 3 | 3.1 | 199 |
-| model_ripple (block runs) | 3 | about 2 | 65 |
-| flow (stock flow and timing) | 1 | | 60 |
-| startup | 6 | block | 14 |
-| faults, ota_loop, logic | | block and Icarus | about 70 |
-| Sum | | about 750 in all | about 17,130 |
+| Bench | Runs | Simulated time each (us) | ngspice time (s) | Time points |
+|---|---|---|---|---|
+| trip | 69 | 2.9 to 3.7 | 18,799 | 1,141,424 |
+| collapse | 9 | 22.9 | 17,008 | 949,585 |
+| hysteresis | 9 | 9.5 to 9.9 | 7,345 | 423,989 |
+| function | 9 | 8.0 | 4,520 | 292,980 |
+| model (block runs and the trip deck on the transistors) | 9 | about 5 | 3,395 | 145,848 |
+| deep_step | 3 | 6.0 | 1,614 | 85,768 |
+| ripple | 3 | 5.0 | 1,344 | 75,950 |
+| step | 3 | 3.1 | 831 | 44,939 |
+| current | 3 | 3.2 | 803 | 47,698 |
+| model_ripple (block runs) | 3 | about 2 | 245 | |
+| startup | 6 | block | 26 | |
+| faults (ota_loop, model_ripple and logic again) | 3 | | 308 (signoff's figure) | |
+| Sum of ngspice time | | | 55,929 | |
 
-`.ci/run` on a clean clone of fb4f74c, which changed only these documents and
-`signoff/pending` after the run above, gave the same figures in 40.0 minutes
-with 17,623 s of CPU. The same `.ci/run` held to two cores (`taskset -c 0,1`,
-so signoff ran two simulations at a time) had not finished after 120 minutes,
-when it was stopped: its ngspice runs had used 13,939 s of the 17,261 s that
-the 8-core run's runs took, so the whole would take about 150 minutes on 2 cores.
+The time points fell: the trip bench at code 8 and tt took 17,183 points
+against 20,251 in the run on da16f88. The CPU for each point rose more than
+threefold, from 4.9 ms to 16.5 ms averaged over the trip bench. The
+machine, not the circuit, made that rise: the trip bench at code 8 and tt
+on c295358 (the circuit of 8482b24: the nand3_1 line, stopping at the flag)
+and on the commit after d21d7ea, run side by side with four other
+simulations on this machine,
+took 242.1 s for 20,251 points and 206.7 s for 17,183 points, 12.0 ms a
+point each. On the same machine the present design's trip bench costs
+15 % less than before.
 
-In the run above the trip deck stopped when the flag asserted on its ramp,
+In the run on da16f88 the trip deck stopped when the flag asserted on its ramp,
 and the hysteresis deck when the flag cleared on its up-ramp. They now stop
 just after the clock edge that registers the decision giving their figure,
 and the function bench no longer holds the rail between its checkpoints. The
 design notes (Benches stopped at their figure) give the time points before
-and after. A whole-circuit transient at tt costs 21 to 24 s of CPU per
-simulated microsecond, against 12 s: the trip bench at code 8 took 98.6 s for
-4.05 us and 20,251 time points in the run above, 86.9 s in the run on
-fb4f74c, and 89.0 s in that run held to two cores (the design notes,
+and after. On the machine of the run on da16f88 a whole-circuit transient at
+tt cost 21 to 24 s of CPU per simulated microsecond, against 12 s: the trip
+bench at code 8 took 98.6 s for 4.05 us and 20,251 time points there, 86.9 s
+in the run on fb4f74c, and 89.0 s in that run held to two cores (the design notes,
 Simulation cost after a fourth attempt, and Where the time points go). The first cut's sequencer cost 26 to 32 s. Looser
 simulator settings reach 9.5 s, but with them a StrongARM or a kit flip-flop
 settled in its other state across one time step, so the configuration keeps
@@ -297,19 +337,18 @@ points with the 24 delay cells. With the starved line and the bias it takes
 line takes more Newton iterations a time point).
 
 The delay line gives these intervals in the trip bench at code 8. "Before"
-is the line of nand3_1 steps into 330 fF, from the sign-off run above, and
-"after" the starved line (`signoff sim signoff/kazmon.toml trip --corner X
---samples 0 --at code=8` on 05132d7):
+is the line of nand3_1 steps into 330 fF, from the sign-off run on da16f88, and
+"after" the starved line, from the sign-off run on d21d7ea:
 
 | Interval or level | ss, -40 C, 1.45 V before | after | ff, 125 C, 1.98 V before | after |
 |---|---|---|---|---|
-| phi_c rises to phi_cb rises, t_no (ns) | 5.41 | 12.13 | 2.90 | 3.84 |
-| phi_r falls to phi_c rises (ns) | 11.53 | 25.63 | 6.11 | 7.97 |
-| phi_h rises to phi_c rises (ns) | 5.87 | 12.79 | 3.13 | 4.01 |
+| phi_c rises to phi_cb rises, t_no (ns) | 5.41 | 12.13 | 2.90 | 3.85 |
+| phi_r falls to phi_c rises (ns) | 11.53 | 25.63 | 6.11 | 7.98 |
+| phi_h rises to phi_c rises (ns) | 5.87 | 12.79 | 3.13 | 4.02 |
 | phi_cb falls to phi_c falls (ns) | 5.53 | 9.26 | 2.52 | 3.42 |
 | phi_c falls to phi_r rises (ns) | 5.31 | 8.87 | 2.33 | 3.17 |
-| Lowest fgr (V) | 0.298 | 0.326 | 0.524 | 0.547 |
-| Lowest fgf (V) | 0.277 | 0.312 | 0.391 | 0.547 |
+| Lowest fgr (V) | 0.298 | 0.332 | 0.524 | 0.552 |
+| Lowest fgf (V) | 0.277 | 0.317 | 0.391 | 0.552 |
 
 The lowest gate levels "before" come from the sign-off run on 06739b6, whose
 trip deck ran its whole ramp; the present deck stops at the trip. Every
@@ -336,6 +375,22 @@ ending at k4, 3 kOhm moved the trip at tt by -6.0 mV. The longer hold also
 moved the 1 kOhm trip at code 8 on purpose, from -2.87, -2.79 and -2.95 mV
 at tt, ss and ff (`make trip-codes` on e69286a), because it removes most of
 the settling error that 1 kOhm left.
+
+`make vref-source` runs the same bench at 0.3, 1, 3 and 10 kOhm at the three
+corners and once with 20 pF at the pin, and writes the record that the
+datasheet's reference note draws. Its run on d21d7ea was stopped before the
+10 kOhm runs at ss and ff and the 20 pF run had finished, so the record and
+its curve are not written yet. The runs that finished gave, at code 8:
+
+| Corner | 0.3 kOhm (mV) | 1 kOhm (mV) | 3 kOhm (mV) | 10 kOhm (mV) |
+|---|---|---|---|---|
+| tt, 27 C, 1.80 V | +1.22 | -0.78 | -0.78 | -20.77 |
+| ss, -40 C, 1.45 V | +3.26 | +3.26 | +3.26 | not finished |
+| ff, 125 C, 1.98 V | +1.19 | +1.18 | -2.81 | not finished |
+
+A 20 pF capacitor at the pin moved the trip at tt to -14.87 mV through
+1 kOhm on 99ae7ba, with the hold still ending at k4 and the nand3_1 line, so
+a capacitor at the pin is no substitute for a source of 1 kOhm or less.
 
 ## Real-number model
 
