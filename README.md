@@ -158,8 +158,8 @@ gives the range over codes 0, 8 and 15, or over the code that the row names.
 | Deassertions in 5 us at 1.45 V, code 15 | 0 | deep_step | extracted core | 0 | 0 | 0 |
 
 With the mended latch block run, the model bench at ss alone (`signoff sim
-signoff/kazmon.toml model --corner ss_m40C_1v45` on the commit after
-d21d7ea) gives +0.06, -1.88 and -1.83 mV at codes 0, 8 and 15, within the
+signoff/kazmon.toml model --corner ss_m40C_1v45` with the model of
+e9fb276) gives +0.06, -1.88 and -1.83 mV at codes 0, 8 and 15, within the
 row's 5 mV. Until a whole sign-off run confirms it, the row stays in
 `signoff/pending`.
 
@@ -305,7 +305,7 @@ against 20,251 in the run on da16f88. The CPU for each point rose more than
 threefold, from 4.9 ms to 16.5 ms averaged over the trip bench. The
 machine, not the circuit, made that rise: the trip bench at code 8 and tt
 on c295358 (the circuit of 8482b24: the nand3_1 line, stopping at the flag)
-and on the commit after d21d7ea, run side by side with four other
+and on d21d7ea with the model of e9fb276, run side by side with four other
 simulations on this machine,
 took 242.1 s for 20,251 points and 206.7 s for 17,183 points, 12.0 ms a
 point each. On the same machine the present design's trip bench costs
