@@ -216,6 +216,60 @@ An earlier run of the same target on a line of four delay steps with 2 ns time
 steps read +10.02 mV at the ss signoff corner from lost decisions. Its cause
 and fix are in the design notes (Decisions lost at the latch's release).
 
+Whole-circuit results with the starved delay line
+-------------------------------------------------
+
+The same benches were run again on the present circuit, whose delay steps are
+starved by mirrors of the bias and whose preamplifier output is held until
+k5 (``signoff sim crossings/kazmon.toml trip step function -j 5 --out
+build/crossings/circuit``, the commands of ``make crossings-circuit`` with
+more jobs, on 5cec5eb). The block benches of ``make crossings-blocks`` were
+not run again, because the OTA and the bias have not changed. A starved step
+follows the bias current, which is highest with low resistors, so the
+shortest steps are at ff_125C_1v45 and the ss crossing with low resistors
+now has steps of about half its signoff corner's length.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Trip error (mV)
+     - Response (ns)
+     - Function errors
+     - Lowest fgr and fgf (V)
+     - t_no rising, falling (ns)
+     - t_no before (ns)
+   * - ff_125C_1v45
+     - +1.19
+     - 696.2
+     - 0
+     - 0.552, 0.552
+     - 3.84, 3.43
+     - 2.89
+   * - ss_m40C_1v45_rclow
+     - -0.68
+     - 697.2
+     - 0
+     - 0.296, 0.292
+     - 6.52, 4.95
+     - 4.28
+   * - ff_125C_1v98_rchigh
+     - +1.17
+     - 696.1
+     - 0
+     - 0.597, 0.596
+     - 7.33, 6.58
+     - 3.68
+
+Every row is met at every crossing, and every step is longer than the
+nand3_1 line's at the same crossing. The falling step at ff_125C_1v45
+(3.43 ns) is the shortest anywhere, longer than the 2.52 ns of the old line's
+shortest falling interval at ff. The function bench found the flag asserted
+until ready rose at every crossing, with two or three plate edges before
+ready, as at the signoff corners. The nine runs took 3,669 s of ngspice time
+with up to ten runs sharing 8 cores: 1,052 s for trip, 975 s for step and
+1,642 s for function.
+
 Kickback
 --------
 
