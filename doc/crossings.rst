@@ -261,10 +261,8 @@ now has steps of about half its signoff corner's length.
      - 7.33, 6.58
      - 3.68
 
-Every row is met at every crossing, and every step is longer than the
-nand3_1 line's at the same crossing. The falling step at ff_125C_1v45
-(3.43 ns) is the shortest anywhere, longer than the 2.52 ns of the old line's
-shortest falling interval at ff. The function bench found the flag asserted
+Every row is met at every crossing, and every rising step is longer than
+the nand3_1 line's at the same crossing. The function bench found the flag asserted
 until ready rose at every crossing, with two or three plate edges before
 ready, as at the signoff corners. The nine runs took 3,669 s of ngspice time
 with up to ten runs sharing 8 cores: 1,052 s for trip, 975 s for step and

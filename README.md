@@ -170,11 +170,13 @@ moved by up to 2 mV with it.
 
 The datasheet, the trip point over every code (`make trip-codes`), the noise
 estimate (`make noise-estimate`), the ripple map (`make ripple-map`) and the
-crossing corners (`make crossings`) still come from the circuit with the
-nand3_1 delay line and the hold ending at k4, and each names its run. None
-was made again on the present circuit: the record runs started on d21d7ea
-were stopped to mend the model once the sign-off run had failed, and only
-part of `make vref-source` had finished (Reference source impedance).
+crossing corners' block runs (`make crossings-blocks`) still come from the
+circuit with the nand3_1 delay line and the hold ending at k4, and each names
+its run. None was made again on the present circuit, because the record runs
+started on d21d7ea were stopped to mend the model once the sign-off run had
+failed. The crossing corners' whole-circuit runs were made again on 5cec5eb
+and met every row (Crossing corners, kickback and noise, Whole-circuit
+results with the starved delay line).
 
 The logic and flow rows run once, at the tt column, because no process corner
 changes an RTL simulation, and the flow closes the kit's slow
