@@ -263,8 +263,8 @@ about 20 ns
 
 The figures above come from the circuit whose preamplifier output was held
 until the fourth delay step. The output is now held until the fifth, so the
-reference plates settle before the preamplifier integrates. On d21d7ea the
-trip at code 8 reads (mV):
+reference plates settle before the preamplifier integrates. With that hold
+the trip at code 8 reads (mV, ``make vref-source`` on e9fb276):
 
 .. list-table::
    :header-rows: 1
@@ -283,20 +283,22 @@ trip at code 8 reads (mV):
      - +3.26
      - +3.26
      - +3.26
-     - not finished
+     - below -25
    * - ff_125C_1v98
      - +1.19
      - +1.18
      - -2.81
-     - not finished
+     - below -25
 
 A source of up to 3 kOhm therefore moves the trip point by at most 4 mV.
+With 20 pF at the pin and 1 kOhm in series it reads -10.77 mV at tt, so do
+not add a capacitor at the pin.
 ``make vref-source`` runs the trip bench at code 8 with 0.3, 1, 3 and
 10 kOhm in series with the reference at the three corners, and once with
 1 kOhm and 20 pF from the pin to ``vss`` at tt_27C_1v80. The figures in the
-table come from that run, which was stopped before its 10 kOhm runs at ss and
-ff and its 20 pF run had finished, so its record and the curve drawn from it
-are not in this datasheet yet.
+table come from its record. The curve drawn from that record joins this
+datasheet when the datasheet is next written from a sign-off run of the
+present circuit.
 
 Code pins
 ~~~~~~~~~

@@ -380,19 +380,20 @@ the settling error that 1 kOhm left.
 
 `make vref-source` runs the same bench at 0.3, 1, 3 and 10 kOhm at the three
 corners and once with 20 pF at the pin, and writes the record that the
-datasheet's reference note draws. Its run on d21d7ea was stopped before the
-10 kOhm runs at ss and ff and the 20 pF run had finished, so the record and
-its curve are not written yet. The runs that finished gave, at code 8:
+datasheet's reference note draws (`doc/datasheet_vref_source.csv`, on
+e9fb276 with README edits not yet committed, which the record calls
+e9fb276-dirty). At code 8:
 
 | Corner | 0.3 kOhm (mV) | 1 kOhm (mV) | 3 kOhm (mV) | 10 kOhm (mV) |
 |---|---|---|---|---|
 | tt, 27 C, 1.80 V | +1.22 | -0.78 | -0.78 | -20.77 |
-| ss, -40 C, 1.45 V | +3.26 | +3.26 | +3.26 | not finished |
-| ff, 125 C, 1.98 V | +1.19 | +1.18 | -2.81 | not finished |
+| ss, -40 C, 1.45 V | +3.26 | +3.26 | +3.26 | below -25 |
+| ff, 125 C, 1.98 V | +1.19 | +1.18 | -2.81 | below -25 |
 
-A 20 pF capacitor at the pin moved the trip at tt to -14.87 mV through
-1 kOhm on 99ae7ba, with the hold still ending at k4 and the nand3_1 line, so
-a capacitor at the pin is no substitute for a source of 1 kOhm or less.
+"Below -25" means that no decision was low on the ramp down to the threshold
+minus 25 mV. With 20 pF at the pin and 1 kOhm in series the trip at tt reads
+-10.77 mV, against -0.78 mV without the capacitor, so a capacitor at the pin
+hurts more than it helps.
 
 ## Real-number model
 
