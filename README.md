@@ -443,6 +443,8 @@ command.
 | `make ripple-map` | Sweeps the model over rail ripple at each corner and writes `doc/ripple_map.rst` and its plot (outside CI) |
 | `make logic`, `make flow` | Runs the sequencer's testbench and reset test in Icarus, or the stock flow, outside `signoff` |
 | `make datasheet RUN=build/signoff/kazmon` | Writes the datasheet's tables and curves from a sign-off run |
+| `make vref-source` | Runs the trip bench at code 8 through 0.3 to 10 kOhm of reference source and with 20 pF at the pin, and records it for the datasheet (outside CI) |
+| `python3 scripts/run_cost.py build/signoff/kazmon` | Sums each bench's ngspice time and time points from a sign-off run |
 | `make trip-codes`, `make noise-estimate` | The trip point at all sixteen codes and the noise estimate at the three corners, recorded for the datasheet (outside CI) |
 
 While you work on one block, `signoff sim signoff/kazmon.toml BENCH --corner
