@@ -168,15 +168,17 @@ and ff (`make trip-codes` on e69286a) to -0.78, +3.26 and +1.18 mV, because
 the preamplifier's output is now held until k5 (Timing). The hysteresis
 moved by up to 2 mV with it.
 
-The datasheet, the trip point over every code (`make trip-codes`), the noise
-estimate (`make noise-estimate`), the ripple map (`make ripple-map`) and the
+The datasheet, the trip point over every code (`make trip-codes`) and the
 crossing corners' block runs (`make crossings-blocks`) still come from the
 circuit with the nand3_1 delay line and the hold ending at k4, and each names
-its run. None was made again on the present circuit, because the record runs
-started on d21d7ea were stopped to mend the model once the sign-off run had
-failed. The crossing corners' whole-circuit runs were made again on 5cec5eb
-and met every row (Crossing corners, kickback and noise, Whole-circuit
-results with the starved delay line).
+its run. They were not made again on the present circuit, because the record
+runs started on d21d7ea were stopped to mend the model once the sign-off run
+had failed. The crossing corners' whole-circuit runs were made again on
+5cec5eb and met every row (Crossing corners, kickback and noise,
+Whole-circuit results with the starved delay line). The noise estimate, made
+again on 24128c9 (`make noise-estimate`), gave the same 0.96, 0.72 and
+1.24 mV rms at tt, ss and ff, because its bench holds the phases still and
+contains no delay line.
 
 The logic and flow rows run once, at the tt column, because no process corner
 changes an RTL simulation, and the flow closes the kit's slow
