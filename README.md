@@ -177,8 +177,10 @@ had failed. The crossing corners' whole-circuit runs were made again on
 5cec5eb and met every row (Crossing corners, kickback and noise,
 Whole-circuit results with the starved delay line). The noise estimate, made
 again on 24128c9 (`make noise-estimate`), gave the same 0.96, 0.72 and
-1.24 mV rms at tt, ss and ff, because its bench holds the phases still and
-contains no delay line.
+1.24 mV rms at tt, ss and ff, because its bench holds the phases still,
+contains no delay line and weights a fixed 80 ns compare window. With the
+hold ending at k5 the window is shorter (about 68 ns at tt and 39 ns at ss),
+which the bench does not yet follow.
 
 The logic and flow rows run once, at the tt column, because no process corner
 changes an RTL simulation, and the flow closes the kit's slow
