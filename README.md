@@ -180,7 +180,12 @@ again on 24128c9 (`make noise-estimate`), gave the same 0.96, 0.72 and
 1.24 mV rms at tt, ss and ff, because its bench holds the phases still,
 contains no delay line and weights a fixed 80 ns compare window. With the
 hold ending at k5 the window is shorter (about 68 ns at tt and 39 ns at ss),
-which the bench does not yet follow.
+which the bench does not yet follow. The model's ripple map was made again
+on bedefc6 (`make ripple-map`): at code 7 on the 1.70 V rail the model trips
+only on ripple at 5 MHz, now from 228 mVpp against 273 mVpp before, and on
+the 1.62 V rail at 20.3 MHz from 146 mVpp against 260 mVpp, because the
+shorter compare window averages the rail over less time (Ripple map of the
+model).
 
 The logic and flow rows run once, at the tt column, because no process corner
 changes an RTL simulation, and the flow closes the kit's slow
