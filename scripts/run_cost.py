@@ -11,16 +11,17 @@ POINTS = re.compile(r"Transient timepoints = (\d+)")
 
 
 def bench_cost(bench_dir):
-    """Sum ngspice's own time and time points over every run log of one bench."""
+    """Sum ngspice's own time and time points over every log of one bench, counting each run folder
+    with any ngspice time as one run."""
     runs, seconds, points = 0, 0.0, 0
-    for log in sorted(bench_dir.glob("*/*.log")):
-        text = log.read_text(errors="replace")
-        found = ELAPSED.findall(text)
+    for folder in sorted(path for path in bench_dir.iterdir() if path.is_dir()):
+        texts = [log.read_text(errors="replace") for log in sorted(folder.glob("*.log"))]
+        found = [float(value) for text in texts for value in ELAPSED.findall(text)]
         if not found:
             continue
-        runs += 1 if log.name == "run.log" else 0
-        seconds += sum(float(value) for value in found)
-        points += sum(int(value) for value in POINTS.findall(text))
+        runs += 1
+        seconds += sum(found)
+        points += sum(int(value) for text in texts for value in POINTS.findall(text))
     return runs, seconds, points
 
 
