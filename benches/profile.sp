@@ -8,8 +8,8 @@ vmark mark 0 0
 vexpect expect 0 0
 
 * Keep the phases, the delay taps and the blocks' inner nodes to find which node sets each step
-.save v(clk) v(xdut.xseq.clk_buf) v(xdut.delay0) v(xdut.xseq.k1) v(xdut.delay1) v(xdut.xseq.k2)
-+ v(xdut.delay2) v(xdut.xseq.k3) v(xdut.delay3) v(xdut.xseq.k4) v(xdut.delay4) v(xdut.xseq.k5)
+.save v(clk) v(xdut.start) v(xdut.xdelay.ramp0) v(xdut.k1) v(xdut.xdelay.ramp1) v(xdut.k2)
++ v(xdut.xdelay.ramp2) v(xdut.k3) v(xdut.xdelay.ramp3) v(xdut.k4) v(xdut.xdelay.ramp4) v(xdut.k5)
 + v(xdut.phi_r) v(xdut.phi_c) v(xdut.phi_cb) v(xdut.phi_a) v(xdut.phi_b) v(xdut.phi_h) v(xdut.phi_g)
 + v(xdut.latch) v(xdut.clr) v(xdut.en_c3) v(xdut.en_hys) v(xdut.xswitch.phi_cn)
 + v(xdut.xswitch.phi_cbn) v(xdut.xswitch.pbp_up) v(xdut.xswitch.phi_an) v(xdut.xswitch.phi_bn)
@@ -23,9 +23,9 @@ vexpect expect 0 0
 
 .control
 rusage everything
-wrdata profile_nodes.txt v(clk) v(xdut.xseq.clk_buf) v(xdut.delay0) v(xdut.xseq.k1) v(xdut.delay1)
-+ v(xdut.xseq.k2) v(xdut.delay2) v(xdut.xseq.k3) v(xdut.delay3) v(xdut.xseq.k4) v(xdut.delay4)
-+ v(xdut.xseq.k5) v(xdut.phi_r) v(xdut.phi_c) v(xdut.phi_cb) v(xdut.phi_a) v(xdut.phi_b)
+wrdata profile_nodes.txt v(clk) v(xdut.start) v(xdut.xdelay.ramp0) v(xdut.k1) v(xdut.xdelay.ramp1)
++ v(xdut.k2) v(xdut.xdelay.ramp2) v(xdut.k3) v(xdut.xdelay.ramp3) v(xdut.k4) v(xdut.xdelay.ramp4)
++ v(xdut.k5) v(xdut.phi_r) v(xdut.phi_c) v(xdut.phi_cb) v(xdut.phi_a) v(xdut.phi_b)
 + v(xdut.phi_h) v(xdut.phi_g) v(xdut.latch) v(xdut.clr) v(xdut.en_c3) v(xdut.en_hys)
 + v(xdut.xswitch.phi_cn) v(xdut.xswitch.phi_cbn) v(xdut.xswitch.pbp_up) v(xdut.xswitch.phi_an)
 + v(xdut.xswitch.phi_bn) v(xdut.prail) v(xdut.pref) v(xdut.pc3) v(xdut.pbp) v(xdut.phys) v(xdut.fgr)

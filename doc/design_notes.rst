@@ -1157,6 +1157,35 @@ clusters (fewer taps, or phases decoded so that more of them change on the
 same tap edge) is a change to the sequencer's timing, and needs the same
 review as the architecture plan.
 
+On the starved delay line
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make time-points`` now saves the taps ``start`` and k1 to k5 at the top
+level and the five ramp nodes inside ``kazmon_delay``, and the copy with ideal
+ramps is retired, since the line now is a constant-current ramp. Two copies
+were run on the working tree of cf9fd0b with these changes
+(``scripts/profile_copies.py as_built analog_still``), at the lowest priority
+while a whole ``.ci/run`` held all eight cores, so their CPU (1,561 and
+1,549 s) says nothing about the circuit. Their time points:
+
+============================================================  ===========  ========  ========
+Copy                                                          Time points  Accepted  Rejected
+============================================================  ===========  ========  ========
+Everything as built                                           15,198       10,902    4,296
+Switch block, preamplifier and latch held still               10,848       7,706     3,142
+============================================================  ===========  ========  ========
+
+As built, the settled cycles hold 723 accepted points: 220 in the 30 ns after
+the rising clock edge, 396 after the falling edge and 107 in the rest. By
+the node that moves: clock, delay line and taps 245, phase decode 130,
+switch block and plates 183, preamplifier 42, latch 84, decision filter 19,
+none moving 20. By the edge before (rising, then falling): start 35 and 70,
+k1 40 and 93, k2 74 and 68, k3 55 and 70, k4 19 and 38, k5 70 and 94, and
+the clock itself 5 and 7, since ``start`` is its buffered copy. The starved
+line left the count as it was on aa208fc (15,142 points, 725 accepted a
+cycle): the twelve clusters of edges remain, and each still costs its chain
+of stages.
+
 Benches stopped at their figure
 -------------------------------
 

@@ -35,8 +35,6 @@ COPIES = {
     "ota_still": ("Preamplifier's hold and restore held still", {"kazmon_ota": OTA_STILL}),
     "switches_still": ("Switch block held still", {"kazmon_switches": SWITCHES_STILL}),
     "no_delay_caps": ("Delay capacitors removed", {"kazmon_delay": "no_caps"}),
-    "ramp_delay_steps": ("Delay steps as ideal 5.8 uA ramps into 25 fF",
-                         {"kazmon_seq": "ramp_steps", "kazmon_delay": "small_caps"}),
     "analog_still": ("Switch block, preamplifier and latch held still, sequencer clocking",
                      {"kazmon_switches": SWITCHES_STILL, "kazmon_latch": LATCH_STILL, "kazmon_ota": OTA_STILL}),
     "analog_still_no_delay_caps": ("The same without the delay capacitors",
@@ -56,12 +54,12 @@ SETTLED_FROM = 1.0e-6
 MOVING_VOLTS = 1e-3
 
 # Clock and delay taps, whose edges start each cluster of edges
-TAPS = ["clk", "xseq.k1", "xseq.k2", "xseq.k3", "xseq.k4", "xseq.k5"]
+TAPS = ["clk", "start", "k1", "k2", "k3", "k4", "k5"]
 
 # Node groups, by the block whose edge moves them
 GROUPS = {
-    "clock and delay line": ["clk", "xseq.clk_buf", "delay0", "delay1", "delay2", "delay3", "delay4",
-                             "xseq.k1", "xseq.k2", "xseq.k3", "xseq.k4", "xseq.k5"],
+    "clock and delay line": ["clk", "start", "xdelay.ramp0", "xdelay.ramp1", "xdelay.ramp2", "xdelay.ramp3",
+                             "xdelay.ramp4", "k1", "k2", "k3", "k4", "k5"],
     "phase decode": ["phi_r", "phi_c", "phi_cb", "phi_a", "phi_b", "phi_h", "phi_g", "latch", "clr",
                      "en_c3", "en_hys"],
     "switch block and plates": ["xswitch.phi_cn", "xswitch.phi_cbn", "xswitch.pbp_up", "xswitch.phi_an",
@@ -111,33 +109,6 @@ def without_caps(netlist):
     return "\n".join(kept) + "\n"
 
 
-# A constant-current step, for the count only: 25 fF swung 0.9 V in about 3.9 ns
-RAMP_AMPS = 5.8e-6
-RAMP_CAP_SIDE_UM = 3.39
-
-
-def ramp_steps(netlist):
-    """Replace each delay step's nand3_1 by an ideal current that charges or discharges its pin"""
-    pattern = re.compile(r"^(X\S*u_drive) (\S+) \S+ \S+ vss vss vdd vdd (delay\d) sky130_fd_sc_hd__nand3_1$", re.M)
-    if len(pattern.findall(netlist)) != 5:
-        raise ValueError("the sequencer does not have five nand3_1 delay steps")
-    swing = "tanh((0.5*v(vdd) - v({tap}))/0.03)"
-    return pattern.sub(
-        lambda match: (f"B{match.group(1)[1:]} vss {match.group(3)} I={RAMP_AMPS}*("
-                       f"max({swing.format(tap=match.group(2))}, 0)*(1 - exp(-(v(vdd) - v({match.group(3)}))/0.05))"
-                       f" + min({swing.format(tap=match.group(2))}, 0)*(1 - exp(-v({match.group(3)})/0.05)))"),
-        netlist)
-
-
-def small_caps(netlist):
-    """Shrink every delay capacitor to about 25 fF"""
-    changed, count = re.subn(r"(cap_mim_m3_1) w=[\d.]+ l=[\d.]+", rf"\1 w={RAMP_CAP_SIDE_UM} l={RAMP_CAP_SIDE_UM}",
-                             netlist)
-    if count != 5:
-        raise ValueError("the delay block does not have five capacitors")
-    return changed
-
-
 def write_copies(out, names):
     for copy in names:
         _, changes = COPIES[copy]
@@ -148,10 +119,6 @@ def write_copies(out, names):
             change = changes.get(block)
             if change == "no_caps":
                 netlist = without_caps(netlist)
-            elif change == "ramp_steps":
-                netlist = ramp_steps(netlist)
-            elif change == "small_caps":
-                netlist = small_caps(netlist)
             elif change:
                 netlist = held(netlist, block, change)
             (folder / f"{block}.spice").write_text(netlist)
@@ -256,7 +223,7 @@ def steps_by_cluster(path):
         middle = 0.5 * max(row[index] for row in rows if row[0] >= SETTLED_FROM)
         for previous, row in zip(rows, rows[1:]):
             if row[0] >= SETTLED_FROM and (previous[index] - middle) * (row[index] - middle) < 0:
-                events.append((row[0], f"{tap.replace('xseq.', '')} {'rises' if row[index] > previous[index] else 'falls'}"))
+                events.append((row[0], f"{tap} {'rises' if row[index] > previous[index] else 'falls'}"))
     if not events:
         raise ValueError(f"{path}: no clock edge after {SETTLED_FROM * 1e6} us")
     events.sort()
@@ -312,7 +279,7 @@ def report(out, names, results):
             by_group[group_of[short_name(node)]] += count
         print("  by block: " + ", ".join(f"{group} {by_group[group] / cycles:.0f}" for group in GROUPS))
         cycles, booked = steps_by_cluster(node_table(out, copy))
-        order = [f"{tap.replace('xseq.', '')} {way}" for way in ("rises", "falls") for tap in TAPS]
+        order = [f"{tap} {way}" for way in ("rises", "falls") for tap in TAPS]
         print("  by the edge before: " + ", ".join(f"{edge} {booked[edge] / cycles:.0f}" for edge in order))
 
 

@@ -340,9 +340,9 @@ each block held still in turn: an edge costs ngspice about as many points
 whatever its speed, and the count follows the twelve clusters of edges that the
 clock and the five delay taps make each cycle, so cheaper delay steps or slower
 drivers leave it within 2 % (the design notes, Where the time points go, block
-by block). Its copies and saved nodes were written for the nand3_1 line
-(delay0 to delay4, taps inside kazmon_seq), so it does not yet run on the
-present circuit, whose taps are top-level nets driven by kazmon_delay. `make profile` runs the sequencer alone for 4 us at tt: 12.6 s
+by block). On the starved line the copy as built needs 15,198 time points
+against 15,142 with the nand3_1 line (the design notes, On the starved delay
+line). `make profile` runs the sequencer alone for 4 us at tt: 12.6 s
 and 4,607 time points with the nand3_1 line (one run, reltol 1e-3, 2 ns steps,
 with seven other runs on the machine), against 48 to 109 s and 10,997 time
 points with the 24 delay cells. With the starved line and the bias it takes
