@@ -223,8 +223,12 @@ The same benches were run again on the present circuit, whose delay steps are
 starved by mirrors of the bias and whose preamplifier output is held until
 k5 (``signoff sim crossings/kazmon.toml trip step function -j 5 --out
 build/crossings/circuit``, the commands of ``make crossings-circuit`` with
-more jobs, on 5cec5eb). The block benches of ``make crossings-blocks`` were
-not run again, because the OTA and the bias have not changed. A starved step
+more jobs, on 5cec5eb). ``make crossings-blocks`` was run
+again on db182c8, whose circuit is that of cf9fd0b, with edits to the
+README and the design notes not yet committed. Every figure of Block results
+came out the same to the printed digit: phase margins of 64.2, 62.0 and
+72.1 degrees, and reference currents of 0.876 to 1.295 uA, with ready low
+only at tt_27C_1v10. A starved step
 follows the bias current, which is highest with low resistors, so the
 shortest steps are at ff_125C_1v45 and the ss crossing with low resistors
 now has steps of about half its signoff corner's length.

@@ -264,7 +264,8 @@ about 20 ns
 The figures above come from the circuit whose preamplifier output was held
 until the fourth delay step. The output is now held until the fifth, so the
 reference plates settle before the preamplifier integrates. With that hold
-the trip at code 8 reads (mV, ``make vref-source`` on e9fb276):
+the trip at code 8 reads (mV, ``make vref-source`` on e9fb276, with edits to
+the README not yet committed):
 
 .. list-table::
    :header-rows: 1
@@ -296,9 +297,7 @@ not add a capacitor at the pin.
 ``make vref-source`` runs the trip bench at code 8 with 0.3, 1, 3 and
 10 kOhm in series with the reference at the three corners, and once with
 1 kOhm and 20 pF from the pin to ``vss`` at tt_27C_1v80. The figures in the
-table come from its record. The curve drawn from that record joins this
-datasheet when the datasheet is next written from a sign-off run of the
-present circuit.
+table and the curve under Reference source impedance come from its record.
 
 Code pins
 ~~~~~~~~~

@@ -949,8 +949,11 @@ Starved line takes more Newton iterations a time point
    against 4.7. In the whole circuit the trip bench at tt and code 8 took
    19,179 points and 325.5 s of CPU, against 20,251 points and 98.6 s in the
    sign-off run on da16f88, though with four other simulations on the
-   machine. Where the extra iterations arise is not yet known, and the
-   whole circuit's CPU must be measured again on a quiet machine.
+   machine. Where the extra iterations arise is not yet known. In the
+   sign-off run on cf9fd0b, with nothing but that ``.ci/run`` at normal
+   priority, the same bench took 17,183 points and 94.7 s of ngspice
+   transient time: 5.5 ms a point against 4.9 ms on da16f88, and 4 % less
+   CPU in all.
 
 One-step deck stopped at ss
    The one-step deck at ss and -40 C stopped in ngspice's model check on the

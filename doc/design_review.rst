@@ -266,7 +266,7 @@ c6ec48e on 2026-12-26, with the drawn core extracted and every other block schem
        The line may draw 1.3 uA, the sequencer with it 3.7 uA and the monitor
        55 uA at tt.
      - The current bench's block shares at codes 0, 8 and 15. Met in the current bench of the
-       sign-off run on d21d7ea: the line draws 1.26 to 1.27 uA, the sequencer
+       sign-off run on cf9fd0b: the line draws 1.26 to 1.27 uA, the sequencer
        with it 3.19 to 3.59 uA and the monitor 54.11 to 54.68 uA at codes 0,
        8 and 15.
    * - W5

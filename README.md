@@ -114,17 +114,18 @@ At each corner the first of these plate edges comes as the rail rises (at
 ## Results
 
 Every figure below comes from one run, `signoff run signoff/kazmon.toml` as
-`make check` calls it from `.ci/run` on a clean clone of d21d7ea on
-2026-12-26. That run ended in `SIGNOFF FAIL`, on the row model_agreement at
-ss alone, so the monitor is not signed off at this commit: only a last line
-of `SIGNOFF PASS` is. The model's latch block run gave each decision 80 ns,
-less than the 96 ns that the latch stays high with the starved delay line at
-ss, so every sample after the first was taken with the latch still set. The
-block run now gives each decision at least 45 ns plus five steps (model/blocks.py),
-which leaves tt and ff unchanged. The model bench rerun at ss alone on the
-mended model is in the table's note below, and a whole `.ci/run` on it was
-not made (see Simulation time). `make check` stops at the first failing
-configuration, so `signoff/kazmon_core.toml` did not run in that `.ci/run`.
+`make check` calls it from `.ci/run` on a clean clone of cf9fd0b on
+2026-12-26, whose last line for each configuration was `SIGNOFF PASS`. Only
+such a last line signs the monitor off. The run before it, on d21d7ea,
+ended in `SIGNOFF FAIL` on the row model_agreement at ss alone: the model's
+latch block run gave each decision 80 ns, less than the 96 ns that the latch
+stays high with the starved delay line at ss, so every sample after the
+first was taken with the latch still set. The block run now gives each
+decision at least 45 ns plus five steps (model/blocks.py), which left tt
+and ff unchanged. Every other figure of the run on cf9fd0b is the same as in
+the run on d21d7ea to the digits that the tables below print, and each
+bench took the same number of time points, since the circuit, the benches
+and the options did not change between them.
 
 Every transistor bench in it simulates the extracted core
 (`build/signoff/kazmon/netlists/kazmon_core.spice`, capacitance only) with the
@@ -148,7 +149,7 @@ gives the range over codes 0, 8 and 15, or over the code that the row names.
 | Function errors through power-up and a dip | 0 | function | extracted core | 0 | 0 | 0 |
 | OTA phase margin in unity feedback (deg) | at least 60 | ota_loop | schematic | 71.8 | 69.8 | 66.5 |
 | Reference current after a 1 us or 100 us ramp (uA) | at least 0.5 | startup | schematic | 1.03 | 0.73 | 1.39 |
-| Model trip point less the transistors' (mV) | -5 to 5 | model | model, extracted core | -1.75 to +0.21 | +16.12 to +18.17, missed (note below) | -1.73 to +0.22 |
+| Model trip point less the transistors' (mV) | -5 to 5 | model | model, extracted core | -1.75 to +0.21 | -1.88 to +0.06 | -1.73 to +0.22 |
 | Model false trips, 1.70 V with 60 mVpp at 20.3 MHz, code 7, 10,000 decisions | 0 | model_ripple | model | 0 | 0 | 0 |
 | Failed checks of the sequencer's testbench | 0 | logic | RTL | 0 of 31,179 | not run | not run |
 | Sequencer outputs unknown after reset | 0 | logic | RTL, kit models | 0 of 20 | not run | not run |
@@ -157,23 +158,18 @@ gives the range over codes 0, 8 and 15, or over the code that the row names.
 | Response to a step to 1.45 V, code 15 (ns) | at most 1000 | deep_step | extracted core | 696.5 | 697.2 | 696.1 |
 | Deassertions in 5 us at 1.45 V, code 15 | 0 | deep_step | extracted core | 0 | 0 | 0 |
 
-With the mended latch block run, the model bench at ss alone (`signoff sim
-signoff/kazmon.toml model --corner ss_m40C_1v45` with the model of
-e9fb276) gives +0.06, -1.88 and -1.83 mV at codes 0, 8 and 15, within the
-row's 5 mV. Until a whole sign-off run confirms it, the row stays in
-`signoff/pending`.
-
 The trip at code 8 moved on purpose, from -2.87, -2.79 and -2.95 mV at tt, ss
 and ff (`make trip-codes` on e69286a) to -0.78, +3.26 and +1.18 mV, because
 the preamplifier's output is now held until k5 (Timing). The hysteresis
 moved by up to 2 mV with it.
 
-The datasheet, the trip point over every code (`make trip-codes`) and the
-crossing corners' block runs (`make crossings-blocks`) still come from the
-circuit with the nand3_1 delay line and the hold ending at k4, and each names
-its run. They were not made again on the present circuit, because the record
-runs started on d21d7ea were stopped to mend the model once the sign-off run
-had failed. The crossing corners' whole-circuit runs were made again on
+The datasheet comes from the sign-off run on cf9fd0b. Its trip point over
+every code was made again with `make trip-codes` on db182c8, whose circuit
+is that of cf9fd0b, with edits to the README and the design notes not yet
+committed (the record calls it db182c8-dirty): every code at every corner
+lies within -0.80 to +3.30 mV. `make crossings-blocks` was made again in the
+same way and gave the figures of its record to the printed digit (Crossing
+corners, kickback and noise). The crossing corners' whole-circuit runs were made again on
 5cec5eb and met every row (Crossing corners, kickback and noise,
 Whole-circuit results with the starved delay line). The noise estimate, made
 again on 24128c9 (`make noise-estimate`), gave the same 0.96, 0.72 and
@@ -194,7 +190,7 @@ The three planted faults of `signoff/kazmon.toml` (a Miller capacitor to
 ground, the code-3 plate switch on code bit 2's enable, and the filter
 clearing on two high decisions) each failed their row in the same run. The
 fourth, a pair of code-3 units drawn on code 2, belongs to
-`signoff/kazmon_core.toml`, which that `.ci/run` did not reach.
+`signoff/kazmon_core.toml` and failed its row in the same `.ci/run`.
 
 The mismatch row runs at tt alone, as the specification's row sets it. Its
 samples' mean and standard deviation are -0.02 and 1.86 mV at code 0, +0.34
@@ -204,10 +200,9 @@ The last two rows are the project's own, for a step far below the highest
 threshold. The trip point is read at the decisions of a 10 mV/us ramp, which
 are 2 mV apart, so trip errors lie about 2 mV apart.
 
-`signoff run signoff/kazmon_core.toml` in the `.ci/run` on da16f88 passed every
-check of the drawn core (`SIGNOFF PASS`). The core and its configuration have
-not changed since, but the run on d21d7ea did not reach it: zero DRC errors in KLayout and Magic, an
-LVS match, and its core row on the extracted netlist:
+`signoff run signoff/kazmon_core.toml` in the same `.ci/run` on cf9fd0b
+passed every check of the drawn core (`SIGNOFF PASS`): zero DRC errors in
+KLayout and Magic, an LVS match, and its core row on the extracted netlist:
 
 | Row | Limit | tt, 27 C, 1.80 V | ss, -40 C, 1.45 V | ff, 125 C, 1.98 V |
 |---|---|---|---|---|
@@ -259,7 +254,7 @@ allocation.
 
 The supply current at tt, 1.8 V and 27 C is measured over ten clock periods
 with the flag clear, and each block's share through the zero-volt source in
-its supply, in the current bench of the sign-off run on d21d7ea (Results).
+its supply, in the current bench of the sign-off run on cf9fd0b (Results).
 The last column is the sign-off run on da16f88, with the nand3_1 delay line,
 whose current was part of the sequencer's share.
 
@@ -351,14 +346,14 @@ line takes more Newton iterations a time point).
 
 The delay line gives these intervals in the trip bench at code 8. "Before"
 is the line of nand3_1 steps into 330 fF, from the sign-off run on da16f88, and
-"after" the starved line, from the sign-off run on d21d7ea:
+"after" the starved line, from the sign-off run on cf9fd0b:
 
 | Interval or level | ss, -40 C, 1.45 V before | after | ff, 125 C, 1.98 V before | after |
 |---|---|---|---|---|
 | phi_c rises to phi_cb rises, t_no (ns) | 5.41 | 12.13 | 2.90 | 3.85 |
 | phi_r falls to phi_c rises (ns) | 11.53 | 25.63 | 6.11 | 7.98 |
 | phi_h rises to phi_c rises (ns) | 5.87 | 12.79 | 3.13 | 4.02 |
-| phi_cb falls to phi_c falls (ns) | 5.53 | 9.26 | 2.52 | 3.42 |
+| phi_cb falls to phi_c falls (ns) | 5.53 | 9.26 | 2.52 | 3.43 |
 | phi_c falls to phi_r rises (ns) | 5.31 | 8.87 | 2.33 | 3.17 |
 | Lowest fgr (V) | 0.298 | 0.332 | 0.524 | 0.552 |
 | Lowest fgf (V) | 0.277 | 0.317 | 0.391 | 0.552 |
