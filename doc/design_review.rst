@@ -280,12 +280,11 @@ c6ec48e on 2026-12-26, with the drawn core extracted and every other block schem
        delay line costs fewer time points a step. The target is 9,000 s of
        CPU on 8 cores and 90 minutes on 2 cores.
      - Both runs timed on a clean clone, with each bench's CPU in the README.
-       Not met. ``.ci/run`` on d21d7ea took 130.8
-       minutes on 8 cores and 56,565 s of CPU, with a time point that cost
-       16.5 ms averaged over the trip bench against 4.9 ms in the run on
-       da16f88. The run held to two cores was stopped after 12 minutes. The
-       three attempts of this step are in the design notes, and the row
-       simulation_cost is in ``signoff/pending``.
+       Not met. ``.ci/run`` on clean clones of cf9fd0b took 37.9 minutes
+       and 15,783 s of CPU on 8 cores, and 130.6 minutes and 15,414 s held
+       to two cores, both ending in ``SIGNOFF PASS``. The run on da16f88
+       took 17,327 s. The three attempts of this step are in the design
+       notes, and the row simulation_cost is in ``signoff/pending``.
 
 Noise estimate
 --------------

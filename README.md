@@ -22,7 +22,8 @@ the transistors' trip point, and the sequencer's RTL has its own testbench, a
 reset test and a route through the kit's stock OpenROAD flow. Every row of the
 specification is met. Two targets are not: the simulation cost of the sign-off
 run, and the noise budget of the trip point, which is out of reach. Both stay
-in `signoff/pending` with their best figures.
+in `signoff/pending` with their best figures, beside the four blocks still to
+be drawn (kazmon_switches, kazmon_ota, kazmon_latch and kazmon_bias).
 
 You need `signoff`, the sign-off command that this project is judged by. Only a
 run whose last line is `SIGNOFF PASS` is signed off. A last line of
@@ -276,46 +277,53 @@ in the sequencer's phase gates.
 
 ## Simulation time
 
-The whole of `.ci/run` on a clean clone of d21d7ea, with an empty HOME and
-nothing else at normal priority on the machine, took 130.8 minutes of wall time on 8 cores and
-56,565 s of CPU (user and system, from `/usr/bin/time`), almost all of it in
-ngspice for `signoff/kazmon.toml`. Record runs at the lowest priority
-(`nice -n 19`) used the cores that signoff left idle in its last 80 minutes. Against the targets of
-9,000 s of CPU and 90 minutes held to two cores, and against CI's 120 minutes,
-this is far out: it did not even land within 120 minutes on 8 cores. The
-same `.ci/run` held to two cores (`taskset -c 0,1`) was started on d21d7ea
-and stopped after 12 minutes, when the 8-core run's failure showed that the
-commit would change; at the 8-core run's CPU it would take about 8 hours.
-The row simulation_cost stays open in `signoff/pending`. Each bench's
-share, from ngspice's total time in each run's log (`python3
-scripts/run_cost.py build/signoff/kazmon`):
+Two runs of the whole `.ci/run` were made on clean clones of cf9fd0b on
+2026-12-26, each with an empty HOME:
 
-| Bench | Runs | Simulated time each (us) | ngspice time (s) | Time points |
-|---|---|---|---|---|
-| trip | 69 | 2.9 to 3.7 | 18,799 | 1,141,424 |
-| collapse | 9 | 22.9 | 17,008 | 949,585 |
-| hysteresis | 9 | 9.5 to 9.9 | 7,345 | 423,989 |
-| function | 9 | 8.0 | 4,520 | 292,980 |
-| model (block runs and the trip deck on the transistors) | 9 | about 5 | 3,395 | 145,848 |
-| deep_step | 3 | 6.0 | 1,614 | 85,768 |
-| ripple | 3 | 5.0 | 1,344 | 75,950 |
-| step | 3 | 3.1 | 831 | 44,939 |
-| current | 3 | 3.2 | 803 | 47,698 |
-| model_ripple (block runs) | 3 | about 2 | 245 | |
-| startup | 6 | block | 26 | |
-| faults (ota_loop, model_ripple and logic again) | 3 | | 308 (signoff's figure) | |
-| Sum of ngspice time | | | 55,929 | |
+| Run | Wall time (min) | CPU, user and system (s) | Last lines |
+|---|---|---|---|
+| 8 cores | 37.9 | 15,783 (15,690 and 93) | `SIGNOFF PASS` for both configurations |
+| held to 2 cores (`taskset -c 0,1`) | 130.6 | 15,414 (15,324 and 90) | `SIGNOFF PASS` for both configurations |
 
-The time points fell: the trip bench at code 8 and tt took 17,183 points
-against 20,251 in the run on da16f88. The CPU for each point rose more than
-threefold, from 4.9 ms to 16.5 ms averaged over the trip bench. The
-machine, not the circuit, made that rise: the trip bench at code 8 and tt
-on c295358 (the circuit of 8482b24: the nand3_1 line, stopping at the flag)
-and on d21d7ea with the model of e9fb276, run side by side with four other
-simulations on this machine,
-took 242.1 s for 20,251 points and 206.7 s for 17,183 points, 12.0 ms a
-point each. On the same machine the present design's trip bench costs
-15 % less than before.
+Both figures come from `/usr/bin/time`. During the 8-core run `make build`
+and two copies of `make time-points` ran in another checkout at the lowest
+priority (`nice -n 19`). During the run held to two cores `make
+trip-codes` and `make crossings-blocks` ran on the other six cores (`taskset
+-c 2-7`, `nice -n 10`), and nothing else ran on cores 0 and 1. Against the
+targets of 9,000 s of CPU and 90 minutes held to two cores both are missed,
+and the run held to two cores does not land within CI's 120 minutes
+either. The row simulation_cost stays open in `signoff/pending`.
+
+The same `.ci/run` on d21d7ea took 130.8 minutes and 56,565 s of CPU on this
+machine in an earlier session, for the same time points in every bench: a
+time point of the trip bench then cost 16.5 ms on average, against 4.9 ms
+in the run on cf9fd0b and in the run on da16f88. The machine, not the
+circuit, made that difference, so CPU figures from different sessions
+compare only through their time points. Each bench's share in both
+runs, from ngspice's total elapsed time in each run's log (`python3
+scripts/run_cost.py build/signoff/kazmon`), which counts the time that a
+run waits for a core too, so the sum can exceed the CPU:
+
+| Bench | Runs | Simulated time each (us) | ngspice time, 8 cores (s) | ngspice time, 2 cores (s) | Time points |
+|---|---|---|---|---|---|
+| trip | 69 | 2.9 to 3.7 | 5,569 | 5,226 | 1,141,424 |
+| collapse | 9 | 22.9 | 4,874 | 4,497 | 949,585 |
+| hysteresis | 9 | 9.5 to 9.9 | 2,015 | 1,852 | 423,989 |
+| function | 9 | 8.0 | 1,279 | 1,252 | 292,980 |
+| model (block runs and the trip deck on the transistors) | 9 | about 5 | 886 | 887 | 145,848 |
+| deep_step | 3 | 6.0 | 392 | 393 | 85,768 |
+| ripple | 3 | 5.0 | 348 | 327 | 75,950 |
+| current | 3 | 3.2 | 230 | 225 | 47,698 |
+| step | 3 | 3.1 | 206 | 214 | 44,939 |
+| model_ripple (block runs) | 3 | about 2 | 68 | 69 |  |
+| startup | 6 | block | 13 | 13 |  |
+| faults (ota_loop, model_ripple and logic again) | 3 |  | 103 (signoff's figure) | 153 (signoff's figure) |  |
+| Sum of ngspice time |  |  | 15,882 | 14,953 |  |
+
+The trip bench at code 8 and tt took 17,183 points against 20,251 in the
+run on da16f88, and 94.7 s against 98.6 s: the starved line saves points but
+costs more Newton iterations a point (the design notes, Starved line takes
+more Newton iterations a time point).
 
 In the run on da16f88 the trip deck stopped when the flag asserted on its ramp,
 and the hysteresis deck when the flag cleared on its up-ramp. They now stop
