@@ -288,8 +288,9 @@ Two runs of the whole `.ci/run` were made on clean clones of cf9fd0b on
 Both figures come from `/usr/bin/time`. During the 8-core run `make build`
 and two copies of `make time-points` ran in another checkout at the lowest
 priority (`nice -n 19`). During the run held to two cores `make
-trip-codes` and `make crossings-blocks` ran on the other six cores (`taskset
--c 2-7`, `nice -n 10`), and nothing else ran on cores 0 and 1. Against the
+trip-codes` and `make crossings-blocks` ran held to the other six cores
+(`taskset -c 2-7`, `nice -n 10`); only short commands such as `make
+datasheet` ran without a core set. Against the
 targets of 9,000 s of CPU and 90 minutes held to two cores both are missed,
 and the run held to two cores does not land within CI's 120 minutes
 either. The row simulation_cost stays open in `signoff/pending`.
