@@ -6,26 +6,8 @@ from pathlib import Path
 
 import gdstk
 
-# Kit layers (GDS layer, datatype)
-NWELL = (64, 20)
-DIFF = (65, 20)
-TAP = (65, 44)
-POLY = (66, 20)
-LICON = (66, 44)
-NPC = (95, 20)
-NSDM = (93, 44)
-PSDM = (94, 20)
-LI = (67, 20)
-MCON = (67, 44)
-MET1 = (68, 20)
-VIA1 = (68, 44)
-MET2 = (69, 20)
-VIA2 = (69, 44)
-MET3 = (70, 20)
-VIA3 = (70, 44)
-MET4 = (71, 20)
-CAPM = (89, 44)
-TEXT = {MET1: (68, 5), MET2: (69, 5), MET4: (71, 5)}
+from kazmon_kit import (CAPM, DIFF, LI, LICON, MCON, MET1, MET2, MET3, MET4, NPC, NSDM, NWELL, POLY,
+                        PSDM, TAP, VIA1, VIA2, VIA3, contact_strip, label, rect, square, via_stack)
 
 # Array: 3.3 um sites, two mirrored gate blocks of 11 x 19 sites inside a ring of dummies
 PITCH = 3.3
@@ -57,19 +39,6 @@ PAIR_X = 74.0
 PAIR_Y = -2.5
 STACK_X = PAIR_X - 2.1
 GATE_BUSES = {"fgr": (0.5, 1.3), "fgf": (-1.3, -0.5)}
-
-
-def rect(cell, layer, x0, y0, x1, y1):
-    cell.add(gdstk.rectangle((round(x0, 3), round(y0, 3)), (round(x1, 3), round(y1, 3)),
-                             layer=layer[0], datatype=layer[1]))
-
-
-def square(cell, layer, x, y, half):
-    rect(cell, layer, x - half, y - half, x + half, y + half)
-
-
-def label(cell, layer, text, x, y):
-    cell.add(gdstk.Label(text, (round(x, 3), round(y, 3)), layer=TEXT[layer][0], texttype=TEXT[layer][1]))
 
 
 # Allocation
@@ -177,20 +146,6 @@ def dummy(cell, x, y):
     rect(cell, MET4, x - STRAP_HALF, y - STRAP_HALF, x + 1.165, y + 0.765)
 
 
-def via_stack(cell, x, y, bottom, top):
-    """Vias from metal level bottom up to top, each cut 0.35 um right of the one below."""
-    cuts = {1: (VIA1, 0.075), 2: (VIA2, 0.1), 3: (VIA3, 0.1)}
-    pads = {1: (MET1, 0.17), 2: (MET2, 0.19), 3: (MET3, 0.19), 4: (MET4, 0.17)}
-    cut_x = {level: x + 0.35 * (level - 2) for level in cuts}
-    for level in range(bottom, top + 1):
-        touched = [cut_x[k] for k in (level - 1, level) if bottom <= k < top]
-        layer, half = pads[level]
-        rect(cell, layer, min(touched) - half, y - half, max(touched) + half, y + half)
-    for level in range(bottom, top):
-        cut, half = cuts[level]
-        square(cell, cut, cut_x[level], y, half)
-
-
 # Array
 
 def draw_array(cell, rail, reference):
@@ -288,16 +243,6 @@ def sd_x(index):
 
 
 
-def contact_strip(cell, x0, x1, y):
-    """A tap's li and met1 strip, contacted every 0.5 um."""
-    rect(cell, LI, x0, y - 0.17, x1, y + 0.17)
-    rect(cell, MET1, x0, y - 0.17, x1, y + 0.17)
-    x = x0 + 0.3
-    while x < x1 - 0.3:
-        square(cell, LICON, x, y, 0.085)
-        square(cell, MCON, x, y, 0.085)
-        x += 0.5
-
 def draw_pair(cell):
     pattern = ["A", "B", "B", "A"] * 5
     gates = ["T", "T"] + [side for side in pattern for _ in (0, 1)] + ["T", "T"]
@@ -374,7 +319,7 @@ def draw_pair(cell):
         if index % 2 and gates[index - 1] == gates[index] != "T":
             net = "d1" if gates[index] == "A" else "d2"
         sd_nets[index] = net
-        contact_column(cell, x, y0, y1)
+        pair_contacts(cell, x, y0, y1)
         low, high = y0 + 0.05, y1 - 0.05
         if index == 1:
             low = heads[(0, 1)][0] + 0.155
@@ -408,7 +353,7 @@ def draw_pair(cell):
     label(cell, MET1, "vss", x1 - 1.5, sub_y)
 
 
-def contact_column(cell, x, y0, y1):
+def pair_contacts(cell, x, y0, y1):
     y = y0 + 0.2
     while y + 0.085 <= y1 - 0.12:
         square(cell, LICON, x, y + 0.085, 0.085)
