@@ -78,7 +78,7 @@ def deck(step, corner):
 * Supply, bias and a buffered clock
 vdd vdd 0 {rail}
 vline vdd line 0
-xbias vdd 0 pbias nbias vaz ready kazmon_bias
+xbias vdd 0 pbias nbias vaz ready 0 kazmon_bias
 vclk clk 0 pulse(0 {rail} 50n 1n 1n 99n 200n)
 xbuffer clk 0 0 vdd vdd clock sky130_fd_sc_hd__buf_2
 

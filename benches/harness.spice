@@ -43,7 +43,7 @@ xload brownout_n 0 0 vio vio flag_out sky130_fd_sc_hd__buf_1
 
 .control
 save v(halt) v(vdd_pin) v(clk) v(rst_n) v(mark) v(thr) v(expect) v(flag_out) v(xdut.latch) v(xdut.dec) v(xdut.valid) v(xdut.ready)
-+ v(xdut.fgr) v(xdut.fgf) v(xdut.out) v(xdut.a) v(xdut.b) v(xdut.vaz) i(vrail) i(v.xdut.xbias.vsense)
++ v(xdut.fgr) v(xdut.fgf) v(xdut.out) v(xdut.a) v(xdut.b) v(xdut.vaz) i(vrail) i(v.xdut.viref)
 + v(xdut.phi_r) v(xdut.phi_c) v(xdut.phi_cb) v(xdut.phi_b) v(xdut.phi_h) v(xdut.prail) v(xdut.pbp)
 + i(v.xdut.vbias) i(v.xdut.vota) i(v.xdut.vswitch) i(v.xdut.vlatch) i(v.xdut.vseq) i(v.xdut.vdelay)
 stop when v(halt) > 0.5
@@ -52,7 +52,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 wrdata waves.txt v(vdd_pin) v(clk) v(rst_n) v(mark) v(thr) v(expect) v(flag_out) v(xdut.latch) v(xdut.dec) v(xdut.valid) v(xdut.ready)
-+ v(xdut.fgr) v(xdut.fgf) v(xdut.out) v(xdut.a) v(xdut.b) v(xdut.vaz) i(vrail) i(v.xdut.xbias.vsense)
++ v(xdut.fgr) v(xdut.fgf) v(xdut.out) v(xdut.a) v(xdut.b) v(xdut.vaz) i(vrail) i(v.xdut.viref)
 + v(xdut.phi_r) v(xdut.phi_c) v(xdut.phi_cb) v(xdut.phi_b) v(xdut.phi_h) v(xdut.prail) v(xdut.pbp)
 + i(v.xdut.vbias) i(v.xdut.vota) i(v.xdut.vswitch) i(v.xdut.vlatch) i(v.xdut.vseq) i(v.xdut.vdelay)
 rusage totalcputime

@@ -43,7 +43,7 @@ xinject_r fgr inject_r sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
 xinject_f fgf 0 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
 
 * Place the blocks
-xbias vdd 0 pbias nbias vaz ready kazmon_bias
+xbias vdd 0 pbias nbias vaz ready 0 kazmon_bias
 xcore vdd 0 fgr fgf tail d1 d2 prail pref pc0 pc1 pc2 pc3 phys pbp kazmon_core
 xota vdd 0 pbias tail d1 d2 out phi_h phi_g kazmon_ota
 xswitches vdd 0 vref vaz out fgr fgf a b prail pref pc0 pc1 pc2 pc3 phys pbp

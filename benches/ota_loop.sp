@@ -21,7 +21,7 @@ vlatch latch 0 0
 vclr clr 0 0
 
 * Place the blocks
-xbias vdd 0 pbias nbias vaz ready kazmon_bias
+xbias vdd 0 pbias nbias vaz ready 0 kazmon_bias
 xcore vdd 0 fgr fgf tail d1 d2 prail pref pc0 pc1 pc2 pc3 phys pbp kazmon_core
 xota vdd 0 pbias tail d1 d2 amp phi_h 0 kazmon_ota
 xswitches vdd 0 vref vaz out fgr fgf a b prail pref pc0 pc1 pc2 pc3 phys pbp

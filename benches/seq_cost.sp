@@ -14,7 +14,7 @@ vrst rst_n 0 pwl(0 0 0.3u 0 0.301u 1.8)
 vdec dec 0 pulse(0 1.8 160n 1n 1n 400n 800n)
 xseq vdd 0 clk rst_n 0 vdd 0 vdd vdd dec vdd phi_r phi_c phi_cb phi_a phi_b phi_h latch clr
 + en_c0 en_c1 en_c2 en_c3 en_hys brownout_n start k1 k2 k3 k4 k5 phi_g kazmon_seq
-xbias vdd 0 pbias nbias vaz ready kazmon_bias
+xbias vdd 0 pbias nbias vaz ready 0 kazmon_bias
 xdelay vdd 0 pbias nbias start k1 k2 k3 k4 k5 kazmon_delay
 
 .tran 2n 4u

@@ -8,7 +8,8 @@ rrail rail vdd 1
 
 * Feed the block through its own ammeter
 vblock vdd vddb 0
-xdut vddb 0 pbias nbias vaz ready kazmon_bias
+xdut vddb 0 pbias nbias vaz ready iref kazmon_bias
+viref iref 0 0
 
 * Load pbias with the OTA tail (5 units) and second-stage loads (25 units)
 xtail tailload pbias vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -30,7 +31,7 @@ xinv ready 0 0 vdd vdd readyb sky130_fd_sc_hd__inv_1
 .tran 2n {ramp_us*1u+6u} 0 20n
 
 * Measure 5 us after the ramp ends
-.meas tran iref_ua find par('i(v.xdut.vsense)*1e6') at={tmeas}
+.meas tran iref_ua find par('i(viref)*1e6') at={tmeas}
 .meas tran vaz_v find v(vaz) at={tmeas}
 .meas tran ready_v find v(ready) at={tmeas}
 .meas tran pbias_v find v(pbias) at={tmeas}

@@ -49,7 +49,7 @@ def operating_point(waves, log):
     return {
         "ready_v": waves.at("v(xdut.ready)", first),
         "vaz_v": waves.at("v(xdut.vaz)", first),
-        "iref_ua": waves.at("i(v.xdut.xbias.vsense)", first) * 1e6,
+        "iref_ua": waves.at("i(v.xdut.viref)", first) * 1e6,
     }
 
 

@@ -30,7 +30,7 @@ def delay_step(corner, rail):
 vsupply vdd 0 {rail}
 vclk clk_src 0 pulse(0 {rail} 50n 1n 1n 99n 200n)
 rclk clk_src clk 50
-xbias vdd 0 pbias nbias vaz ready kazmon_bias
+xbias vdd 0 pbias nbias vaz ready 0 kazmon_bias
 xseq vdd 0 clk vdd 0 0 0 0 vdd vdd vdd phi_r phi_c phi_cb phi_a phi_b phi_h latch clr
 + en_c0 en_c1 en_c2 en_c3 en_hys brownout_n start k1 k2 k3 k4 k5 phi_g kazmon_seq
 xdelay vdd 0 pbias nbias start k1 k2 k3 k4 k5 kazmon_delay
@@ -138,7 +138,7 @@ def front_end(corner, code, step_ns, rail):
         "* Front end with the extracted core, the latch idle as the samples' load",
         "vlatch latch 0 0",
         "vclr clr 0 0",
-        "xbias rail 0 pbias nbias vaz ready kazmon_bias",
+        "xbias rail 0 pbias nbias vaz ready 0 kazmon_bias",
         "xcore rail 0 fgr fgf tail d1 d2 prail pref pc0 pc1 pc2 pc3 phys pbp kazmon_core",
         "xota rail 0 pbias tail d1 d2 out phi_h phi_g kazmon_ota",
         "xswitch rail 0 vref vaz out fgr fgf a b prail pref pc0 pc1 pc2 pc3 phys pbp",
@@ -330,7 +330,7 @@ def ready_level(corner):
     body = """
 * Let the bias start at 1.8 V, then lower the rail by 0.1 V/us
 vrail rail 0 pwl(0 1.8 2u 1.8 11u 0.9)
-xbias rail 0 pbias nbias vaz ready kazmon_bias
+xbias rail 0 pbias nbias vaz ready 0 kazmon_bias
 bhalf half 0 v=v(rail)/2
 .tran 5n 11u
 .meas tran start_v find v(ready) at=1.9u

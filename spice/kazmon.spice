@@ -10,8 +10,11 @@ vlatch vdd vdd_latch 0
 vseq vdd vdd_seq 0
 vdelay vdd vdd_delay 0
 
+* Reference current, returned from the bias
+viref iref vss 0
+
 * Analog blocks
-xbias vdd_bias vss pbias nbias vaz ready kazmon_bias
+xbias vdd_bias vss pbias nbias vaz ready iref kazmon_bias
 xcore vdd vss fgr fgf tail d1 d2 prail pref pc0 pc1 pc2 pc3 phys pbp kazmon_core
 xota vdd_ota vss pbias tail d1 d2 out phi_h phi_g kazmon_ota
 xswitch vdd_switch vss vref vaz out fgr fgf a b prail pref pc0 pc1 pc2 pc3 phys pbp

@@ -1,6 +1,6 @@
 * Kazmon bias
 
-.subckt kazmon_bias vdd vss pbias nbias vaz ready
+.subckt kazmon_bias vdd vss pbias nbias vaz ready iref
 
 * Set the reference current with a beta multiplier
 xm4 pgate pgate vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=1 ad=29 as=29 pd=200.58 ps=200.58 $ wide, so Vsg stays near Vth and the loop keeps its current down to 1.1 V at ss -40 C
@@ -11,8 +11,7 @@ xm2a pgate nbias nsource vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=
 xm2b pgate nbias nsource vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm2c pgate nbias nsource vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm2d pgate nbias nsource vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrb nsource nsense vss sky130_fd_pr__res_high_po_0p35 l=62 $ 1.0 uA at tt 27 C
-vsense nsense vss 0
+xrb nsource iref vss sky130_fd_pr__res_high_po_0p35 l=62 $ 1.0 uA at tt 27 C, returned through iref to vss one level up
 
 * Start the loop from the zero-current state
 xs1a start vss pull1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ xs1a to xs1d: long stack, about 0.13 uA at tt once the loop runs

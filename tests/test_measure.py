@@ -42,7 +42,7 @@ def build(stop, rail, flag, decide=None, mark=None, expect=None, rail_current=-6
     names = ["time", "v(vdd_pin)", "v(clk)", "v(mark)", "v(thr)", "v(expect)", "v(flag_out)", "v(xdut.latch)",
              "v(xdut.dec)", "v(xdut.valid)", "v(xdut.ready)", "v(xdut.fgr)", "v(xdut.fgf)", "i(vrail)",
              "i(v.xdut.vbias)", "i(v.xdut.vota)", "i(v.xdut.vswitch)", "i(v.xdut.vlatch)", "i(v.xdut.vseq)",
-             "i(v.xdut.vdelay)", "v(xdut.vaz)", "i(v.xdut.xbias.vsense)"]
+             "i(v.xdut.vdelay)", "v(xdut.vaz)", "i(v.xdut.viref)"]
     columns = {name: [] for name in names}
     held = True
     for n in range(int(stop / STEP) + 1):
