@@ -40,6 +40,9 @@ PAIR_Y = -2.5
 STACK_X = PAIR_X - 2.1
 GATE_BUSES = {"fgr": (0.5, 1.3), "fgf": (-1.3, -0.5)}
 
+# Gate terminals: both gate buses run out past the left buses, where the switch block abuts
+GATE_END = BUS_X0 - BUS_STEP * len(BUSES)
+
 
 # Allocation
 
@@ -176,10 +179,10 @@ def draw_array(cell, rail, reference):
     left, right = -PITCH, COLUMNS * PITCH
     for y in (top, -top):
         rect(cell, MET4, left - STRAP_HALF, y - STRAP_HALF, right + STRAP_HALF, y + STRAP_HALF)
-    rect(cell, MET4, left - STRAP_HALF, -top, left + STRAP_HALF, top)
     for sign in (1, -1):
         y0, y1 = sign * (ROW0 - STRAP_HALF), sign * top
-        rect(cell, MET4, right - STRAP_HALF, min(y0, y1), right + STRAP_HALF, max(y0, y1))
+        for x in (left, right):
+            rect(cell, MET4, x - STRAP_HALF, min(y0, y1), x + STRAP_HALF, max(y0, y1))
 
     # Run each row's slots out to the left buses
     for (gate, r), nets in nets_by_row.items():
@@ -199,17 +202,24 @@ def draw_array(cell, rail, reference):
         for net in nets:
             low, high = spans.get(net, (y, y))
             spans[net] = (min(low, y), max(high, y))
-    spans["vss"] = (-top - 2.5, spans["vss"][1])
+    # Run every bus over both blocks, so that fgr and fgf cross each one alike on their way out
+    for net, (low, high) in spans.items():
+        reach = max(-low, high)
+        spans[net] = (-reach, reach)
+    spans["vss"] = (-top - 2.5, top + 2.5)
     for net, (low, high) in spans.items():
         bus = BUS_X0 - BUS_STEP * BUSES.index(net)
         rect(cell, MET2, bus - 0.25, low - 1.3, bus + 0.25, high + 1.3)
         label(cell, MET2, net, bus, high + 1.0)
 
-    # Tie the frame to the vss bus below the ring
+    # Tie each half of the frame to the vss bus beyond the ring
     bus = BUS_X0 - BUS_STEP * BUSES.index("vss")
-    rect(cell, MET4, bus - 0.3, -top - 2.5 - 0.3, left + STRAP_HALF, -top - 2.5 + 0.3)
-    rect(cell, MET4, left - STRAP_HALF, -top - 2.5 - 0.3, left + STRAP_HALF, -top)
-    via_stack(cell, bus + 0.35, -top - 2.5, 2, 4)
+    for sign in (1, -1):
+        y = sign * (top + 2.5)
+        rect(cell, MET4, bus - 0.3, y - 0.3, left + STRAP_HALF, y + 0.3)
+        rect(cell, MET4, left - STRAP_HALF, min(y, sign * top) - 0.3 * (sign < 0), left + STRAP_HALF,
+             max(y, sign * top) + 0.3 * (sign > 0))
+        via_stack(cell, bus + 0.35, y, 2, 4)
 
     # Strap each column of a gate and join the columns on the gate bus
     for gate, block in blocks.items():
@@ -227,7 +237,7 @@ def draw_array(cell, rail, reference):
                      x + PITCH + STRAP_HALF, max(near, near + sign * 2 * STRAP_HALF))
             rect(cell, MET4, x - STRAP_HALF, min(near, far), x + STRAP_HALF, max(near, far))
         low, high = GATE_BUSES[gate]
-        rect(cell, MET4, -STRAP_HALF, low, STACK_X + 0.65, high)
+        rect(cell, MET4, GATE_END, low, STACK_X + 0.65, high)
         label(cell, MET4, gate, 2.0 * PITCH, (low + high) / 2)
 
 
