@@ -6,20 +6,27 @@ from pathlib import Path
 
 import gdstk
 
-from kazmon_kit import (LI, MCON, MET1, MET2, MET3, MET4, label, li_via, mim, mos, rect, res_high_po,
-                        res_via, tap, via1, via_stack, well)
+from kazmon_kit import (LI, MET1, MET2, MET3, MET4, label, li_via, mim, mos, rect, res_high_po, res_via,
+                        tap, via1, via_stack, well)
 
-# Rows: each half is drawn above the axis and the fgf half is its mirror image
+# Rows: each half is drawn above the axis, and the fgf half is placed as its mirror image
 ROW_Y0 = 2.0
 NTAP_Y = 1.25
 GAP = 1.2
 GROUP_GAP = 1.0
+L = 0.15
+SD = 0.33
+RES_SLOT = 1.5
+
+# Gap right of the sample switches: the hold capacitor's via, the out crossing and the phi_r crossing
+RESET_GAP = 3.6
 TRACK0 = 7.3
 TRACK_PITCH = 0.6
 TRACK_HALF = 0.15
 HOLD = 8.5
 MIM_Y0 = TRACK0 + 24 * TRACK_PITCH + 1.0
 STUB_Y = (0.5, 1.3)
+STUB_END = 0.8
 
 # Channel tracks above each row, index 0 nearest the row. The sample nets take the same index in both
 # halves, and vss under each hold capacitor takes the outermost one.
@@ -32,7 +39,7 @@ TRACKS_F = {"out": 0, "b": 1, "phi_b": 2, "phi_bn": 3, "pbp": 4, "phi_cb": 5, "p
 
 # Devices from the right edge leftwards: (name, kind, finger w, fingers, drain, gate, source).
 # The gate reset switch comes first, the sample switches next, each at the same place in both halves.
-SAMPLE_R = [
+ROW_FGR = [
     ("n", [("Xreset_r", "n", 2, 1, "fgr", "phi_r", "vaz")]),
     ("n", [("blank", "blank", 0.5, 1, None, None, None),
            ("Xsample_an", "n", 0.84, 1, "a", "phi_a", "out"),
@@ -47,7 +54,7 @@ SAMPLE_R = [
     ("vref", [("Xref_p", "p", 4, 14, "pref", "phi_cn", "vref")]),
 ]
 
-SAMPLE_F = [
+ROW_FGF = [
     ("n", [("Xreset_f", "n", 2, 1, "fgf", "phi_r", "out")]),
     ("n", [("Xlift_b", "n", 0.5, 1, "b", "phi_bn", "b"),
            ("Xsample_bn", "n", 0.84, 1, "b", "phi_b", "out"),
@@ -85,9 +92,6 @@ SAMPLE_F = [
 
 PORTS = {"vaz", "out", "a", "b", "prail", "pref", "pc0", "pc1", "pc2", "pc3", "phys", "pbp", "phi_c",
          "phi_cb", "phi_a", "phi_b", "en_c0", "en_c1", "en_c2", "en_c3", "en_hys"}
-L = 0.15
-SD = 0.33
-RES_SLOT = 1.5
 
 
 def track_y(tracks, net):
@@ -97,13 +101,13 @@ def track_y(tracks, net):
 class Half:
     """One half of the block drawn above the axis: its row, taps, wells and channel."""
 
-    def __init__(self, cell, tracks, right):
+    def __init__(self, cell, tracks):
         self.cell = cell
         self.tracks = tracks
-        self.right = right
         self.taps = {}
         self.devices = {}
         self.drops = {}
+        self.pull_down = None
 
     def drop(self, net, x):
         """Note a via1 from a met1 column up to the net's track."""
@@ -144,7 +148,7 @@ class Half:
             self.drop(gate, gate_x)
         else:
             via1(self.cell, gate_x, head_y)
-            self.gate_pad = (gate_x, head_y)
+            self.crossing = (gate_x, head_y)
         return x0
 
     def resistor(self, spec, x1):
@@ -161,7 +165,8 @@ class Half:
         return x0 - RES_SLOT
 
     def draw(self, groups):
-        cursor = self.right
+        """Place the groups leftwards from the right edge at x = 0."""
+        cursor = 0.0
         for number, (kind, devices) in enumerate(groups):
             supply = "vss" if kind == "n" else kind
             start = cursor
@@ -169,6 +174,8 @@ class Half:
                 x0 = self.device(spec, cursor, supply)
                 cursor = x0 if spec[1] == "res" else x0 - GAP
             end = cursor + GAP
+            if number == 1:
+                self.sample_x1 = start
 
             # Tie the well to its supply along the group
             if kind != "n":
@@ -176,17 +183,11 @@ class Half:
                 top = ROW_Y0 + max(spec[2] for spec in devices) + 0.4
                 well(self.cell, end - 0.4, NTAP_Y - 0.55, start + 0.4, top)
                 self.taps[kind] = (end, start)
-            if number == 0:
-                self.reset_x0 = end
-                cursor -= 3.6
-            else:
-                cursor -= GROUP_GAP
-            if number == 1:
-                self.sample_x1 = start
+            cursor -= RESET_GAP if number == 0 else GROUP_GAP
         self.left = cursor
 
         # Join the pull-down resistor to the bias_n drain
-        if hasattr(self, "pull_down"):
+        if self.pull_down:
             xb, yb = self.pull_down
             drain_x = self.devices["Xbias_n"].drain()[0]
             via1(self.cell, drain_x, yb)
@@ -222,13 +223,12 @@ def build():
     top = library.new_cell("kazmon_switches")
     upper = gdstk.Cell("upper")
     lower = gdstk.Cell("lower")
-    halves = {"fgr": Half(upper, TRACKS_R, 0.0), "fgf": Half(lower, TRACKS_F, 0.0)}
-    halves["fgr"].draw(SAMPLE_R)
-    halves["fgf"].draw(SAMPLE_F)
-    r, f = halves["fgr"], halves["fgf"]
-    assert abs(r.reset_x0 - f.reset_x0) < 1e-9 and abs(r.sample_x1 - f.sample_x1) < 1e-9
+    r, f = Half(upper, TRACKS_R), Half(lower, TRACKS_F)
+    r.draw(ROW_FGR)
+    f.draw(ROW_FGF)
+    assert abs(r.sample_x1 - f.sample_x1) < 1e-9 and r.crossing == f.crossing
     left = min(r.left, f.left) - 1.5
-    right = 0.8
+    right = STUB_END
 
     # Place the hold capacitors at the right edge, their sample vias right of the sample switches
     hold_x0 = right - HOLD - 0.4
@@ -265,7 +265,7 @@ def build():
     label(top, MET1, "vss", left + 2.0, 0.0)
 
     # Join the halves: phi_r on met2, out on met3, vdd and vref on met2, vss on met1
-    gate_x, gate_y = r.gate_pad
+    gate_x, gate_y = r.crossing
     rect(top, MET2, gate_x - 0.15, -gate_y, gate_x + 0.15, gate_y)
     label(top, MET2, "phi_r", gate_x, 0.0)
     y = track_y(r.tracks, "out")
@@ -291,9 +291,13 @@ def main():
     parser.add_argument("--out", default="build/kazmon_switches.gds")
     args = parser.parse_args()
 
+    # Draw the block and check that it is mirrored about the axis with the gate stubs at its edge
     library, top = build()
     (x0, y0), (x1, y1) = top.bounding_box()
+    assert abs(y0 + y1) < 1e-6 and abs(x1 - STUB_END) < 1e-6
     print(f"kazmon_switches: {x1 - x0:.2f} x {y1 - y0:.2f} um, {(x1 - x0) * (y1 - y0):.0f} um2")
+    print(f"kazmon_switches: fgr and fgf stubs on met4 at y = +-{sum(STUB_Y) / 2:.2f} um, "
+          f"{STUB_Y[1] - STUB_Y[0]:.2f} um wide, ending at the right edge x = {x1:.2f} um")
 
     output = Path(args.out)
     output.parent.mkdir(parents=True, exist_ok=True)
