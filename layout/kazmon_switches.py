@@ -20,6 +20,8 @@ RES_SLOT = 1.5
 
 # Gap right of the sample switches: the hold capacitor's via, the out crossing and the phi_r crossing
 RESET_GAP = 3.6
+
+# Channel tracks on met2 above each row, and the hold capacitors beyond them
 TRACK0 = 7.3
 TRACK_PITCH = 0.6
 TRACK_HALF = 0.15
@@ -28,8 +30,8 @@ MIM_Y0 = TRACK0 + 24 * TRACK_PITCH + 1.0
 STUB_Y = (0.5, 1.3)
 STUB_END = 0.8
 
-# Channel tracks above each row, index 0 nearest the row. The sample nets take the same index in both
-# halves, and vss under each hold capacitor takes the outermost one.
+# Track of each net, index 0 nearest the row. The sample nets take the same index in both halves, and
+# vss under each hold capacitor takes the outermost one.
 TRACKS_R = {"vaz": 0, "out": 0, "a": 1, "phi_a": 2, "phi_an": 3, "prail": 4, "phi_c": 5, "phi_cn": 6,
             "pref": 7, "vss": 23}
 TRACKS_F = {"out": 0, "b": 1, "phi_b": 2, "phi_bn": 3, "pbp": 4, "phi_cb": 5, "phi_cbn": 6, "pbp_up": 7,
