@@ -40,9 +40,13 @@ build/kazmon_seq.spice: build/kazmon_seq.json scripts/seq_netlist.py
 # Drawn core
 .PHONY: layout
 layout: build/kazmon_core.gds
+layout: build/kazmon_ota.gds
 
 build/kazmon_core.gds: layout/kazmon_core.py
 	$(PYTHON) layout/kazmon_core.py --out $@
+
+build/kazmon_ota.gds: layout/kazmon_ota.py layout/kazmon_kit.py
+	$(PYTHON) layout/kazmon_ota.py --out $@
 
 # Tests of the project's own scripts
 test:
