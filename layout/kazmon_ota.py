@@ -26,6 +26,7 @@ CLAMP_WELL_Y = 23.4
 DIODE_TAP_Y = 31.6
 PMOS_Y = 37.0
 RING = 1.6
+D2_RISER_X = 8.3
 
 # Miller capacitor beside the second stage
 RES_X = 15.5
@@ -248,6 +249,9 @@ def draw_load(cell):
     sink(cell, row, [0, 1, 3, 5, 7, 9, 10], LOAD_TAP_Y)
     strap(cell, row, [2, 8], row.y0 + 0.4, "d1")
     strap(cell, row, [4, 6], row.y0 + 1.4, "d2")
+    row.d2_y = row.y0 + 1.4
+    rect(cell, MET2, row.strips[6], row.d2_y - 0.16, D2_RISER_X, row.d2_y + 0.16)
+    via_stack(cell, D2_RISER_X, row.d2_y, 2, 3)
     to_trunk(cell, "d2", *head_contact(cell, row, "top"), level=1)
     return row
 
@@ -266,9 +270,16 @@ def draw_clamps(cell, load):
     row = finger_row(cell, x0, hole_y + 2.1, "n", 1.0, 0.15, ["top", "bottom", "bottom", "top"])
     assert abs(row.strips[2] - axis) < 1e-9
     sink(cell, row, [0, 2, 4], well_tap_y)
-    strap(cell, row, [0, 2, 4], row.y0 + 0.5, "rest")
-    strap(cell, row, [1], row.y0, "d1")
-    strap(cell, row, [3], row.y1, "d2")
+    to_trunk(cell, "rest", hole_x + 0.5, well_tap_y, level=1)
+
+    # Leave d1 to the left and d2 to the right at one height, so that each crosses one rest strip
+    # and both see the heads alike; d2 drops to the load's d2 strap beside the well.
+    y = row.y0 + 0.5
+    strap(cell, row, [1], y, "d1")
+    via1(cell, row.strips[3], y)
+    rect(cell, MET2, row.strips[3], y - 0.16, D2_RISER_X, y + 0.16)
+    via_stack(cell, D2_RISER_X, y, 2, 3)
+    rect(cell, MET3, D2_RISER_X - 0.2, load.d2_y - 0.19, D2_RISER_X + 0.2, y + 0.19)
     to_trunk(cell, "phi_h", *head_contact(cell, row, "top"), level=1)
     x, y = head_contact(cell, row, "bottom")
     tx = trunk_x(TRUNKS[-1]) - 0.8
