@@ -41,12 +41,16 @@ build/kazmon_seq.spice: build/kazmon_seq.json scripts/seq_netlist.py
 .PHONY: layout
 layout: build/kazmon_core.gds
 layout: build/kazmon_ota.gds
+layout: build/kazmon_bias.gds
 
 build/kazmon_core.gds: layout/kazmon_core.py
 	$(PYTHON) layout/kazmon_core.py --out $@
 
 build/kazmon_ota.gds: layout/kazmon_ota.py layout/kazmon_kit.py
 	$(PYTHON) layout/kazmon_ota.py --out $@
+
+build/kazmon_bias.gds: layout/kazmon_bias.py layout/kazmon_ota.py layout/kazmon_kit.py
+	$(PYTHON) layout/kazmon_bias.py --out $@
 
 # Tests of the project's own scripts
 test:

@@ -15,7 +15,6 @@ TRUNKS = ["vss", "vdd", "nbias", "pgate", "ntop", "nsource", "iref", "pbias", "v
           "sense", "readyb", "ready", "rtail", "rsource", "rhys"]
 TRUNK_X0 = -1.5
 TRUNK_STEP = 0.8
-PORTS = ["vdd", "vss", "pbias", "nbias", "vaz", "ready", "iref"]
 
 TRACK_PITCH = 0.5
 ISLAND_GAP = 1.6
@@ -83,7 +82,6 @@ class Band:
     """A row of device islands with a strip channel below and a gate channel above."""
 
     def __init__(self, cell, x0, y0, devices, tap_net, tap_kind):
-        self.cell = cell
         height = max(d[1] for d in devices)
         strip_nets = sorted({n for d in devices for n in d[3] if n in TRUNKS and n != tap_net},
                             key=TRUNKS.index)
@@ -123,14 +121,12 @@ class Band:
             to_trunk(cell, net, reach, y)
         tap(cell, x0, self.tap_y - 0.25, self.x1, self.tap_y + 0.25, tap_kind)
         to_trunk(cell, tap_net, x0, self.tap_y, level=1)
-        self.bottom = self.tap_y - 0.25
 
 
 # Resistor array
 
 def draw_resistors(cell, x0, y0):
     """All four resistors as one array of series segments, with vss dummies between them."""
-    bottom_tracks, top_tracks = [], []
     segments = []
     for name, count, length, first, last in RESISTORS:
         segments.append(("dummy", DUMMY_LENGTH))
@@ -187,11 +183,19 @@ def draw_resistors(cell, x0, y0):
         rect(cell, MET1, x - 0.16, min(y, track), x + 0.16, max(y, track))
         via1(cell, x, track)
         to_trunk(cell, net, x, track)
-    return tap_y - 0.25, above
+    return above
 
 
 def draw_well(cell, band, x0, x1, y_top):
+    """An n-well over a band, from below its tap to y_top."""
     rect(cell, NWELL, x0 - 1.0, band.tap_y - 0.5, x1 + 1.0, y_top)
+
+
+def to_trunk_top(cell, net, x, y):
+    """Run met4 from a MIM's top plate left to the net's trunk and drop to met3 there."""
+    tx = trunk_x(net)
+    rect(cell, MET4, tx - 0.3, y - 0.3, x, y + 0.3)
+    via_stack(cell, tx - 0.35, y, 3, 4)
 
 
 def main():
@@ -203,7 +207,7 @@ def main():
     cell = library.new_cell("kazmon_bias")
 
     # Draw the resistors, then the bands above them
-    bottom, y = draw_resistors(cell, 1.0, 6.0)
+    y = draw_resistors(cell, 1.0, 6.0)
     nmos = Band(cell, 1.0, y + 8.5, NMOS, "vss", "p")
 
     pmos_y = nmos.top + 2.0 + 7.0
@@ -250,13 +254,6 @@ def main():
     library.write_gds(output)
     (x0, y0), (x1, y1) = cell.bounding_box()
     print(f"kazmon_bias: {x1 - x0:.1f} x {y1 - y0:.1f} um, wrote {output}")
-
-
-def to_trunk_top(cell, net, x, y):
-    """Run met4 from a MIM's top plate left to the net's trunk and drop to met3 there."""
-    tx = trunk_x(net)
-    rect(cell, MET4, tx - 0.3, y - 0.3, x, y + 0.3)
-    via_stack(cell, tx - 0.35, y, 3, 4)
 
 
 if __name__ == "__main__":

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import gdstk
 
-from kazmon_kit import (DIFF, HEAD, HEAD_GAP, GATE_EXTENSION, IMPLANT, LI, LICON, MCON, MET1, MET2, MET3,
+from kazmon_kit import (DIFF, HEAD, HEAD_GAP, GATE_EXTENSION, IMPLANT, LI, LICON, MET1, MET2, MET3,
                         MET4, NPC, NSDM, NWELL, POLY, PSDM, SD, contact_column, label, li_via, mim, rect,
                         res_high_po, res_via, square, tap, via1, via_stack)
 

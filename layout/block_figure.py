@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Kazmon preamplifier layout figure."""
+"""Kazmon drawn block layout figures."""
 
 import argparse
 from pathlib import Path
@@ -28,8 +28,9 @@ LAYERS = [
     (kit.MET4, "#2c3e50", "met4"),
 ]
 
-# Blocks named on the figure
-NOTES = [
+# Blocks named on each figure
+NOTES = {}
+NOTES["kazmon_ota"] = [
     (6.8, -9.5, "rest units (2 x 15 um MIM)"),
     (6.8, 3.5, "second stage"),
     (26.8, 9.0, "Miller units"),
@@ -40,17 +41,25 @@ NOTES = [
     (12.0, 33.5, "rest diode, phi_h inverter"),
     (24.0, 34.8, "tail, second-stage and rest current units"),
 ]
+NOTES["kazmon_bias"] = [
+    (36.0, 16.0, "xrc, xrr, xrm, xrb segments with dummies"),
+    (40.0, 44.0, "NMOS row: vaz replica, mirror, ready replica"),
+    (90.0, 62.0, "PMOS row: xm4/xm3, xp2 with xr1, xa1, start-up stack"),
+    (12.0, 78.0, "xr2"),
+    (42.0, 88.0, "xch1, xch2"),
+    (16.0, 122.0, "xcp"),
+]
 
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--gds", default="build/kazmon_ota.gds")
-    parser.add_argument("--out", default="doc/kazmon_ota_layout.png")
+    parser.add_argument("block", choices=sorted(NOTES))
     args = parser.parse_args()
+    gds = f"build/{args.block}.gds"
 
     # Read the built layout
-    print(f"kazmon_ota_figure: layout from {args.gds}")
-    cell = gdstk.read_gds(args.gds).top_level()[0]
+    print(f"block_figure: layout from {gds}")
+    cell = gdstk.read_gds(gds).top_level()[0]
     polygons = cell.get_polygons()
     figure, axes = plt.subplots(figsize=(7.5, 7.5), dpi=100)
 
@@ -59,7 +68,7 @@ def main():
         shapes = [p.points for p in polygons if p.layer == layer and p.datatype == datatype]
         alpha = 0.9 if (layer, datatype) == kit.MET4 else 0.55
         axes.add_collection(PolyCollection(shapes, facecolor=colour, edgecolor="none", alpha=alpha, label=name))
-    for x, y, text in NOTES:
+    for x, y, text in NOTES[args.block]:
         axes.annotate(text, (x, y), fontsize=7, ha="center", va="center",
                       bbox={"boxstyle": "round", "facecolor": "white", "alpha": 0.8, "linewidth": 0})
 
@@ -69,15 +78,15 @@ def main():
     axes.set_aspect("equal")
     axes.set_xlabel("x (um)")
     axes.set_ylabel("y (um)")
-    axes.set_title("kazmon_ota as drawn by layout/kazmon_ota.py")
+    axes.set_title(f"{args.block} as drawn by layout/{args.block}.py")
     axes.legend(loc="upper left", bbox_to_anchor=(1.01, 1.0), fontsize=7)
     figure.tight_layout()
 
-    output = Path(args.out)
+    output = Path(f"doc/{args.block}_layout.png")
     output.parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(output)
     plt.close(figure)
-    print(f"kazmon_ota_figure: wrote {output}")
+    print(f"block_figure: wrote {output}")
 
 
 if __name__ == "__main__":
