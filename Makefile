@@ -37,15 +37,16 @@ build/kazmon_seq.json: rtl/kazmon_seq.sv scripts/kazmon_seq.tcl
 build/kazmon_seq.spice: build/kazmon_seq.json scripts/seq_netlist.py
 	$(PYTHON) scripts/seq_netlist.py build/kazmon_seq.json $@
 
-# Drawn core
-.PHONY: layout
-layout: build/kazmon_core.gds build/kazmon_switches.gds
+# Drawn blocks
+BLOCKS := kazmon_core kazmon_switches kazmon_ota kazmon_latch kazmon_bias
 
-build/kazmon_core.gds: layout/kazmon_core.py
-	$(PYTHON) layout/kazmon_core.py --out $@
+.PHONY: layout figures
+layout: $(patsubst %,build/%.gds,$(filter-out kazmon_latch,$(BLOCKS)))
 
-build/kazmon_switches.gds: layout/kazmon_switches.py layout/kazmon_kit.py
-	$(PYTHON) layout/kazmon_switches.py --out $@
+build/kazmon_%.gds: layout/kazmon_%.py layout/kazmon_kit.py
+	$(PYTHON) layout/kazmon_$*.py --out $@
+
+build/kazmon_bias.gds: layout/kazmon_ota.py
 
 # Tests of the project's own scripts
 test:
