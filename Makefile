@@ -39,10 +39,13 @@ build/kazmon_seq.spice: build/kazmon_seq.json scripts/seq_netlist.py
 
 # Drawn core
 .PHONY: layout
-layout: build/kazmon_core.gds
+layout: build/kazmon_core.gds build/kazmon_latch.gds
 
 build/kazmon_core.gds: layout/kazmon_core.py
 	$(PYTHON) layout/kazmon_core.py --out $@
+
+build/kazmon_latch.gds: layout/kazmon_latch.py layout/kazmon_kit.py
+	$(PYTHON) layout/kazmon_latch.py --out $@
 
 # Tests of the project's own scripts
 test:
