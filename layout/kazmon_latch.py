@@ -19,9 +19,9 @@ ROWS = [
     ("p", [
         (-9.2, 3.0, 0.18, ["latchb", "latchb"], ["vdd", "tail", "vdd"], True),
         (-5.4, 1.5, 0.15, ["outb", "outb"], ["pa", "outa", "pa"], True),
-        # Input pair: end dummies on tail, fingers in ABBA order
-        (0.0, 5.5, 0.18, ["tail", "a", "a", "b", "b", "b", "b", "a", "a", "tail"],
-         ["tail", "tail", "pa", "tail", "pb", "tail", "pb", "tail", "pa", "tail", "tail"], False),
+        # Input pair: end dummies on tail, finger pairs alternating ABAB so that the strip is its own mirror
+        (0.0, 5.5, 0.18, ["tail", "a", "a", "b", "b", "a", "a", "b", "b", "tail"],
+         ["tail", "tail", "pa", "tail", "pb", "tail", "pa", "tail", "pb", "tail", "tail"], False),
     ]),
     ("p", [
         (-4.6, 0.84, 0.18, ["outa", "outa", "ib", "latch"], ["ia", "vdd", "seta_n", "vdd", "seta_n"], True),
@@ -58,7 +58,8 @@ STUB_HALF = 0.1
 SPINE_PITCH = 0.5
 BOTH_SIDES = ["vdd", "vss", "latch", "latchb", "tail"]
 A_SIDE = ["pa", "outa", "ia", "seta_n", "q"]
-RIGHT_ONLY = ["resolved", "vh", "vb", "vhb", "clr", "dec", "valid"]
+A_ORDER = ["a"] + A_SIDE
+LOGIC = ["resolved", "vh", "vb", "vhb", "clr", "dec", "valid"]
 PORTS = ["vdd", "vss", "a", "b", "latch", "clr", "dec", "valid"]
 
 # Device geometry below the diffusion: gap, then a poly pad per finger
@@ -130,13 +131,26 @@ def expand(rows):
 
 
 def group_order(nets):
-    """Track order in a group: shared nets, then each A net with its B net beside it."""
-    order = []
-    for net in BOTH_SIDES + [n for pair in zip(A_SIDE, [SWAP[n] for n in A_SIDE]) for n in pair]:
-        if net in nets:
-            order.append(net)
-    order += sorted(n for n in nets if n not in order)
-    return order
+    """Track order in a group, the same read from either end after A and B are exchanged.
+
+    Paired A nets sit on top, outermost first, and their B nets mirror them at the bottom. Shared nets
+    fill the middle as a palindrome, so those that appear twice get two tracks.
+    """
+    top = [n for n in A_ORDER if n in nets and SWAP[n] in nets]
+    bottom = [SWAP[n] for n in reversed(top)]
+    middle = [n for n in sorted(nets, key=shared_rank) if n not in top + bottom]
+    return top + middle[:-1] + middle[-1:] + middle[-2::-1] + bottom
+
+
+def shared_rank(net):
+    order = BOTH_SIDES + LOGIC
+    return (order.index(net) if net in order else len(order), net)
+
+
+def track_for(track_y, net, x):
+    """The copy of a net's track on the stub's own side of the axis."""
+    ys = track_y[net]
+    return ys[0] if x < 0 or len(ys) == 1 else ys[-1]
 
 
 def build(cell):
@@ -144,14 +158,14 @@ def build(cell):
     extent = max(abs(x) + strip_width(l, g) / 2 for _, row in rows for x, w, l, g, n, _ in row)
     edge = extent + 0.8
 
-    # Spine positions beyond both edges
+    # Spine positions beyond both edges, mirrored, so that each A spine and its B spine are crossed by
+    # the same tracks
     spine_left, spine_right = {}, {}
-    for k, net in enumerate(BOTH_SIDES + A_SIDE):
+    order = BOTH_SIDES + A_SIDE + LOGIC
+    for k, net in enumerate(order):
         spine_left[net] = -edge - k * SPINE_PITCH
         spine_right[SWAP.get(net, net)] = edge + k * SPINE_PITCH
-    for k, net in enumerate(RIGHT_ONLY):
-        spine_right[net] = edge + (len(BOTH_SIDES) + len(A_SIDE) + k) * SPINE_PITCH
-    outer = edge + (len(BOTH_SIDES) + len(A_SIDE) + len(RIGHT_ONLY)) * SPINE_PITCH
+    outer = edge + len(order) * SPINE_PITCH
 
     tracks = []
     tap_rows = []
@@ -171,7 +185,9 @@ def build(cell):
         # Place the row below its source/drain group
         sd_nets = sorted({n for *_, nets, _ in row for n in nets if n})
         sd_order = group_order(sd_nets)
-        sd_track_y = {net: y - k * TRACK_PITCH for k, net in enumerate(sd_order)}
+        sd_track_y = {}
+        for k, net in enumerate(sd_order):
+            sd_track_y.setdefault(net, []).append(y - k * TRACK_PITCH)
         y -= len(sd_order) * TRACK_PITCH + 0.5
         tallest = max(w for _, w, *_ in row)
         y0 = y - tallest
@@ -185,19 +201,22 @@ def build(cell):
         gate_nets = sorted({g for *_, gates, _, _ in row for g in gates})
         gate_order = group_order(gate_nets)
         top = y0 - HEAD_GAP - 2 * HEAD_HALF - 0.6
-        gate_track_y = {net: top - k * TRACK_PITCH for k, net in enumerate(gate_order)}
+        gate_track_y = {}
+        for k, net in enumerate(gate_order):
+            gate_track_y.setdefault(net, []).append(top - k * TRACK_PITCH)
         y = top - len(gate_order) * TRACK_PITCH - 0.6
 
         # Stubs on met2 from each terminal to its track
         for terms, track_y in ((sd_terms, sd_track_y), (gate_terms, gate_track_y)):
             for x, ty, net in terms:
-                yt = track_y[net]
+                yt = track_for(track_y, net, x)
                 rect(cell, MET2, x - STUB_HALF, min(ty, yt), x + STUB_HALF, max(ty, yt))
                 square(cell, VIA1, x, yt, 0.075)
                 rect(cell, MET2, x - 0.16, yt - 0.16, x + 0.16, yt + 0.16)
-            for net, yt in track_y.items():
-                xs = [x for x, _, n in terms if n == net]
-                tracks.append((net, yt, min(xs), max(xs)))
+            for net, ys in track_y.items():
+                for yt in ys:
+                    xs = [x for x, _, n in terms if n == net and track_for(track_y, net, x) == yt] or [0.0]
+                    tracks.append((net, yt, min(xs), max(xs)))
 
     tap_rows.append(("p", "vss", y))
     y_bottom = y - 1.0
