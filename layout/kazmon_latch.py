@@ -19,7 +19,8 @@ ROWS = [
     ("p", [
         (-9.2, 3.0, 0.18, ["latchb", "latchb"], ["vdd", "tail", "vdd"], True),
         (-5.4, 1.5, 0.15, ["outb", "outb"], ["pa", "outa", "pa"], True),
-        # Input pair: end dummies on tail, finger pairs alternating ABAB so that the strip is its own mirror
+        # Input pair: end dummies on tail, finger pairs in ABAB order, so that the strip mirrors onto
+        # itself with A and B exchanged
         (0.0, 5.5, 0.18, ["tail", "a", "a", "b", "b", "a", "a", "b", "b", "tail"],
          ["tail", "tail", "pa", "tail", "pb", "tail", "pa", "tail", "pb", "tail", "tail"], False),
     ]),
@@ -86,7 +87,7 @@ def draw_strip(cell, kind, x_centre, y0, w, l, gates, nets):
     rect(cell, DIFF, x0, y0, x1, y1)
     rect(cell, NSDM if kind == "n" else PSDM, x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
 
-    # Fingers, each with its own pad, licon and met1 landing
+    # Draw the fingers, each with its own pad, licon and met1 landing
     head_y = y0 - HEAD_GAP - HEAD_HALF
     gate_terminals = []
     for k, net in enumerate(gates):
@@ -158,8 +159,8 @@ def build(cell):
     extent = max(abs(x) + strip_width(l, g) / 2 for _, row in rows for x, w, l, g, n, _ in row)
     edge = extent + 0.8
 
-    # Spine positions beyond both edges, mirrored, so that each A spine and its B spine are crossed by
-    # the same tracks
+    # Place the spines beyond both edges as mirror images, so that each A spine and its B spine are
+    # crossed by the same tracks
     spine_left, spine_right = {}, {}
     order = BOTH_SIDES + A_SIDE + LOGIC
     for k, net in enumerate(order):
@@ -172,7 +173,7 @@ def build(cell):
     y = 0.0
     previous_kind = "p"
     for kind, row in rows:
-        # Tap above every row, the well's last n-tap just above the substrate's first p-tap
+        # Tap above every row, and close the well with an n-tap above the substrate's first p-tap
         if kind != previous_kind:
             y -= 0.2
             tap_rows.append(("n", "vdd", y))
@@ -197,7 +198,7 @@ def build(cell):
             gate_terms += g
             sd_terms += s
 
-        # Gate group below the pads
+        # Stack the gate group below the pads
         gate_nets = sorted({g for *_, gates, _, _ in row for g in gates})
         gate_order = group_order(gate_nets)
         top = y0 - HEAD_GAP - 2 * HEAD_HALF - 0.6
@@ -206,7 +207,7 @@ def build(cell):
             gate_track_y.setdefault(net, []).append(top - k * TRACK_PITCH)
         y = top - len(gate_order) * TRACK_PITCH - 0.6
 
-        # Stubs on met2 from each terminal to its track
+        # Drop a met2 stub from each terminal to its track
         for terms, track_y in ((sd_terms, sd_track_y), (gate_terms, gate_track_y)):
             for x, ty, net in terms:
                 yt = track_for(track_y, net, x)
@@ -254,7 +255,7 @@ def build(cell):
             lo, hi = spans.get((id(side), net), (ty, ty))
             spans[(id(side), net)] = (min(lo, ty), max(hi, ty))
 
-    # Spines
+    # Draw the spines and label the ports on them
     labelled = set()
     for side in (spine_left, spine_right):
         for net, x in side.items():
@@ -266,7 +267,7 @@ def build(cell):
                 label(cell, MET2, net, x, hi)
                 labelled.add(net)
 
-    # One n-well over the pfet rows and both its taps
+    # Cover the pfet rows and their taps with one n-well
     well(cell, -edge - 0.2, well_bottom, edge + 0.2, 0.6)
     return (-outer - 0.5, y_bottom, outer + 0.5, 1.0)
 
