@@ -41,7 +41,7 @@ build/kazmon_seq.spice: build/kazmon_seq.json scripts/seq_netlist.py
 BLOCKS := kazmon_core kazmon_switches kazmon_ota kazmon_latch kazmon_bias
 
 .PHONY: layout figures
-layout: $(patsubst %,build/%.gds,$(filter-out kazmon_latch,$(BLOCKS)))
+layout: $(patsubst %,build/%.gds,$(BLOCKS))
 
 build/kazmon_%.gds: layout/kazmon_%.py layout/kazmon_kit.py
 	$(PYTHON) layout/kazmon_$*.py --out $@
