@@ -46,7 +46,8 @@ layout: $(patsubst %,build/%.gds,$(BLOCKS))
 build/kazmon_%.gds: layout/kazmon_%.py layout/kazmon_kit.py
 	$(PYTHON) layout/kazmon_$*.py --out $@
 
-build/kazmon_bias.gds: layout/kazmon_ota.py
+figures: layout
+	$(PYTHON) layout/figures.py --build build --out doc
 
 # Tests of the project's own scripts
 test:

@@ -61,7 +61,7 @@ xen_c2 in_c2_src en_c2 rail phase
 xen_c3 in_c3_src en_c3 rail phase
 
 * Front end on the rail, schematics throughout
-xbias rail 0 pbias nbias vaz ready kazmon_bias
+xbias rail 0 pbias nbias vaz ready 0 kazmon_bias
 xcore rail 0 fgr fgf tail d1 d2 prail pref pc0 pc1 pc2 pc3 phys pbp kazmon_core
 xota rail 0 pbias tail d1 d2 out phi_h phi_g kazmon_ota
 xswitch rail 0 vref vaz out fgr fgf a b prail pref pc0 pc1 pc2 pc3 phys pbp

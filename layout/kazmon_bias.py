@@ -6,9 +6,8 @@ from pathlib import Path
 
 import gdstk
 
-from kazmon_kit import (LI, MET1, MET2, MET3, MET4, NWELL, RPM, PSDM, NPC, label, li_via, mim, rect,
-                        res_high_po, res_via, tap, via1, via_stack)
-from kazmon_ota import finger_row
+from kazmon_kit import (LI, MET1, MET2, MET3, MET4, NWELL, RPM, PSDM, NPC, finger_row, label, li_via, mim,
+                        rect, res_high_po, res_via, tap, via1, via_stack)
 
 # Trunks: one met3 column a net, left of the devices
 TRUNKS = ["vss", "vdd", "nbias", "pgate", "ntop", "nsource", "iref", "pbias", "vaz", "arep", "start",

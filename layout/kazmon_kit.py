@@ -23,6 +23,7 @@ MET3 = (70, 20)
 VIA3 = (70, 44)
 MET4 = (71, 20)
 CAPM = (89, 44)
+DNWELL = (64, 18)
 TEXT = {LI: (67, 5), MET1: (68, 5), MET2: (69, 5), MET3: (70, 5), MET4: (71, 5)}
 
 # Device rules used below (um)
@@ -165,6 +166,72 @@ def mos(cell, x0, y0, kind, w, l, fingers=1, head="top", gate_contacts=None):
     for x in sd:
         contact_column(cell, x, y0, y1)
     return Mos(sd, (min(centres), max(centres), head_y), x0, y0, x1, y1)
+
+
+class Row:
+    """A diffusion strip of fingers with its source/drain columns and gate heads."""
+
+    def __init__(self, strips, heads, x0, y0, x1, y1):
+        self.strips = strips
+        self.heads = heads
+        self.x0, self.y0, self.x1, self.y1 = x0, y0, x1, y1
+
+
+def finger_row(cell, x0, y0, kind, w, l, sides):
+    """Draw one finger per entry of sides, each joined to a head on its "top" or "bottom" side.
+
+    Adjacent fingers on one side share a poly head. Each side's heads are joined by one li strip,
+    which runs 0.8 um past the left end of the row for its contact. Returns a Row whose heads map
+    side to the head's centre height.
+    """
+    count = len(sides)
+    x1 = x0 + SD + count * (l + SD)
+    y1 = y0 + w
+    rect(cell, DIFF, x0, y0, x1, y1)
+    rect(cell, NSDM if kind == "n" else PSDM, x0 - IMPLANT, y0 - IMPLANT, x1 + IMPLANT, y1 + IMPLANT)
+    gate_x = [x0 + SD + k * (l + SD) for k in range(count)]
+    spans = {"top": (y1 + HEAD_GAP, y1 + HEAD_GAP + HEAD), "bottom": (y0 - HEAD_GAP - HEAD, y0 - HEAD_GAP)}
+
+    # Draw the fingers out to their heads
+    for x, side in zip(gate_x, sides):
+        low, high = spans[side]
+        if side == "top":
+            rect(cell, POLY, x, y0 - GATE_EXTENSION, x + l, high)
+        else:
+            rect(cell, POLY, x, low, x + l, y1 + GATE_EXTENSION)
+
+    # Join each run of fingers on one side with a head, then every head of a side in li
+    heads = {}
+    for side in ("top", "bottom"):
+        members = [k for k in range(count) if sides[k] == side]
+        if not members:
+            continue
+        low, high = spans[side]
+        middle = (low + high) / 2
+        runs = []
+        for k in members:
+            if runs and runs[-1][-1] == k - 1:
+                runs[-1].append(k)
+            else:
+                runs.append([k])
+        for run in runs:
+            centres = [gate_x[k] + l / 2 for k in run]
+            rect(cell, POLY, min(gate_x[run[0]], centres[0] - 0.165), low,
+                 max(gate_x[run[-1]] + l, centres[-1] + 0.165), high)
+            for x in centres:
+                square(cell, LICON, x, middle, 0.085)
+            rect(cell, NPC, centres[0] - 0.185, middle - 0.185, centres[-1] + 0.185, middle + 0.185)
+        last = gate_x[members[-1]] + l / 2
+        rect(cell, LI, x0 - 0.8, middle - 0.085, last + 0.165, middle + 0.085)
+        heads[side] = middle
+
+    # Contact every source and drain strip
+    # The column's end mcons can sit 0.01 um inside its met1 on some widths, so pad the met1.
+    strips = [x0 + SD / 2 + k * (l + SD) for k in range(count + 1)]
+    for x in strips:
+        low, high = contact_column(cell, x, y0, y1)
+        rect(cell, MET1, x - 0.16, low - 0.03, x + 0.16, high + 0.03)
+    return Row(strips, heads, x0, y0, x1, y1)
 
 
 def gate_via(cell, device, x):

@@ -6,11 +6,8 @@ from pathlib import Path
 
 import gdstk
 
-from kazmon_kit import (DIFF, HEAD, HEAD_GAP, GATE_EXTENSION, IMPLANT, LI, LICON, MET1, MET2, MET3,
-                        MET4, NPC, NSDM, NWELL, POLY, PSDM, SD, contact_column, label, li_via, mim, rect,
-                        res_high_po, res_via, square, tap, via1, via_stack)
-
-DNWELL = (64, 18)
+from kazmon_kit import (DNWELL, LI, MET1, MET2, MET3, MET4, NWELL, SD, finger_row, label, li_via, mim, rect,
+                        res_high_po, res_via, tap, via1, via_stack)
 
 # Trunks: one met3 column a net, left of the devices, innermost first
 TRUNKS = ["out", "gate", "d1", "d2", "rest", "phi_h", "phi_hb", "vss", "vdd"]
@@ -37,72 +34,6 @@ MIM_PITCH = 8.5
 
 def trunk_x(net):
     return TRUNK_X0 - TRUNK_STEP * TRUNKS.index(net)
-
-
-class Row:
-    """A diffusion strip of fingers with its source/drain columns and gate heads."""
-
-    def __init__(self, strips, heads, x0, y0, x1, y1):
-        self.strips = strips
-        self.heads = heads
-        self.x0, self.y0, self.x1, self.y1 = x0, y0, x1, y1
-
-
-def finger_row(cell, x0, y0, kind, w, l, sides):
-    """Draw one finger per entry of sides, each joined to a head on its "top" or "bottom" side.
-
-    Adjacent fingers on one side share a poly head. Each side's heads are joined by one li strip,
-    which runs 0.8 um past the left end of the row for its contact. Returns a Row whose heads map
-    side to the head's centre height.
-    """
-    count = len(sides)
-    x1 = x0 + SD + count * (l + SD)
-    y1 = y0 + w
-    rect(cell, DIFF, x0, y0, x1, y1)
-    rect(cell, NSDM if kind == "n" else PSDM, x0 - IMPLANT, y0 - IMPLANT, x1 + IMPLANT, y1 + IMPLANT)
-    gate_x = [x0 + SD + k * (l + SD) for k in range(count)]
-    spans = {"top": (y1 + HEAD_GAP, y1 + HEAD_GAP + HEAD), "bottom": (y0 - HEAD_GAP - HEAD, y0 - HEAD_GAP)}
-
-    # Draw the fingers out to their heads
-    for x, side in zip(gate_x, sides):
-        low, high = spans[side]
-        if side == "top":
-            rect(cell, POLY, x, y0 - GATE_EXTENSION, x + l, high)
-        else:
-            rect(cell, POLY, x, low, x + l, y1 + GATE_EXTENSION)
-
-    # Join each run of fingers on one side with a head, then every head of a side in li
-    heads = {}
-    for side in ("top", "bottom"):
-        members = [k for k in range(count) if sides[k] == side]
-        if not members:
-            continue
-        low, high = spans[side]
-        middle = (low + high) / 2
-        runs = []
-        for k in members:
-            if runs and runs[-1][-1] == k - 1:
-                runs[-1].append(k)
-            else:
-                runs.append([k])
-        for run in runs:
-            centres = [gate_x[k] + l / 2 for k in run]
-            rect(cell, POLY, min(gate_x[run[0]], centres[0] - 0.165), low,
-                 max(gate_x[run[-1]] + l, centres[-1] + 0.165), high)
-            for x in centres:
-                square(cell, LICON, x, middle, 0.085)
-            rect(cell, NPC, centres[0] - 0.185, middle - 0.185, centres[-1] + 0.185, middle + 0.185)
-        last = gate_x[members[-1]] + l / 2
-        rect(cell, LI, x0 - 0.8, middle - 0.085, last + 0.165, middle + 0.085)
-        heads[side] = middle
-
-    # Contact every source and drain strip
-    # The kit's column leaves its end mcons 0.01 um inside met1 on some widths, so pad it.
-    strips = [x0 + SD / 2 + k * (l + SD) for k in range(count + 1)]
-    for x in strips:
-        low, high = contact_column(cell, x, y0, y1)
-        rect(cell, MET1, x - 0.16, low - 0.03, x + 0.16, high + 0.03)
-    return Row(strips, heads, x0, y0, x1, y1)
 
 
 # Wiring

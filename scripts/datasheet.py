@@ -1069,12 +1069,12 @@ def write_curves(path, doc, run, trip_record, limit_mv, stretch_mv, vref_record=
     lines += vref_source_lines(doc, vref_record, corners, limit_mv)
 
     # Layout and ripple map
-    lines += ["Layout of the core", "~~~~~~~~~~~~~~~~~~", ""]
-    if (doc / "kazmon_core_layout.png").is_file():
-        lines += [".. figure:: kazmon_core_layout.png", "   :width: 90%", "",
-                  "   The drawn kazmon_core, written by ``layout/figures.py`` from the core's GDS.", ""]
+    lines += ["Layout", "~~~~~~", ""]
+    if (doc / "kazmon_blocks_layout.png").is_file():
+        lines += [".. figure:: kazmon_blocks_layout.png", "   :width: 100%", "",
+                  "   The five drawn blocks at one scale, written by ``make figures`` from their GDS.", ""]
     else:
-        lines += [f"The layout figure ``kazmon_core_layout.png`` is {NOT_IN_RUN}.", ""]
+        lines += [f"The layout figure ``kazmon_blocks_layout.png`` is {NOT_IN_RUN}.", ""]
     lines += ["Ripple map", "~~~~~~~~~~", ""]
     if (doc / "ripple_map.png").is_file():
         lines += [".. figure:: ripple_map.png", "   :width: 90%", "",
