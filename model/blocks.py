@@ -121,7 +121,7 @@ def front_end(corner, code, step_ns, rail):
         level = 1 if name in ("phi_r", "phi_a") else 0
         sources.append(f"v{name} {name}_src 0 pwl({pwl(edges[name], rail, level)})")
         sources.append(f"r{name} {name}_src {name}_in 50")
-        sources.append(f"x{name} {name}_in 0 0 rail rail {name} sky130_fd_sc_hd__buf_2")
+        sources.append(f"xdrive_{name} {name}_in 0 0 rail rail {name} sky130_fd_sc_hd__buf_2")
         sources.append(f"cw_{name} {name} 0 {load}f")
 
     body = "\n".join([
@@ -266,7 +266,7 @@ def latch_threshold(corner, level, step_ns, rail, vref):
         level_start = 1 if name == "phi_a" else 0
         sources.append(f"v{name} {name}_src 0 pwl({pwl(edges[name], rail, level_start)})")
         sources.append(f"r{name} {name}_src {name}_in 50")
-        sources.append(f"x{name} {name}_in 0 0 rail rail {name} sky130_fd_sc_hd__buf_2")
+        sources.append(f"xdrive_{name} {name}_in 0 0 rail rail {name} sky130_fd_sc_hd__buf_2")
         sources.append(f"cw_{name} {name} 0 5f")
 
     body = "\n".join([
