@@ -6,14 +6,15 @@ from pathlib import Path
 
 import gdstk
 
-from kazmon_kit import (LI, MET1, MET2, MET3, MET4, NWELL, RPM, PSDM, NPC, finger_row, label, li_via, mim,
-                        rect, res_high_po, res_via, tap, via1, via_stack)
+from kazmon_kit import (LI, MET1, MET2, MET3, MET4, NWELL, RPM, PSDM, NPC, Trunks, finger_row, label, li_via,
+                        mim, rect, res_high_po, res_via, tap, via1, via_stack)
 
 # Trunks: one met3 column a net, left of the devices
 TRUNKS = ["vss", "vdd", "nbias", "pgate", "ntop", "nsource", "iref", "pbias", "vaz", "arep", "start",
           "sense", "readyb", "ready", "rtail", "rsource", "rhys"]
 TRUNK_X0 = -1.5
 TRUNK_STEP = 0.8
+TRUNK = Trunks(TRUNKS, TRUNK_X0, TRUNK_STEP)
 
 TRACK_PITCH = 0.5
 ISLAND_GAP = 1.6
@@ -63,19 +64,6 @@ PAIR = [("p", 5.0, 0.5, ["sense", "rsource"] * 4 + ["sense"], "vaz")]
 HOLD = [("p", 15.0, 20.0, ["vss"] * 5, "vaz")]
 
 
-def trunk_x(net):
-    return TRUNK_X0 - TRUNK_STEP * TRUNKS.index(net)
-
-
-def to_trunk(cell, net, x, y, level=2):
-    """Run met2 (or met1) from (x, y) left to the net's trunk and climb to met3 there."""
-    tx = trunk_x(net)
-    if level == 2:
-        rect(cell, MET2, tx, y - 0.16, x, y + 0.16)
-    else:
-        rect(cell, MET1, tx - 0.55, y - 0.16, x, y + 0.16)
-    via_stack(cell, tx, y, level, 3)
-
 
 class Band:
     """A row of device islands with a strip channel below and a gate channel above."""
@@ -117,9 +105,9 @@ class Band:
         # Run every track left to its trunk, and tap the band along its whole length
         for (channel, net), reach in self.reach.items():
             y = (self.lower if channel == "lower" else self.upper)[net]
-            to_trunk(cell, net, reach, y)
+            TRUNK.join(cell, net, reach, y)
         tap(cell, x0, self.tap_y - 0.25, self.x1, self.tap_y + 0.25, tap_kind)
-        to_trunk(cell, tap_net, x0, self.tap_y, level=1)
+        TRUNK.join(cell, tap_net, x0, self.tap_y, level=1)
 
 
 # Resistor array
@@ -166,7 +154,7 @@ def draw_resistors(cell, x0, y0):
         res_via(cell, xt, yt)
         rect(cell, MET1, xb - 0.16, tap_y, xb + 0.16, yt)
     tap(cell, x0 - 0.5, tap_y - 0.25, x1 + 0.5, tap_y + 0.25, "p")
-    to_trunk(cell, "vss", x0 - 0.5, tap_y, level=1)
+    TRUNK.join(cell, "vss", x0 - 0.5, tap_y, level=1)
 
     # Bring each terminal to its own track, below or above the array
     below = y0 - 2.36 - 0.8
@@ -181,7 +169,7 @@ def draw_resistors(cell, x0, y0):
             above += TRACK_PITCH
         rect(cell, MET1, x - 0.16, min(y, track), x + 0.16, max(y, track))
         via1(cell, x, track)
-        to_trunk(cell, net, x, track)
+        TRUNK.join(cell, net, x, track)
     return above
 
 
@@ -192,7 +180,7 @@ def draw_well(cell, band, x0, x1, y_top):
 
 def to_trunk_top(cell, net, x, y):
     """Run met4 from a MIM's top plate left to the net's trunk and drop to met3 there."""
-    tx = trunk_x(net)
+    tx = TRUNK.x(net)
     rect(cell, MET4, tx - 0.3, y - 0.3, x, y + 0.3)
     via_stack(cell, tx - 0.35, y, 3, 4)
 
@@ -220,7 +208,7 @@ def main():
     hold_y = pair.top + 3.0 + 5.0
     hold = Band(cell, 1.0, hold_y, HOLD, "vss", "n")
     tap(cell, 1.0, hold.top + 0.2, hold.x1, hold.top + 0.7, "n")
-    to_trunk(cell, "vss", 1.0, hold.top + 0.45, level=1)
+    TRUNK.join(cell, "vss", 1.0, hold.top + 0.45, level=1)
     draw_well(cell, hold, 1.0, hold.x1, hold.top + 1.0)
 
     # Hold pbias to vdd with the MIM above the capacitor well
@@ -229,7 +217,7 @@ def main():
     rect(cell, MET3, 0.8, cap_y - 1.5, 2.0, cap_y)
     via_stack(cell, 1.5, cap_y - 1.1, 2, 3)
     rect(cell, MET2, 1.3, cap_y - 1.3, 1.7, cap_y - 0.9)
-    to_trunk(cell, "vdd", 1.5, cap_y - 1.1)
+    TRUNK.join(cell, "vdd", 1.5, cap_y - 1.1)
     to_trunk_top(cell, "pbias", 2.0, cap_y + 15.0)
 
     # Join the trunks over the rows they serve and label the ports
@@ -239,12 +227,12 @@ def main():
             continue
         (px0, py0), (px1, py1) = polygon.bounding_box()
         for net in TRUNKS:
-            if abs((px0 + px1) / 2 - trunk_x(net)) < 0.01:
+            if abs((px0 + px1) / 2 - TRUNK.x(net)) < 0.01:
                 yc = (py0 + py1) / 2
                 low, high = spans.get(net, (yc, yc))
                 spans[net] = (min(low, yc), max(high, yc))
     for net, (low, high) in spans.items():
-        x = trunk_x(net)
+        x = TRUNK.x(net)
         rect(cell, MET3, x - 0.2, low - 0.4, x + 0.2, high + 0.4)
         label(cell, MET3, net, x, high)
 

@@ -234,6 +234,25 @@ def finger_row(cell, x0, y0, kind, w, l, sides):
     return Row(strips, heads, x0, y0, x1, y1)
 
 
+class Trunks:
+    """Vertical met3 trunks on the left of a block, one a net, innermost first."""
+
+    def __init__(self, names, x0, step):
+        self.names, self.x0, self.step = names, x0, step
+
+    def x(self, net):
+        return self.x0 - self.step * self.names.index(net)
+
+    def join(self, cell, net, x, y, level=2):
+        """Run met2 (or met1) from (x, y) left to the net's trunk and climb to met3 there."""
+        tx = self.x(net)
+        if level == 2:
+            rect(cell, MET2, tx, y - 0.16, x, y + 0.16)
+        else:
+            rect(cell, MET1, tx - 0.55, y - 0.16, x, y + 0.16)
+        via_stack(cell, tx, y, level, 3)
+
+
 def gate_via(cell, device, x):
     """Bring a device's gate head up to met1 at x, over one of its finger contacts."""
     y = device.head[2]

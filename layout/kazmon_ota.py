@@ -6,14 +6,15 @@ from pathlib import Path
 
 import gdstk
 
-from kazmon_kit import (DNWELL, LI, MET1, MET2, MET3, MET4, NWELL, SD, finger_row, label, li_via, mim, rect,
-                        res_high_po, res_via, tap, via1, via_stack)
+from kazmon_kit import (DNWELL, LI, MET1, MET2, MET3, MET4, NWELL, SD, Trunks, finger_row, label, li_via, mim,
+                        rect, res_high_po, res_via, tap, via1, via_stack)
 
 # Trunks: one met3 column a net, left of the devices, innermost first
 TRUNKS = ["out", "gate", "d1", "d2", "rest", "phi_h", "phi_hb", "vss", "vdd"]
 TRUNK_X0 = -1.5
 TRUNK_STEP = 0.8
 TRUNK_HALF = 0.2
+TRUNK = Trunks(TRUNKS, TRUNK_X0, TRUNK_STEP)
 
 # Rows
 STAGE_Y = 1.5
@@ -32,9 +33,6 @@ MIM_SIDE = 7.5
 MIM_PITCH = 8.5
 
 
-def trunk_x(net):
-    return TRUNK_X0 - TRUNK_STEP * TRUNKS.index(net)
-
 
 # Wiring
 
@@ -47,23 +45,13 @@ def head_contact(cell, row, side, level=1):
     return x, y
 
 
-def to_trunk(cell, net, x, y, level=2):
-    """Run met2 (or met1) from (x, y) left to the net's trunk and climb to met3 there."""
-    tx = trunk_x(net)
-    if level == 2:
-        rect(cell, MET2, tx, y - 0.16, x, y + 0.16)
-    else:
-        rect(cell, MET1, tx - 0.55, y - 0.16, x, y + 0.16)
-    via_stack(cell, tx, y, level, 3)
-
-
 def strap(cell, row, indices, y, net=None, end=None):
     """Drop the listed strips onto a met2 strap at y, then run it to the trunk or to x = end."""
     xs = [row.strips[k] for k in indices]
     for x in xs:
         via1(cell, x, y)
     if net is not None:
-        to_trunk(cell, net, max(xs), y)
+        TRUNK.join(cell, net, max(xs), y)
     else:
         rect(cell, MET2, min(xs) - 0.16, y - 0.16, end, y + 0.16)
 
@@ -78,7 +66,7 @@ def sink(cell, row, indices, y):
 def substrate_tap(cell, x0, x1, y):
     """A p-tap strip on vss, tied to the vss trunk on met1."""
     tap(cell, x0, y - 0.25, x1, y + 0.25, "p")
-    tx = trunk_x("vss")
+    tx = TRUNK.x("vss")
     rect(cell, MET1, tx - 0.55, y - 0.17, x0, y + 0.17)
     via_stack(cell, tx, y, 1, 3)
 
@@ -91,7 +79,7 @@ def draw_stage(cell):
     row = finger_row(cell, 0.0, STAGE_Y, "n", 4.0, 0.5, ["top"] * 16)
     sink(cell, row, range(0, 17, 2), 0.0)
     strap(cell, row, range(1, 17, 2), STAGE_Y + 2.0, "out")
-    to_trunk(cell, "gate", *head_contact(cell, row, "top"), level=1)
+    TRUNK.join(cell, "gate", *head_contact(cell, row, "top"), level=1)
     return row
 
 
@@ -141,7 +129,7 @@ def isolated_well(cell, x0, y0, width, height):
     rect(cell, NWELL, x0, y0, x0 + RING, y1)
     rect(cell, NWELL, x1 - RING, y0, x1, y1)
     tap(cell, x0 + 0.5, y0 + 0.55, x1 - 0.5, y0 + 1.05, "n")
-    tx = trunk_x("vdd")
+    tx = TRUNK.x("vdd")
     rect(cell, MET1, tx - 0.55, y0 + 0.8 - 0.17, x0 + 0.5, y0 + 0.8 + 0.17)
     via_stack(cell, tx, y0 + 0.8, 1, 3)
     return x0 + RING, y0 + RING
@@ -160,11 +148,11 @@ def draw_isolated(cell):
     sink(cell, pass_row, [1], well_tap_y)
     strap(cell, pass_row, [0], pass_row.y0 + 0.5, "d1")
     strap(cell, pass_row, [1], pass_row.y0 + 1.5, "gate")
-    to_trunk(cell, "phi_hb", *head_contact(cell, pass_row, "top"), level=1)
+    TRUNK.join(cell, "phi_hb", *head_contact(cell, pass_row, "top"), level=1)
 
     dummy_row = finger_row(cell, hole_x + 1.5, pass_row.y1 + 1.2, "n", 1.0, 0.15, ["top"])
     strap(cell, dummy_row, [0, 1], dummy_row.y0 + 0.5, "gate")
-    to_trunk(cell, "phi_h", *head_contact(cell, dummy_row, "top"), level=1)
+    TRUNK.join(cell, "phi_h", *head_contact(cell, dummy_row, "top"), level=1)
 
 
 def draw_load(cell):
@@ -183,7 +171,7 @@ def draw_load(cell):
     row.d2_y = row.y0 + 1.4
     rect(cell, MET2, row.strips[6], row.d2_y - 0.16, D2_RISER_X, row.d2_y + 0.16)
     via_stack(cell, D2_RISER_X, row.d2_y, 2, 3)
-    to_trunk(cell, "d2", *head_contact(cell, row, "top"), level=1)
+    TRUNK.join(cell, "d2", *head_contact(cell, row, "top"), level=1)
     return row
 
 
@@ -201,7 +189,7 @@ def draw_clamps(cell, load):
     row = finger_row(cell, x0, hole_y + 2.1, "n", 1.0, 0.15, ["top", "bottom", "bottom", "top"])
     assert abs(row.strips[2] - axis) < 1e-9
     sink(cell, row, [0, 2, 4], well_tap_y)
-    to_trunk(cell, "rest", hole_x + 0.5, well_tap_y, level=1)
+    TRUNK.join(cell, "rest", hole_x + 0.5, well_tap_y, level=1)
 
     # Leave d1 to the left and d2 to the right at one height, so that each crosses one rest strip
     # and both see the heads alike; d2 drops to the load's d2 strap beside the well.
@@ -211,9 +199,9 @@ def draw_clamps(cell, load):
     rect(cell, MET2, row.strips[3], y - 0.16, D2_RISER_X, y + 0.16)
     via_stack(cell, D2_RISER_X, y, 2, 3)
     rect(cell, MET3, D2_RISER_X - 0.2, load.d2_y - 0.19, D2_RISER_X + 0.2, y + 0.19)
-    to_trunk(cell, "phi_h", *head_contact(cell, row, "top"), level=1)
+    TRUNK.join(cell, "phi_h", *head_contact(cell, row, "top"), level=1)
     x, y = head_contact(cell, row, "bottom")
-    tx = trunk_x(TRUNKS[-1]) - 0.8
+    tx = TRUNK.x(TRUNKS[-1]) - 0.8
     rect(cell, MET1, tx - 0.3, y - 0.16, x, y + 0.16)
     label(cell, MET1, "phi_g", tx, y)
     return row
@@ -225,12 +213,12 @@ def draw_diode(cell):
     diode = finger_row(cell, 0.0, DIODE_TAP_Y + 1.0, "n", 2.92, 0.5, ["top"])
     sink(cell, diode, [0], DIODE_TAP_Y)
     strap(cell, diode, [1], diode.y0 + 1.5, "rest")
-    to_trunk(cell, "rest", *head_contact(cell, diode, "top"), level=1)
+    TRUNK.join(cell, "rest", *head_contact(cell, diode, "top"), level=1)
 
     inverter = finger_row(cell, 5.0, DIODE_TAP_Y + 1.0, "n", 0.42, 0.15, ["top"])
     sink(cell, inverter, [0], DIODE_TAP_Y)
     strap(cell, inverter, [1], inverter.y0 + 0.21, "phi_hb")
-    to_trunk(cell, "phi_h", *head_contact(cell, inverter, "top", level=2))
+    TRUNK.join(cell, "phi_h", *head_contact(cell, inverter, "top", level=2))
 
 
 def draw_pmos(cell):
@@ -256,7 +244,7 @@ def draw_pmos(cell):
     rect(cell, NWELL, hold.x0 - 1.4, PMOS_Y - 1.0, x1 + 0.5, tap_y + 0.5)
     sink(cell, row, [k for k, net in enumerate(strips) if net == "vdd"], tap_y)
     sink(cell, hold, [0], tap_y)
-    tx = trunk_x("vdd")
+    tx = TRUNK.x("vdd")
     rect(cell, MET1, tx - 0.55, tap_y - 0.17, hold.x0, tap_y + 0.17)
     via_stack(cell, tx, tap_y, 1, 3)
     label(cell, MET1, "vdd", hold.x0 + 0.5, tap_y)
@@ -267,7 +255,7 @@ def draw_pmos(cell):
     strap(cell, row, [k for k, net in enumerate(strips) if net == "out"], PMOS_Y + 1.0, "out")
     strap(cell, row, [k for k, net in enumerate(strips) if net == "rest"], PMOS_Y + 1.6, "rest")
     strap(cell, hold, [1], PMOS_Y + 0.42, "phi_hb")
-    to_trunk(cell, "phi_h", *head_contact(cell, hold, "bottom"), level=1)
+    TRUNK.join(cell, "phi_h", *head_contact(cell, hold, "bottom"), level=1)
 
     # Bring pbias out at the row's right end
     y = row.heads["bottom"]
@@ -288,14 +276,14 @@ def draw_rest_caps(cell):
     rect(cell, MET3, 0.8, y0, 13.0, 0.3)
     for x in (2.0, 6.0, 10.0):
         via_stack(cell, x, 0.0, 1, 3)
-    rect(cell, MET4, trunk_x("rest") - 0.3, y0 + 7.0, 30.0, y0 + 8.0)
-    via_stack(cell, trunk_x("rest") - 0.35, y0 + 7.5, 3, 4)
+    rect(cell, MET4, TRUNK.x("rest") - 0.3, y0 + 7.0, 30.0, y0 + 8.0)
+    via_stack(cell, TRUNK.x("rest") - 0.35, y0 + 7.5, 3, 4)
     return y0 + 7.5
 
 
 def draw_trunks(cell, spans):
     for net, (low, high) in spans.items():
-        x = trunk_x(net)
+        x = TRUNK.x(net)
         rect(cell, MET3, x - TRUNK_HALF, low - 0.4, x + TRUNK_HALF, high + 0.4)
         label(cell, MET3, net, x, high)
 
@@ -326,7 +314,7 @@ def main():
             continue
         (px0, py0), (px1, py1) = polygon.bounding_box()
         for net in TRUNKS:
-            if abs((px0 + px1) / 2 - trunk_x(net)) < 0.01:
+            if abs((px0 + px1) / 2 - TRUNK.x(net)) < 0.01:
                 y = (py0 + py1) / 2
                 low, high = spans.get(net, (y, y))
                 spans[net] = (min(low, y), max(high, y))
