@@ -28,9 +28,8 @@ xseq vdd_seq vss clk rst_n code0 code1 code2 code3 ready dec valid
 xdelay vdd_delay vss pbias nbias start k1 k2 k3 k4 k5 kazmon_delay
 
 * Estimated wire loads of the routes between blocks
-* The analog blocks are extracted from their layouts, so each load here is the route alone, at about
-* 0.08 fF per um of minimum-width met2. The switch block abuts the core's gate terminals, so fgr and
-* fgf have no route.
+* Each load is the route alone, at about 0.08 fF per um of minimum-width met2. The switch block abuts
+* the core's gate terminals, so fgr and fgf have no route.
 cw_out out vss 8f $ 100 um
 cw_a a vss 2f $ 25 um
 cw_b b vss 2f $ 25 um
