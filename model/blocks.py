@@ -240,7 +240,8 @@ def preamplifier(ratio, gain_window, window_ns):
 def latch_threshold(corner, level, step_ns, rail, vref):
     """Difference of B less A at which the StrongARM's decision turns high, through the sample switches."""
     t = step_ns * UNIT
-    differences = [-9e-3 + x * 1e-3 for x in range(13)]
+    # Sweep far below zero, since the switch block's lift of B reaches 10 mV at the latch input
+    differences = [-27e-3 + x * 1e-3 for x in range(31)]
 
     # Let the latch fall before the next sample; a starved step at ss lasts 12 ns
     period = max(80e-9, 45e-9 + 5 * t)
