@@ -82,48 +82,56 @@ Block results
 -------------
 
 These figures come from ``make crossings-blocks`` (configuration
-``crossings/kazmon.toml``, benches ota_loop and startup, schematic) on the
-signed-off design, with the preamplifier's restore switches. The three
-ota_loop corners and the eight startup cases took 24 s of CPU in all. The
-1.1 V row comes from ``signoff sim crossings/kazmon.toml ota_loop --corner
-tt_27C_1v10``.
+``crossings/kazmon.toml``, benches ota_loop and startup) run on the working
+tree that was committed as 895872e, where every analog block is drawn and
+extracted. The first column of each pair is that run, the second the earlier
+run of the same target with every block but the core as a schematic, on the
+signed-off design with the preamplifier's restore switches. The 1.1 V row of
+the earlier run comes from ``signoff sim crossings/kazmon.toml ota_loop
+--corner tt_27C_1v10``; it was not run again on the drawn blocks.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Phase margin (deg)
-     - Unity-gain frequency (MHz)
-     - DC loop gain (dB)
-     - Tail Vsd (V)
-     - Pair Vsd (V)
+     - Phase margin, drawn (deg)
+     - Phase margin, schematic (deg)
+     - Unity-gain frequency, drawn (MHz)
+     - Unity-gain frequency, schematic (MHz)
+     - Tail Vsd, drawn (V)
+     - Pair Vsd, drawn (V)
    * - ff_125C_1v45
+     - 64.1
      - 64.2
+     - 15.8
      - 17.3
-     - 70.0
-     - 0.402
-     - 0.524
+     - 0.397
+     - 0.525
    * - ss_m40C_1v45_rclow
+     - 61.3
      - 62.0
+     - 14.5
      - 15.9
-     - 70.7
-     - 0.204
-     - 0.591
+     - 0.201
+     - 0.579
    * - ff_125C_1v98_rchigh
+     - 71.4
      - 72.1
+     - 11.0
      - 12.0
-     - 73.2
-     - 0.471
-     - 0.995
+     - 0.463
+     - 1.000
    * - tt_27C_1v10 (not judged)
+     - not run
      - 37.1
+     - not run
      - 4.0
-     - 66.7
-     - 0.090
-     - 0.448
+     - not run
+     - not run
 
 The phase margin row (at least 60 degrees) is met at every crossing from 1.45 V
-up, with 2 degrees to spare at ss_m40C_1v45_rclow. An earlier run of the same
+up on the drawn preamplifier, with 1.3 degrees to spare at ss_m40C_1v45_rclow
+(2.0 degrees on the schematic). An earlier run of the same
 target on the design before the restore switches and the latest sequencer read
 68.1, 65.7 and 75.2 degrees. What moved the margins by 3 degrees has not been
 traced: the signoff corners read the same before and after the restore
@@ -139,29 +147,38 @@ is in triode and the margin falls to 37 degrees. The loop is still stable, and b
    :header-rows: 1
 
    * - Corner
-     - Reference current, 1 us ramp (uA)
-     - Reference current, 100 us ramp (uA)
-     - ready
+     - Reference current, 1 us ramp, drawn (uA)
+     - Reference current, 100 us ramp, drawn (uA)
+     - Reference current, schematic (uA)
+     - ready, drawn
    * - ff_125C_1v45
-     - 1.295
+     - 1.254
+     - 1.254
      - 1.295
      - high
    * - ss_m40C_1v45_rclow
-     - 1.022
+     - 0.979
+     - 0.991
      - 1.022
      - high
    * - ff_125C_1v98_rchigh
-     - 0.991
+     - 0.959
+     - 0.959
      - 0.991
      - high
    * - tt_27C_1v10
-     - 0.876
+     - -0.001
+     - 0.852
      - 0.876
      - low
 
-The start-up row (at least 0.5 uA) is met at every crossing, 1.1 V included,
-where ``ready`` is correctly low. No block stopped working or missed a row at a
-crossing, so no block was changed and no project row was added.
+The start-up row (at least 0.5 uA) is met at every crossing from 1.45 V up on
+the drawn bias. At 1.1 V the drawn bias does not start within 5 us after a
+1 us ramp, where the schematic did; after a 100 us ramp it starts, and
+``ready`` is correctly low at 1.1 V either way. No row of the specification
+runs at 1.1 V. The cause is not yet found, and the item is in
+``signoff/pending`` (the design notes, Drawn bias at 1.1 V). The whole-circuit
+crossings below were not run again on the drawn blocks.
 
 Whole-circuit results
 ---------------------

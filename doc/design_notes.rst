@@ -1268,3 +1268,99 @@ Function bench held the rail longer than its filter needs
    power-up stays at 4.0 us, because the flag cleared at 3.45 to 3.65 us at
    ss, -40 C. At tt the flag now clears after the dip at 7.051 us instead of
    7.251 us.
+
+Drawing the analog blocks
+-------------------------
+
+Contact column ends inside met1
+   The kit's source and drain column spaces its mcons from the li extent, and
+   on some widths (w = 2.92 um and 3 um strips) the end mcons came 0.01 um
+   inside the column's met1, which KLayout (m1.4) and Magic (met1.4) refuse.
+   The row of fingers pads each column's met1 by 0.03 um and the latch's own
+   strips by 0.06 um. Changing the column's cut count instead moved the mcons of
+   every drawn device and broke the DRC and LVS of the preamplifier and the
+   bias, whose straps were drawn against the padded columns, so that change was
+   reverted.
+
+Switch block met1 drawn from the nominal width
+   The switch block's first cut extended each column's met1 from the drawn
+   device width rather than from the column's own end, which left gaps and
+   short pieces: 38 KLayout and 91 Magic met1 spacing errors. The straps now
+   start from the extent that the column returns.
+
+Block benches without the bias's sense port
+   The switches and latch decks were written while the bias still held its
+   zero-volt ammeter, and instanced kazmon_bias with six nodes. Once the sense
+   node became a port every run stopped with "Too few parameters for
+   subcircuit type kazmon_bias". Their bias instances now return the reference
+   resistor to ground, as the other block decks do.
+
+Model block run with two instances named xlatch
+   The model's latch block run named its latch phase buffer ``xlatch``, the
+   same instance name as the latch block. With the schematic latch the devices
+   inside the two had different names, but the drawn latch's extracted devices
+   are named X0, X1 and so on, like the kit buffer's, and ngspice stopped with
+   "device already exists". The phase buffers are now named ``xdrive_NAME``.
+
+Drawn latch offset
+   The drawn latch has an offset of 3.1 to 3.9 mV at its input (0.8 to 1.9 mV
+   at the rail) where its schematic has at most 0.6 mV (``signoff run
+   signoff/kazmon_latch.toml`` on bb30044, and the same bench on the schematic
+   in a scratch configuration that was not kept). The
+   outputs, the set inputs and the pair's internal nodes are loaded unequally
+   (outa 36.0 fF against outb 37.6 fF, seta_n 30.6 fF against setb_n 34.1 fF,
+   pa 23.4 fF against pb 21.4 fF), because the valid, dec and resolved logic is
+   not mirrored, and a and b couple unequally to latchb (-0.27 fF) and tail
+   (-0.15 fF). The row is met with a wide margin, so the layout is kept;
+   mirroring the logic is the next change to the latch.
+
+Drawn bias at 1.1 V
+   At the crossing corner tt, 27 C, 1.1 V the drawn bias stayed in its
+   zero-current state 5 us after a 1 us ramp (iref -0.0009 uA, pbias 1.07 V,
+   ready low), where the schematic started (0.876 uA). After a 100 us ramp it
+   starts (0.852 uA). Every segment and trunk of the drawn bias adds wiring,
+   and its start node carries about 47 fF, 10.7 fF of it to sense and 9.6 fF
+   to readyb, against a start-up stack that supplies about 0.13 uA. The cause
+   is not yet shown by a run. No row of the specification runs at 1.1 V, and
+   the item is in ``signoff/pending``.
+
+Drawn latch and bias in the whole circuit
+   The ``.ci/run`` on 84ebefe gave every block its extraction in
+   ``signoff/kazmon.toml`` and ended in ``SIGNOFF FAIL`` at ss, -40 C,
+   1.45 V. In 6 of the 9 collapse runs valid changed after the latch's release,
+   so the collapse figure was not measured at ss and ff. The model's latch block
+   run did not resolve at -0.5 mV at ss, so model_agreement had no figure at
+   2 of 9 runs. The function bench at ss and code 0 counted one error, a plate
+   edge before ready rose at 0.654 us. The drawn latch's outputs carry 36.0 and
+   37.6 fF of wiring, and in the drawn bias the met3 trunks run side by side, so
+   sense couples 33.3 fF to readyb and the start node about 47 fF in all. The
+   latch bench and the start-up bench of the blocks' own configurations run at
+   the sign-off corners too, but neither reaches the latch's valid timing or the
+   sequencer's wait for ready. The whole-circuit configuration keeps the latch
+   and bias schematics until the latch's outputs are redrawn short and the
+   bias's nets are separated, and both stay in ``signoff/pending``. The same run
+   also showed that with the code-3 fault planted the model's latch block run at
+   ff found every decision high and gave no figure, so the fault was not counted
+   as caught (Model latch sweep too narrow).
+
+Lift of B with the drawn switch block
+   With the drawn switch block and preamplifier in the whole circuit the falling
+   trip moved by about -2 mV at tt and ff and -6 to -8 mV at ss against the
+   schematic blocks (the trip bench of the sign-off run on e2c85f8 against the
+   one on cf9fd0b), one to four decision steps. The extraction puts 1.029 fF
+   between phi_bn and b against 0.112 fF between phi_an and a, most of it around
+   the lift dummy Xlift_b, so B is lifted by its dummy and by that wiring
+   together when sample B opens. Over a 150 fF sample and the gain from the rail
+   to B - A (2.51 at tt, 1.75 at ss) that predicts -4.4 mV at tt and -5.1 mV at
+   ss. The rows are met with room, so the block is kept; the next change to it
+   sizes the lift dummy against the extraction, or gives A the same wiring
+   without the device.
+
+Model latch sweep too narrow
+   The model's latch block run finds the latch's threshold by sweeping the
+   difference that the samples hold, through the switch block, from -9 mV to
+   +3 mV. With the drawn switch block the lift of B adds about 10 mV at the
+   latch input, so in the ``.ci/run`` on e2c85f8 every decision was high at 7
+   of the 9 model runs and 2 of the 3 model_ripple runs, which gave no figure,
+   and with no clean model_ripple figure the planted code-3 fault could not be
+   counted as caught. The sweep now runs from -27 mV to +3 mV in 1 mV steps.

@@ -229,8 +229,15 @@ c6ec48e on 2026-12-26, with the drawn core extracted and every other block schem
        the same rule when the monitor becomes one macro.
      - ``signoff run signoff/kazmon_bias.toml`` (LVS match and bias_startup)
        and every whole-circuit bench printing iref_ua with the bias drawn.
-       Open: the bias is drawn in the step after this one
-       (``signoff/pending``, kazmon_bias).
+       Done: the bias's reference resistor returns through the port iref to a
+       zero-volt source in ``spice/kazmon.spice`` and ``benches/startup.sp``,
+       where the harness and the measurement library read it. The drawn bias
+       matches in LVS and meets bias_startup in its own configuration, and
+       every whole-circuit bench of the ``.ci/run`` on 84ebefe printed iref_ua
+       from its extraction. That run failed rows at ss with the drawn bias and
+       latch, so the whole-circuit configuration simulates the bias's
+       schematic again (the design notes, Drawn latch and bias in the whole
+       circuit, and ``signoff/pending``).
    * - W2
      - high
      - Both planted circuit faults patch schematics of blocks that are drawn
@@ -241,8 +248,13 @@ c6ec48e on 2026-12-26, with the drawn core extracted and every other block schem
        script together and is built with ``make layout``, so that the
        extraction carries the slip.
      - The faults check of ``signoff run signoff/kazmon.toml`` with the OTA
-       and the switches drawn. Open: both blocks are drawn in the step after
-       this one (``signoff/pending``, kazmon_ota and kazmon_switches).
+       and the switches drawn. Done: both patches change the block's schematic
+       and its layout script, and both faults are built with ``make layout``.
+       In patched copies of 895872e (with the model's buffer names of 84ebefe)
+       the patched layouts matched their patched schematics in LVS,
+       ota_loop at tt gave 8.4 degrees, and model_ripple at tt counted one
+       false trip against none unpatched. The faults check of the sign-off run
+       on 84ebefe caught both (the README, Results).
    * - W3
      - medium
      - fgr and fgf run from the switch block to the drawn core beside the
@@ -254,7 +266,13 @@ c6ec48e on 2026-12-26, with the drawn core extracted and every other block schem
        join the coupling table. The macro step runs the trip, hysteresis and
        function rows on the extracted whole.
      - The coupling table with the route, and the trip rows on the extracted
-       macro. Open: the switch block is drawn in the step after this one.
+       macro. Done for the route: the switch block brings fgr and fgf out as
+       met4 stubs at its edge, 0.9 um either side of its axis, and the core's
+       gate buses run out past its nine plate buses to meet them end to end, so
+       the two gates have no route between blocks. Every plate bus now spans
+       both gate blocks, so both gates cross each bus alike (about 0.037 fF a
+       crossing). The README's coupling table gives the switch block's and the
+       route's couplings. The macro's trip rows come with the macro.
    * - W4
      - medium
      - The blocks kept as they were drew 51.0 to 51.4 uA, so a sequencer of
@@ -268,7 +286,10 @@ c6ec48e on 2026-12-26, with the drawn core extracted and every other block schem
      - The current bench's block shares at codes 0, 8 and 15. Met in the current bench of the
        sign-off run on cf9fd0b: the line draws 1.26 to 1.27 uA, the sequencer
        with it 3.19 to 3.59 uA and the monitor 54.11 to 54.68 uA at codes 0,
-       8 and 15.
+       8 and 15. Not met since the switch block is extracted: in the
+       sign-off run on 861696a the line draws 1.26 uA, the sequencer with it
+       3.60 to 4.45 uA and the monitor 55.42 to 57.11 uA
+       (``signoff/pending``, supply_current_target).
    * - W5
      - medium
      - The CPU target of 10,800 s left the next step no room: the two-core
@@ -284,7 +305,10 @@ c6ec48e on 2026-12-26, with the drawn core extracted and every other block schem
        and 15,783 s of CPU on 8 cores, and 130.6 minutes and 15,414 s held
        to two cores, both ending in ``SIGNOFF PASS``. The run on da16f88
        took 17,327 s. The three attempts of this step are in the design
-       notes, and the row simulation_cost is in ``signoff/pending``.
+       notes, and the row simulation_cost is in ``signoff/pending``. With
+       the core, the switch block and the preamplifier extracted the
+       ``.ci/run`` on 861696a took 58.5 minutes and 23,927 s of CPU on 8
+       cores; the README lists what drawing the blocks added.
 
 Noise estimate
 --------------
