@@ -1346,7 +1346,7 @@ Drawn latch and bias in the whole circuit
 Lift of B with the drawn switch block
    With the drawn switch block and preamplifier in the whole circuit the falling
    trip moved by about -2 mV at tt and ff and -6 to -8 mV at ss against the
-   schematic blocks (the trip bench of the sign-off run on e2c85f8 against the
+   schematic blocks (the trip bench of the sign-off run on 861696a against the
    one on cf9fd0b), one to four decision steps. The extraction puts 1.029 fF
    between phi_bn and b against 0.112 fF between phi_an and a, most of it around
    the lift dummy Xlift_b, so B is lifted by its dummy and by that wiring

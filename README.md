@@ -270,7 +270,7 @@ couplings from its extracted netlist:
 | fgf | phys | 0.951 | 0 | 0 | 0 |
 | both | sum | | +0.52 | +0.83 | +1.27 |
 
-The table is for the extracted core of the sign-off run on e2c85f8
+The table is for the extracted core of the sign-off run on 861696a
 (`build/signoff/kazmon_core/netlists/kazmon_core.spice`) with a tt unit and the
 flag clear, so the hysteresis plate does not move. The groups' own couplings
 are large because every strap crosses its units' bottom plates, and they cancel
