@@ -25,20 +25,27 @@ def farads(text):
     return float(match.group(1)) * SUFFIX.get(match.group(2), 1.0)
 
 
-def read_couplings(text):
-    """Sum of the capacitors between each gate and each other net, in fF."""
+def read_all_couplings(text):
+    """Capacitance between every two nets, in fF, keyed both ways."""
     couplings = {}
     for number, line in enumerate(text.splitlines(), 1):
         fields = line.split()
-        if not fields or not fields[0][0] in "Cc":
+        if not fields or fields[0][0] not in "Cc":
             continue
         if len(fields) < 4:
             raise NetlistError(f"line {number}: capacitor with no value: {line!r}")
-        a, b, value = fields[1], fields[2], fields[3]
-        for gate, other in ((a, b), (b, a)):
-            if gate in GATES and other != gate:
-                key = (gate, other)
-                couplings[key] = couplings.get(key, 0.0) + farads(value) * 1e15
+        a, b = fields[1], fields[2]
+        if a == b:
+            continue
+        value = farads(fields[3]) * 1e15
+        for key in ((a, b), (b, a)):
+            couplings[key] = couplings.get(key, 0.0) + value
+    return couplings
+
+
+def read_couplings(text):
+    """Sum of the capacitors between each gate and each other net, in fF."""
+    couplings = {key: value for key, value in read_all_couplings(text).items() if key[0] in GATES}
     for gate in GATES:
         if not any(key[0] == gate for key in couplings):
             raise NetlistError(f"no capacitor on {gate}")

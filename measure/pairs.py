@@ -4,25 +4,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from measure.core import NetlistError, farads
-
-
-def read_all_couplings(text):
-    """Capacitance between every two nets, in fF, keyed both ways."""
-    couplings = {}
-    for number, line in enumerate(text.splitlines(), 1):
-        fields = line.split()
-        if not fields or fields[0][0] not in "Cc":
-            continue
-        if len(fields) < 4:
-            raise NetlistError(f"line {number}: capacitor with no value: {line!r}")
-        a, b = fields[1], fields[2]
-        if a == b:
-            continue
-        value = farads(fields[3]) * 1e15
-        for key in ((a, b), (b, a)):
-            couplings[key] = couplings.get(key, 0.0) + value
-    return couplings
+from measure.core import NetlistError, read_all_couplings
 
 
 def pair_rows(couplings, first, second, mirror):

@@ -2,8 +2,8 @@
 
 import pytest
 
-from measure.core import NetlistError
-from measure.pairs import main, pair_rows, read_all_couplings
+from measure.core import NetlistError, read_all_couplings
+from measure.pairs import main, pair_rows
 
 NETLIST = """* pair test
 C0 fgr phi_r 0.07f
