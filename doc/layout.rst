@@ -254,7 +254,8 @@ hysteresis pull-ups sit in n-wells on vref, joined on met2, and the other pfets
 in n-wells on vdd. The block is 80.6 um x 62.8 um.
 
 The switch block's configuration runs the bench ``switches``: the core bench's
-balance point (benches/core.sp) with the drawn switch block and the core,
+balance point (the deck body benches/balance.spice, shared with benches/core.sp)
+with the drawn switch block and the core,
 preamplifier and bias as schematics, at codes 0, 8 and 15.
 
 Preamplifier
