@@ -75,10 +75,10 @@ of under 10 ps. The run took 75 s of wall time and 85 s of CPU at
 Only the three flip-flops are timed. The outputs have no capture register,
 so the order of the phases is checked by the testbench and by the
 transistor benches, and the 20 output pins are reported as unconstrained.
-code is static and rst_n is released once at start-up, so neither carries a
-budget and the flip-flops' recovery and removal are not timed. The delay
-line's slow edges are inside kazmon_delay, so no pin of the sequencer exceeds
-its slew or load limit (``make flow`` on 2b478cd).
+code is static and rst_n is released once at start-up, on a rail above 1.1 V,
+so neither carries a budget and the flip-flops' recovery and removal are not
+timed. The delay line's slow edges are inside kazmon_delay, so no pin of the
+sequencer exceeds its slew or load limit (``make flow`` on 2b478cd).
 
 The bench does not run the flow's DRC. The flow's own KLayout deck found no
 violation in the GDS of the run above (`make -f $FLOW_HOME/Makefile

@@ -107,8 +107,9 @@ the plates, the hold and the latch do not switch. The line starts once the
 reference current has built up, one or two cycles before ready rises, and
 from then on every phase runs as in the table above. Every decision counts
 low while ready is low, whatever the latch holds, so the flag stays
-asserted throughout. The function bench at code 8 shows it at each corner
-(`signoff sim signoff/kazmon.toml function --corner X --at code=8` on
+asserted throughout if rst_n is released on a rail above 1.1 V (the
+datasheet, Power-up and collapse). The function bench at code 8 shows it at
+each corner (`signoff sim signoff/kazmon.toml function --corner X --at code=8` on
 05132d7):
 
 | Corner | ready rises (us) | Plate edges before ready | Flag clear before ready (time points) | Missed checkpoints |
