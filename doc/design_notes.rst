@@ -1326,22 +1326,38 @@ Drawn bias at 1.1 V
 
 Drawn latch and bias in the whole circuit
    The ``.ci/run`` on 84ebefe gave every block its extraction in
-   ``signoff/kazmon.toml`` and ended in ``SIGNOFF FAIL`` at ss, -40 C,
-   1.45 V. In 6 of the 9 collapse runs valid changed after the latch's release,
-   so the collapse figure was not measured at ss and ff. The model's latch block
-   run did not resolve at -0.5 mV at ss, so model_agreement had no figure at
-   2 of 9 runs. The function bench at ss and code 0 counted one error, a plate
-   edge before ready rose at 0.654 us. The drawn latch's outputs carry 36.0 and
-   37.6 fF of wiring, and in the drawn bias the met3 trunks run side by side, so
-   sense couples 33.3 fF to readyb and the start node about 47 fF in all. The
-   latch bench and the start-up bench of the blocks' own configurations run at
-   the sign-off corners too, but neither reaches the latch's valid timing or the
-   sequencer's wait for ready. The whole-circuit configuration keeps the latch
-   and bias schematics until the latch's outputs are redrawn short and the
-   bias's nets are separated, and both stay in ``signoff/pending``. The same run
-   also showed that with the code-3 fault planted the model's latch block run at
-   ff found every decision high and gave no figure, so the fault was not counted
-   as caught (Model latch sweep too narrow).
+   ``signoff/kazmon.toml`` and ended in ``SIGNOFF FAIL`` at ss, -40 C, 1.45 V.
+   In 6 of the 9 collapse runs valid changed after the latch's release, so the
+   collapse figure with the drawn latch was not measured at ss and ff. The
+   model's latch block run did not resolve at -0.5 mV at ss, so model_agreement
+   had no figure at 2 of 9 runs. The function bench at ss and code 0 counted
+   one error, a plate edge before ready rose at 0.654 us. The drawn latch's
+   outputs carry 36.0 and 37.6 fF of wiring, and in the drawn bias the met3
+   trunks run side by side, so sense couples 33.3 fF to readyb and the start
+   node about 47 fF in all. The latch bench and the start-up bench of the
+   blocks' own configurations run at the sign-off corners too, but neither
+   reaches the latch's valid timing or the sequencer's wait for ready. The
+   whole-circuit configuration keeps the latch and bias schematics until the
+   latch's outputs are redrawn short and the bias's nets are separated, and
+   both stay in ``signoff/pending``. The same run also showed that with the
+   code-3 fault planted the model's latch block run at ff found every decision
+   high and gave no figure, so the fault was not counted as caught (Model latch
+   sweep too narrow).
+
+   With the drawn bias the collapse row fails at ss, -40 C and code 0. With the
+   bias's extraction and the latch's schematic the collapse bench counted one
+   deassertion against the limit of none (``signoff sim`` of collapse at
+   ss_m40C_1v45 and code 0 on 84c99f3, in a scratch configuration that gave
+   ``signoff/kazmon.toml`` the bias's layout and was not kept). The flag
+   asserted at 1.473 V, but the decisions turned high again from 1.287 V while
+   ready was still high, and the flag read clear for 1.2 us from 1.270 V. The
+   ready output fell only at 1.245 V, where with the bias schematic it falls at
+   1.327 V (the same command on ``signoff/kazmon.toml``), before the input pair
+   stops deciding, and every decision after the assertion is low. The drawn
+   bias's ready therefore falls below the rail at which the input pair stops
+   deciding. With the latch drawn as well, the same command gave no figure,
+   because valid changed after the latch's release. Other codes and corners were not
+   run with the drawn bias alone.
 
 Lift of B with the drawn switch block
    With the drawn switch block and preamplifier in the whole circuit the falling

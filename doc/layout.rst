@@ -22,9 +22,11 @@ core, the switch block and the preamplifier their layouts, so every
 whole-circuit bench, the model's block runs and the planted circuit faults
 simulate those three extractions. The drawn latch and bias pass their own
 configurations, but with their extractions in the whole circuit the latch
-resolved too late at ss for its valid flag and the bias let one plate edge
-through before ready at ss, so their schematics stand in there until both are
-redrawn (the design notes, Drawn latch and bias in the whole circuit).
+resolved too late at ss for its valid flag. With the drawn bias the collapse
+row fails at ss, -40 C and code 0, because ready falls below the rail at which
+the input pair stops deciding, and one plate edge came through before ready at
+ss. Their schematics stand in there until both are redrawn (the design notes,
+Drawn latch and bias in the whole circuit).
 
 Core
 ----

@@ -19,19 +19,22 @@ input pair), the switch block, the preamplifier, the latch and the bias. Each
 has its own gdstk script on one shared layout kit, and passes DRC, LVS and a
 row on that block alone in its own configuration. Every whole-circuit bench
 simulates the capacitance-only extractions of the core, the switch block and
-the preamplifier. The drawn latch and bias failed whole-circuit rows at ss
-(the latch resolved too late for its valid flag, and the bias let one plate
-edge through before ready), so their schematics stand in until both are
-redrawn. The sequencer and the delay line are kit cells and transistors, and
-the routes between the blocks carry estimated wire loads. A real-number
-SystemVerilog model, fed by block runs at each corner, is held to the
-transistors' trip point, and the sequencer's RTL has its own testbench, a
-reset test and a route through the kit's stock OpenROAD flow. Every row of
-the specification is met. Not met are the simulation cost of the sign-off
-run, the noise budget of the trip point, which is out of reach, the drawn
-latch and bias in the whole circuit, and the drawn bias's start-up at the
-1.1 V crossing corner after a 1 us ramp. All stay in `signoff/pending` with
-their best figures.
+the preamplifier. The drawn latch and bias fail whole-circuit rows at ss, so
+their schematics stand in until both are redrawn. The drawn latch resolves too
+late for its valid flag. With the drawn bias the collapse row fails at ss,
+-40 C and code 0, because ready falls below the rail at which the input pair
+stops deciding, and one plate edge came through before ready (the design notes,
+Drawn latch and bias in the whole circuit). The sequencer and the delay line
+are kit cells and transistors, and the routes between the blocks carry
+estimated wire loads. A real-number SystemVerilog model, fed by block runs at
+each corner, is held to the transistors' trip point, and the sequencer's RTL
+has its own testbench, a reset test and a route through the kit's stock
+OpenROAD flow. With the latch and bias schematics, every row of the
+specification is met. Not met are the simulation cost of the sign-off run, the
+noise budget of the trip point, which is out of reach, the drawn latch and bias
+in the whole circuit, and the drawn bias's start-up at the 1.1 V crossing
+corner after a 1 us ramp. All stay in `signoff/pending` with their best
+figures.
 
 You need `signoff`, the sign-off command that this project is judged by. Only a
 run whose last line is `SIGNOFF PASS` is signed off. A last line of
