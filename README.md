@@ -371,6 +371,7 @@ empty HOME:
 
 | Run | Blocks extracted in signoff/kazmon.toml | Cores | Wall time (min) | CPU, user and system (s) | Last lines |
 |---|---|---|---|---|---|
+| 869400e, 2026-12-27 | core, switches, OTA | 8 | 95.3 | 41,552 (41,416 and 136) | `SIGNOFF PASS` for every configuration |
 | 861696a, 2026-12-27 | core, switches, OTA | 8 | 58.5 | 23,927 (23,798 and 129) | `SIGNOFF PASS` for every configuration |
 | e2c85f8, 2026-12-27 | core, switches, OTA | 8 | 47.3 (kazmon.toml alone) | 20,287 (20,186 and 102) | `SIGNOFF FAIL` for kazmon.toml, the rest not run |
 | 84ebefe, 2026-12-27 | all five | 6 (`taskset -c 2-7`) | 89.7 (kazmon.toml alone) | 29,613 (29,482 and 131) | `SIGNOFF FAIL` for kazmon.toml, the rest not run |
@@ -385,6 +386,12 @@ in the session that made the others, and the run held to two cores does not
 land within CI's 120 minutes. Against the targets of 10,800 s of CPU and 110
 minutes held to two cores both figures are missed, and the row
 simulation_cost stays in `signoff/pending`.
+
+The run on 869400e simulates the same circuits as the one on 861696a and took
+the same time points in every bench, but its ngspice time summed to 40,437 s
+against 23,492 s (trip 19,174 s against 8,526 s, collapse 8,589 s against
+6,672 s), so the machine that ran it was about 1.7 times slower a time point.
+It was not repeated held to two cores.
 
 Drawing the blocks added these items, measured before their layouts went into
 `signoff/kazmon.toml`: each block's own configuration, the extractions again in
