@@ -346,11 +346,11 @@ Power-up and collapse
 also where vio comes up before the monitored rail. On a lower rail the
 sequencer's flip-flops do not hold their reset state, and the flag can settle
 clear and then read clear below the threshold for up to three clock cycles.
-While the bias is starting, ``ready`` is low and the sequencer counts every decision as
-low, so after ``rst_n`` rises on a rail above 1.1 V the flag stays asserted
-until ``ready`` has risen and three high decisions have followed. The function
-bench releases ``rst_n`` with the rail at 1.8 V, and its table gives the times
-at each corner.
+While the bias is starting, ``ready`` is low and the sequencer counts every
+decision as low, so after ``rst_n`` rises on a rail above 1.1 V the flag stays
+asserted until ``ready`` has risen and three high decisions have followed. The
+function bench releases ``rst_n`` with the rail at 1.8 V, and its table gives
+the times at each corner.
 
 As the rail collapses, ``ready`` falls where the input pair can no longer
 conduct, and every later decision counts as low again. The flag therefore

@@ -1353,11 +1353,10 @@ Drawn latch and bias in the whole circuit
    ready was still high, and the flag read clear for 1.2 us from 1.270 V. The
    ready output fell only at 1.245 V, where with the bias schematic it falls at
    1.327 V (the same command on ``signoff/kazmon.toml``), before the input pair
-   stops deciding, and every decision after the assertion is low. The drawn
-   bias's ready therefore falls below the rail at which the input pair stops
-   deciding. With the latch drawn as well, the same command gave no figure,
-   because valid changed after the latch's release. Other codes and corners were not
-   run with the drawn bias alone.
+   stops deciding, and every decision after the assertion is low. With the
+   latch drawn as well, the same command gave no figure, because valid changed
+   after the latch's release. Other codes and corners were not run with the
+   drawn bias alone.
 
 Lift of B with the drawn switch block
    With the drawn switch block and preamplifier in the whole circuit the falling
